@@ -1,0 +1,54 @@
+CORNER ?= tt
+LEAVES := csa_core bias_gen disc trim_dac injector
+BENCHES := gain stability noise baseline tot startup trim power channel
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+LOGIC := build/logic/cestot_logic_cosim.so
+
+export TMPDIR := /tmp
+
+.PHONY: all netlists logic logic-test scripts-test test corners $(BENCHES) clean
+
+all: netlists logic
+	signoff sim signoff/cestot.toml channel --corner tt
+
+netlists: $(NETLISTS)
+
+# xschem wants a writable ~/.xschem, so each run gets one inside build
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) -N $(@F) $<
+	@grep -q '^.subckt $*' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+logic: $(LOGIC)
+
+# vlnggen names the library after its first .v argument, so the wrapper goes in through a link
+$(LOGIC): rtl/cestot_logic.sv rtl/cestot_logic_cosim.sv
+	@mkdir -p $(@D)
+	ln -sf $(CURDIR)/rtl/cestot_logic_cosim.sv $(@D)/cestot_logic_cosim.v
+	cd $(@D) && ngspice vlnggen -- --top-module cestot_logic_cosim cestot_logic_cosim.v $(CURDIR)/rtl/cestot_logic.sv
+	@test -f $@ || { echo "vlnggen wrote no $@"; exit 1; }
+
+logic-test:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/readout_tb.vvp rtl/cestot_logic.sv tests/logic/readout_tb.sv
+	vvp -n build/logic/readout_tb.vvp
+
+scripts-test:
+	tclsh tests/all.tcl
+
+$(BENCHES): netlists logic
+	signoff sim signoff/cestot.toml $@ --corner $(CORNER)
+
+corners: netlists logic
+	for bench in $(BENCHES); do for corner in tt ss ff; do \
+	    signoff sim signoff/cestot.toml $$bench --corner $$corner || exit 1; done; done
+
+test: netlists logic logic-test scripts-test
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,146 @@
+source [file join [file dirname [info script]] waveform.tcl]
+
+namespace eval tot {}
+
+# least-squares line through the points, as {slope intercept}
+proc tot::fit {xs ys} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} {
+        error "a line needs at least two points and as many values as abscissas"
+    }
+    set sum_x 0.0; set sum_y 0.0; set sum_xx 0.0; set sum_xy 0.0
+    foreach x $xs y $ys {
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+        set sum_xx [expr {$sum_xx + $x * $x}]
+        set sum_xy [expr {$sum_xy + $x * $y}]
+    }
+    set denominator [expr {$count * $sum_xx - $sum_x * $sum_x}]
+    if {$denominator == 0} {
+        error "the abscissas are all equal"
+    }
+    set slope [expr {($count * $sum_xy - $sum_x * $sum_y) / $denominator}]
+    set intercept [expr {($sum_y - $slope * $sum_x) / $count}]
+    return [list $slope $intercept]
+}
+
+# largest distance from the fitted line, in percent of full_scale
+proc tot::inl_pct {xs ys full_scale} {
+    lassign [fit $xs $ys] slope intercept
+    set worst 0.0
+    foreach x $xs y $ys {
+        set distance [expr {abs($y - ($slope * $x + $intercept))}]
+        if {$distance > $worst} {
+            set worst $distance
+        }
+    }
+    return [expr {100.0 * $worst / $full_scale}]
+}
+
+# one hit: disc must be low up to the hit, then give one pulse
+proc tot::measure {table hit_time level} {
+    set times [dict get $table time]
+    set disc [dict get $table disc]
+    foreach time $times value $disc {
+        if {$time > $hit_time} {
+            break
+        }
+        if {$value > $level && $time > [lindex $times 0]} {
+            error "disc is high at [format %.3g $time] s, before the hit at $hit_time s"
+        }
+    }
+    set pulse [waveform::pulse_after $times $disc $level $hit_time]
+    if {$pulse eq ""} {
+        return {}
+    }
+    lassign $pulse rise fall
+    return [dict create rise $rise fall $fall tot [expr {$fall - $rise}]]
+}
+
+# disc rise after out falls through vth
+proc tot::delay {table hit_time rise} {
+    set times [dict get $table time]
+    set out [dict get $table out]
+    set vth [waveform::at $times [dict get $table vth] $hit_time]
+    foreach crossing [waveform::crossings $times $out $vth fall] {
+        if {$crossing >= $hit_time && $crossing <= $rise} {
+            return [expr {$rise - $crossing}]
+        }
+    }
+    error "out does not fall through vth between the hit and the disc edge"
+}
+
+# slope of out where it rises back through vth after the hit
+proc tot::trailing_slope {table hit_time} {
+    set times [dict get $table time]
+    set out [dict get $table out]
+    set vth [waveform::at $times [dict get $table vth] $hit_time]
+    foreach crossing [waveform::crossings $times $out $vth rise] {
+        if {$crossing > $hit_time} {
+            set step 20e-9
+            set before [waveform::at $times $out [expr {$crossing - $step}]]
+            set after [waveform::at $times $out [expr {$crossing + $step}]]
+            return [expr {($after - $before) / (2 * $step)}]
+        }
+    }
+    error "out does not rise back through vth after the hit"
+}
+
+# manifest rows: three numbers and a file
+proc tot::read_manifest {path} {
+    if {![file readable $path]} {
+        error "manifest $path is missing"
+    }
+    set channel [open $path r]
+    set rows {}
+    set number 0
+    foreach line [split [string trim [read $channel]] \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4} {
+            close $channel
+            error "$path line $number: expected three numbers and a file"
+        }
+        foreach value [lrange $fields 0 2] {
+            if {![string is double -strict $value]} {
+                close $channel
+                error "$path line $number: '$value' is not a number"
+            }
+        }
+        lappend rows $fields
+    }
+    close $channel
+    if {$rows eq ""} {
+        error "manifest $path is empty"
+    }
+    return $rows
+}
+
+# the larger of two figures, failing when either is missing
+proc tot::worst {first second} {
+    foreach value [list $first $second] {
+        if {![string is double -strict $value]} {
+            error "a figure is missing"
+        }
+    }
+    return [expr {max($first, $second)}]
+}
+
+# earliest hit time from which every later hit lies within tolerance of settled;
+# a missing ToT never qualifies, and an empty result means none did
+proc tot::ready {times tots settled tolerance} {
+    if {![string is double -strict $settled] || $settled <= 0} {
+        error "the settled ToT is missing"
+    }
+    set ready {}
+    foreach time $times value $tots {
+        if {[string is double -strict $value] && abs($value - $settled) <= $tolerance * $settled} {
+            if {$ready eq ""} {
+                set ready $time
+            }
+        } else {
+            set ready {}
+        }
+    }
+    return $ready
+}
