@@ -6,12 +6,13 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 LOGIC := build/logic/cestot_logic_cosim.so
+CHANNEL_INPUTS := build/channel/stimulus.txt build/channel/hits.spice
 
 export TMPDIR := /tmp
 
 .PHONY: all netlists logic logic-test scripts-test test corners $(BENCHES) clean
 
-all: netlists logic
+all: netlists logic $(CHANNEL_INPUTS)
 	signoff sim signoff/cestot.toml channel --corner tt
 
 netlists: $(NETLISTS)
@@ -37,17 +38,20 @@ logic-test:
 	iverilog -g2012 -o build/logic/readout_tb.vvp rtl/cestot_logic.sv tests/logic/readout_tb.sv
 	vvp -n build/logic/readout_tb.vvp
 
+$(CHANNEL_INPUTS) &: scripts/channel_inputs.tcl scripts/channel.tcl
+	tclsh scripts/channel_inputs.tcl build/channel
+
 scripts-test:
 	tclsh tests/all.tcl
 
-$(BENCHES): netlists logic
+$(BENCHES): netlists logic $(CHANNEL_INPUTS)
 	signoff sim signoff/cestot.toml $@ --corner $(CORNER)
 
-corners: netlists logic
+corners: netlists logic $(CHANNEL_INPUTS)
 	for bench in $(BENCHES); do for corner in tt ss ff; do \
 	    signoff sim signoff/cestot.toml $$bench --corner $$corner || exit 1; done; done
 
-test: netlists logic logic-test scripts-test
+test: netlists logic $(CHANNEL_INPUTS) logic-test scripts-test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -24,7 +24,7 @@ let rest[1] = v(xafe.out)
 let margin[1] = v(xafe.out) - v(vth)
 
 let shift_mv = abs(rest[1] - rest[0])*1000
-let rest_margin_mv = min(margin)*1000
+let rest_margin_mv = vecmin(margin)*1000
 print shift_mv
 print rest_margin_mv
 .endc

@@ -10,9 +10,11 @@ channel: configure, wake, six hits, read out
 * the system's reference follows pd
 biref vdd iref i={iref_a/(1 + exp((v(pd) - vdd/2)/0.02))}
 
-* host
-vclock clock_analog 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-aclock [clock_analog] [clk] to_digital
+* host: a digital clock, so the analog solver does not resolve its edges, rising at 5 ns + k 10 ns
+vclock_control clock_control 0 0
+aclock clock_control clk clock_source
+.model clock_source d_osc(cntl_array=[-1 1] freq_array=[100e6 100e6] duty_cycle=0.5 init_phase=0
++ rise_delay=10p fall_delay=10p)
 ahost [rst_n enable cfg_shift cfg_din rd_shift] host
 .model host d_source(input_file="$ROOT/build/channel/stimulus.txt")
 
@@ -32,11 +34,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save read_analog overflow_analog xchannel.disc xchannel.xafe.out
-tran 1n 127700n
+tran 10n 127700n
 let read = read_analog
-let overflow = overflow_analog
+let overflow_level = overflow_analog
 let disc = xchannel.disc
 let out = xchannel.xafe.out
-wrdata channel.dat read overflow disc out
+wrdata channel.dat read overflow_level disc out
 .endc
 .end

@@ -7,19 +7,21 @@ set level [expr {$env(SIGNOFF_VDD) / 2.0}]
 set times [dict get $table time]
 
 set bins [channel::decode $times [dict get $table read] $level]
-set overflow [expr {[waveform::at $times [dict get $table overflow] [expr {($channel::read_ns - 2) * 1e-9}]] > $level}]
+set overflow [expr {[waveform::at $times [dict get $table overflow_level] [expr {($channel::read_ns - 2) * 1e-9}]] > $level}]
 
 # each hit's own ToT on the disc pin, in clocks
 set counts {}
 set hit $channel::first_hit_ns
+set armed [expr {($channel::enable_ns + 2500) * 1e-9}]
 foreach charge $channel::charges {
-    set pulse [tot::measure $table [expr {$hit * 1e-9}] $level]
+    set pulse [tot::measure $table [expr {$hit * 1e-9}] $level $armed]
     if {$pulse eq ""} {
         puts "note: no ToT on disc for the $charge e- hit"
         lappend counts -1
     } else {
         lappend counts [expr {[dict get $pulse tot] * 1e9 / $channel::period_ns}]
     }
+    set armed [expr {($hit + 5000) * 1e-9}]
     incr hit $channel::hit_spacing_ns
 }
 

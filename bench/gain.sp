@@ -17,7 +17,7 @@ let charges[1] = 10000
 let charges[2] = 16000
 let charges[3] = 25000
 let k = 0
-while k < 4
+while k lt 4
     let q = charges[k]
     alterparam qhit = $&q
     reset

@@ -3,7 +3,7 @@ noise: output noise at the discriminator input against a 1 ke- hit
 .include $ROOT/bench/awake.spice
 .include $ROOT/spice/cestot_afe.spice
 .option num_threads=1 sparse
-.param thit=1u qhit=1000 ileak=0
+.param thit=1u qhit=1000 ileak=0 hit_ac=1
 
 xafe in tp vtp_lo vtp_hi vgnd vfbk vth iref pd boost park
 + trim3 trim2 trim1 trim0 krum1 krum0 disc vdd 0 cestot_afe

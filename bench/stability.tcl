@@ -1,5 +1,6 @@
 # loop gain of the amplifier by double injection (voltage and current) at the gates on in,
 # in a copy of the netlist that signoff supplies, so the loop is broken in the very devices it judges
+source [file join [file dirname [info script]] .. scripts loop_gain.tcl]
 set root [pwd]
 set directory $env(SIGNOFF_DIR)
 
@@ -49,25 +50,7 @@ xafe in tp vtp_lo vtp_hi vgnd vfbk vth iref pd boost park
 
 .control
 set num_threads=1
-ac dec 40 10 1e9
-let forward = v(xafe.xamp.in_loop_gate)
-let tv = -v(xafe.xamp.in)/forward
-alterparam vz_ac=0
-alterparam iz_ac=1
-reset
-ac dec 40 10 1e9
-
-* current from in into the gates enters vloopz at its negative terminal
-let into_gates = -i(v.xafe.xamp.vloopz)
-let ti = -(1 - into_gates)/into_gates
-let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let magnitude = abs(loop)
-let phase = 180/pi*cph(loop)
-meas ac crossover_hz when magnitude=1 fall=last
-meas ac phase_at_crossover find phase at=crossover_hz
-meas ac loop_gain_10khz find magnitude at=10e3
-let phase_margin_deg = 180 + phase_at_crossover
-print phase_margin_deg
+[loop_gain::control in xafe.xamp.in_loop_gate v.xafe.xamp.vloopz 10 1e9]
 .endc
 .end"
 close $deck
@@ -85,13 +68,10 @@ if {[catch {exec ngspice -b stability.sp > stability.log 2>@1} message]} {
 set channel [open [file join $directory stability.log]]
 set log [read $channel]
 close $channel
-foreach {name pattern} {crossover_mhz {crossover_hz\s+=\s+(\S+)} loop_gain_10khz {loop_gain_10khz\s+=\s+(\S+)} phase_margin_deg {phase_margin_deg = (\S+)}} {
-    if {![regexp $pattern $log -> value] || ![string is double -strict $value]} {
-        puts "stability.log has no $name"
-        exit 1
-    }
-    if {$name eq "crossover_mhz"} {
-        set value [expr {$value / 1e6}]
-    }
-    puts "$name = [format %.4g $value]"
+if {[catch {loop_gain::figures $log} figures]} {
+    puts "stability.log: $figures"
+    exit 1
 }
+puts "crossover_mhz = [format %.4g [expr {[dict get $figures crossover_hz] / 1e6}]]"
+puts "loop_gain_10hz = [format %.4g [dict get $figures loop_gain_start]]"
+puts "phase_margin_deg = [format %.4g [dict get $figures phase_margin_deg]]"

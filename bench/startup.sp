@@ -13,8 +13,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 shell rm -f manifest.txt
+let run = 0
+let delay = 0
+let hit = 0
+let stop = 0
 
-* settled hit 50 us after enable, with lk at the park release
+* settled hit at 50 us
 tran 2n 52u
 let out = v(xafe.out)
 let vth = v(vth)
@@ -23,8 +27,7 @@ meas tran lk_settled find v(xafe.lk) at=49u
 echo lk_settled $&lk_settled > settled.txt
 
 * one hit a run, 2.5 to 12 us after enable
-let run = 0
-while run < 20
+while run lt 20
     let delay = 2.5u + 0.5u*run
     let hit = 0.1u + delay
     let stop = hit + 2.2u
@@ -33,9 +36,9 @@ while run < 20
     tran 2n $&stop
     let out = v(xafe.out)
     let vth = v(vth)
-    wrdata hit_$&run.dat out disc vth
+    wrdata hit_{$&run}.dat out disc vth
     meas tran lk_release find v(xafe.lk) at=2.1u
-    echo $&delay $&hit $&lk_release hit_$&run.dat >> manifest.txt
+    echo $&delay $&hit $&lk_release hit_{$&run}.dat >> manifest.txt
     let run = run + 1
 end
 .endc

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] .. scripts tot.tcl]
 set directory $env(SIGNOFF_DIR)
 set level [expr {$env(SIGNOFF_VDD) / 2.0}]
 
-set settled_pulse [tot::measure [waveform::read [file join $directory settled.dat]] 50.1e-6 $level]
+set settled_pulse [tot::measure [waveform::read [file join $directory settled.dat]] 50e-6 $level 2.6e-6]
 if {$settled_pulse eq ""} {
     error "the settled hit gave no ToT"
 }
@@ -24,7 +24,7 @@ if {[llength $rows] != 20} {
 }
 foreach row $rows {
     lassign $row delay hit_time lk_release file
-    set pulse [tot::measure [waveform::read [file join $directory $file]] $hit_time $level]
+    set pulse [tot::measure [waveform::read [file join $directory $file]] $hit_time $level 2.6e-6]
     lappend delays $delay
     lappend tots [expr {$pulse eq "" ? "" : [dict get $pulse tot]}]
 }

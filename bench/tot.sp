@@ -3,7 +3,7 @@ tot: time over threshold from 4 to 25 ke- at 0 and 1 nA
 .include $ROOT/bench/awake.spice
 .include $ROOT/spice/cestot_afe.spice
 .option num_threads=1 sparse
-.param thit=1u qhit=0 ileak=0
+.param thit=1u qhit=0 ileak=0 hit_ac=1
 
 xafe in tp vtp_lo vtp_hi vgnd vfbk vth iref pd boost park
 + trim3 trim2 trim1 trim0 krum1 krum0 disc vdd 0 cestot_afe
@@ -13,6 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 shell rm -f manifest.txt
+let q = 0
 
 * output noise for the jitter estimate
 noise v(xafe.out) ihit dec 20 10 1G
@@ -23,7 +24,7 @@ wrdata spectrum.dat density
 foreach leak 0 1e-9
     alterparam ileak = $leak
     let q = 4000
-    while q <= 25000
+    while q le 25000
         alterparam qhit = $&q
         reset
         tran 1n 4u

@@ -91,7 +91,7 @@ proc channel::write_hits {path} {
         incr time $hit_spacing_ns
     }
     set channel [open $path w]
-    puts $channel "ihit 0 in pwl([join $points { }])"
+    puts $channel "ichannel_hits 0 in pwl([join $points { }])"
     close $channel
 }
 

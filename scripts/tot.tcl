@@ -37,20 +37,23 @@ proc tot::inl_pct {xs ys full_scale} {
     return [expr {100.0 * $worst / $full_scale}]
 }
 
-# one hit: disc must be low up to the hit, then give one pulse
-proc tot::measure {table hit_time level} {
+# one hit: disc must be low from quiet_from up to the hit, then rise within rise_window of it
+proc tot::measure {table hit_time level {quiet_from {}} {rise_window 1e-6}} {
     set times [dict get $table time]
     set disc [dict get $table disc]
+    if {$quiet_from eq ""} {
+        set quiet_from [lindex $times 0]
+    }
     foreach time $times value $disc {
         if {$time > $hit_time} {
             break
         }
-        if {$value > $level && $time > [lindex $times 0]} {
+        if {$value > $level && $time > $quiet_from} {
             error "disc is high at [format %.3g $time] s, before the hit at $hit_time s"
         }
     }
     set pulse [waveform::pulse_after $times $disc $level $hit_time]
-    if {$pulse eq ""} {
+    if {$pulse eq "" || [lindex $pulse 0] > $hit_time + $rise_window} {
         return {}
     }
     lassign $pulse rise fall

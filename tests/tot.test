@@ -107,4 +107,18 @@ test ready-no-settled "a missing settled ToT fails" -body {
     tot::ready {2.5} {1.0} {} 0.05
 } -returnCodes error -match glob -result {*settled*}
 
+
+test measure-quiet-window "disc high before the quiet window is allowed" -setup {
+    set table [waveform::read [hit_table [makeFile {} early.dat] 1]]
+} -body {
+    format %.3g [dict get [tot::measure $table 1e-6 0.9 0.5e-6] tot]
+} -result 1.89e-06
+
+
+test measure-late-pulse "a pulse that rises long after the hit belongs to another hit" -setup {
+    set table [waveform::read [hit_table [makeFile {} hit.dat]]]
+} -body {
+    tot::measure $table 0 0.9
+} -result {}
+
 cleanupTests

@@ -19,91 +19,91 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=sink0}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn_dac}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {bias device copy, 25 nA unit} 110 -12 0 0 0.2 0.2 {}
+T {copy of the W=1 L=4 bias diode, 25 nA} 110 -12 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=Munit1_0 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l5 lab=sink1}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l6 lab=vbn_dac}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l8 lab=vss}
-T {separate unit for its own mismatch draw} 110 208 0 0 0.2 0.2 {}
+T {same unit, own instance for its own mismatch draw} 110 208 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=Munit1_1 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l9 lab=sink1}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l10 lab=vbn_dac}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l12 lab=vss}
-T {separate unit for its own mismatch draw} 110 428 0 0 0.2 0.2 {}
+T {same unit, own instance for its own mismatch draw} 110 428 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=Munit2_0 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l13 lab=sink2}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l14 lab=vbn_dac}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l16 lab=vss}
-T {separate unit for its own mismatch draw} 110 648 0 0 0.2 0.2 {}
+T {same unit, own instance for its own mismatch draw} 110 648 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=Munit2_1 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l17 lab=sink2}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l18 lab=vbn_dac}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l20 lab=vss}
-T {separate unit for its own mismatch draw} 110 868 0 0 0.2 0.2 {}
+T {same unit, own instance for its own mismatch draw} 110 868 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=Munit2_2 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l21 lab=sink2}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l22 lab=vbn_dac}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l24 lab=vss}
-T {separate unit for its own mismatch draw} 110 1088 0 0 0.2 0.2 {}
+T {same unit, own instance for its own mismatch draw} 110 1088 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=Munit2_3 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1290 0 1 {name=l25 lab=sink2}
 C {devices/lab_pin.sym} -20 1320 0 0 {name=l26 lab=vbn_dac}
 C {devices/lab_pin.sym} 20 1350 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 1320 0 1 {name=l28 lab=vss}
-T {separate unit for its own mismatch draw} 110 1308 0 0 0.2 0.2 {}
+T {same unit, own instance for its own mismatch draw} 110 1308 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=Munit3_0 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1510 0 1 {name=l29 lab=sink3}
 C {devices/lab_pin.sym} -20 1540 0 0 {name=l30 lab=vbn_dac}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 20 1540 0 1 {name=l32 lab=vss}
-T {separate unit for its own mismatch draw} 110 1528 0 0 0.2 0.2 {}
+T {same unit, own instance for its own mismatch draw} 110 1528 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Munit3_1 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l33 lab=sink3}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l34 lab=vbn_dac}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l36 lab=vss}
-T {separate unit for its own mismatch draw} 1010 -12 0 0 0.2 0.2 {}
+T {same unit, own instance for its own mismatch draw} 1010 -12 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 220 0 0 {name=Munit3_2 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 190 0 1 {name=l37 lab=sink3}
 C {devices/lab_pin.sym} 880 220 0 0 {name=l38 lab=vbn_dac}
 C {devices/lab_pin.sym} 920 250 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 920 220 0 1 {name=l40 lab=vss}
-T {separate unit for its own mismatch draw} 1010 208 0 0 0.2 0.2 {}
+T {same unit, own instance for its own mismatch draw} 1010 208 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 440 0 0 {name=Munit3_3 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 410 0 1 {name=l41 lab=sink3}
 C {devices/lab_pin.sym} 880 440 0 0 {name=l42 lab=vbn_dac}
 C {devices/lab_pin.sym} 920 470 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 920 440 0 1 {name=l44 lab=vss}
-T {separate unit for its own mismatch draw} 1010 428 0 0 0.2 0.2 {}
+T {same unit, own instance for its own mismatch draw} 1010 428 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 660 0 0 {name=Munit3_4 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 630 0 1 {name=l45 lab=sink3}
 C {devices/lab_pin.sym} 880 660 0 0 {name=l46 lab=vbn_dac}
 C {devices/lab_pin.sym} 920 690 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 920 660 0 1 {name=l48 lab=vss}
-T {separate unit for its own mismatch draw} 1010 648 0 0 0.2 0.2 {}
+T {same unit, own instance for its own mismatch draw} 1010 648 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 880 0 0 {name=Munit3_5 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 850 0 1 {name=l49 lab=sink3}
 C {devices/lab_pin.sym} 880 880 0 0 {name=l50 lab=vbn_dac}
 C {devices/lab_pin.sym} 920 910 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 920 880 0 1 {name=l52 lab=vss}
-T {separate unit for its own mismatch draw} 1010 868 0 0 0.2 0.2 {}
+T {same unit, own instance for its own mismatch draw} 1010 868 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1100 0 0 {name=Munit3_6 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1070 0 1 {name=l53 lab=sink3}
 C {devices/lab_pin.sym} 880 1100 0 0 {name=l54 lab=vbn_dac}
 C {devices/lab_pin.sym} 920 1130 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 920 1100 0 1 {name=l56 lab=vss}
-T {separate unit for its own mismatch draw} 1010 1088 0 0 0.2 0.2 {}
+T {same unit, own instance for its own mismatch draw} 1010 1088 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1320 0 0 {name=Munit3_7 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1290 0 1 {name=l57 lab=sink3}
 C {devices/lab_pin.sym} 880 1320 0 0 {name=l58 lab=vbn_dac}
 C {devices/lab_pin.sym} 920 1350 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 920 1320 0 1 {name=l60 lab=vss}
-T {separate unit for its own mismatch draw} 1010 1308 0 0 0.2 0.2 {}
+T {same unit, own instance for its own mismatch draw} 1010 1308 0 0 0.2 0.2 {}
 T {steering switches} 2640 -220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=Mswitch0_p W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -30 0 1 {name=l61 lab=trim_p}
@@ -203,11 +203,11 @@ C {devices/lab_pin.sym} 3620 1570 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 3620 1540 0 1 {name=l124 lab=vss}
 T {minimum, static logic} 3710 1528 0 0 0.2 0.2 {}
 T {wiring} 4440 -220 0 0 0.3 0.3 {}
-C {devices/capa.sym} 4500 0 0 0 {name=Cw_trim_p m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 4500 0 0 0 {name=Cw_trim_p m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 4500 -30 0 1 {name=l125 lab=trim_p}
 C {devices/lab_pin.sym} 4500 30 0 1 {name=l126 lab=vss}
 T {wire load estimate} 4610 -12 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4500 220 0 0 {name=Cw_trim_n m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 4500 220 0 0 {name=Cw_trim_n m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 4500 190 0 1 {name=l127 lab=trim_n}
 C {devices/lab_pin.sym} 4500 250 0 1 {name=l128 lab=vss}
 T {wire load estimate} 4610 208 0 0 0.2 0.2 {}

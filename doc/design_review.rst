@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work by reviewers who were given only the
+specification and the plan. They worked concrete cases by hand and on small behavioural models,
+without circuit simulation. A second reading of the plan added cases 11 to 13. Each case below
+held for the plan as written, and the plan was changed before the circuits were drawn. The last
+column names the bench or test that now covers the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With k = 2 the Krummenacher pair rests at I4 = 2 I3, so a pair of equal devices leaves out
+       21 to 32 mV below vfbk, under a threshold 21 mV below vfbk. disc would stay high at rest and
+       the ToT counter would saturate. Trim cannot recover it.
+     - high
+     - T4 is three units and T3 one, so the pair rests balanced with out at vfbk. vth is referred
+       to the resting output.
+     - baseline bench (out minus vth at rest), tot and startup benches (disc low before each hit)
+   * - 2
+     - The gain budget left out the charge that the Krummenacher pair removes before the peak
+       (about 1.7 ke- of a 10 ke- hit), and the MIM corners alone move Cf from 9.1 to 13.4 fF.
+       Peak over charge fell to 9.1 to 9.9 mV/ke- at ss.
+     - high
+     - Gain is the least-squares slope of peak against charge over 4 to 25 ke-. The OTA's open-loop
+       gain is held near 135 so that q/(Cf + C_in/A0) stays in range at both capacitor corners.
+     - gain bench at every corner
+   * - 3
+     - ENC referred to q/Cf understated the noise. Referred to the gain that the threshold sees, it
+       came to 171 e- at tt and 190 e- at ff 70 C.
+     - high
+     - ENC is divided by the peak response to a 1 ke- hit in the same deck and corner. The OTA's
+       white noise is held to about 20 nV/rtHz. The 120 e- goal is out of reach of this topology by
+       estimate, because the Krummenacher branch alone gives about 115 e-.
+     - noise bench at every corner
+   * - 4
+     - A same-size replica of T2 carrying nA could not slew Cleak in the 2 us park window, and
+       parking out at vfbk split the pair evenly, leaving lk 8 to 11 mV off. Ready came 22 to 128 us
+       after enable.
+     - high
+     - vpre comes from a replica of T2 scaled 256 times at T2's current density while park is high.
+       boost ends 0.5 us before park.
+     - startup bench at every corner, with lk against its target at the park release
+   * - 5
+     - trim and krum moved while the configuration register shifted, giving a spurious hit and a
+       disturbed lk. boost was missing from the port lists.
+     - high
+     - The configuration register shifts only while enable is low. boost is a port of the logic and
+       of cestot_afe.
+     - logic readout test (trim and krum held while enable is high), channel bench (no extra count)
+   * - 6
+     - With Cleak 3 pF the ready time at ff 70 C with 1 nA came within 10% of the 10 us limit.
+     - medium
+     - Cleak is 2 pF.
+     - startup bench at ff
+   * - 7
+     - Each hit moves lk by about 1.4 mV and shortens the following ToTs by 5% after 5 us. The
+       channel bench's expected bins assumed isolated hits.
+     - medium
+     - Channel hits are 20 us apart.
+     - channel bench
+   * - 8
+     - At ss a 21 mV threshold is 1.9 ke-, so a 4 ke- hit does not fully switch the pair and the INL
+       reached 2.6% before any discriminator walk.
+     - medium
+     - vth sits 16 mV below the resting output (1.2 ke- at the typical gain).
+     - tot bench at every corner, with the disc delay at 4 and 25 ke-
+   * - 9
+     - The start-up bench put hits at 1 and 2 us, inside the park window where disc cannot fire, and
+       a failed measure kept an earlier run's value.
+     - medium
+     - Hits from 2.5 to 12 us at 0.5 us steps. A hit without a ToT never qualifies, and ready_us
+       reads 12.5 when none does.
+     - startup bench and the ready tests of the ToT script
+   * - 10
+     - The trailing edge crosses the threshold at about 0.1 mV/ns, so 1.4 mV of noise gives about
+       13 ns rms of ToT jitter and can re-trigger a discriminator without hysteresis.
+     - low
+     - disc has a few mV of hysteresis.
+     - tot bench (jitter estimate)

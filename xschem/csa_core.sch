@@ -1,0 +1,343 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=in}
+C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=out}
+C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=vgnd}
+C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=vfbk}
+C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=lk}
+C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vpre}
+C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=park}
+C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vbn_tail}
+C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vbp_src}
+C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=vbp_casc}
+C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=vbn_casc}
+C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=vbn_krum}
+C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=vdd}
+C {devices/iopin.sym} -400 520 0 0 {name=p14 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=10 L=0.5 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=fold_in}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+T {input, 2.6 uA near weak inversion for e_n, small for C_in} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=M2 W=10 L=0.5 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -30 0 1 {name=l5 lab=fold_ref}
+C {devices/lab_pin.sym} 240 0 0 0 {name=l6 lab=vgnd}
+C {devices/lab_pin.sym} 280 30 0 1 {name=l7 lab=tail}
+C {devices/lab_pin.sym} 280 0 0 1 {name=l8 lab=vss}
+T {reference side, same as M1} 200 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M3 W=0.5 L=1 nf=1 mult=34 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 -30 0 1 {name=l9 lab=tail}
+C {devices/lab_pin.sym} 500 0 0 0 {name=l10 lab=vbn_tail}
+C {devices/lab_pin.sym} 540 30 0 1 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
+T {tail 5.4 uA, 34 units of the bias diode} 460 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=M4 W=0.5 L=1 nf=1 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 30 0 1 {name=l13 lab=fold_in}
+C {devices/lab_pin.sym} 760 0 0 0 {name=l14 lab=vbp_src}
+C {devices/lab_pin.sym} 800 -30 0 1 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
+T {folding source 3.1 uA, 16 units of the bias diode} 720 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=M5 W=0.5 L=1 nf=1 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 30 0 1 {name=l17 lab=fold_ref}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 lab=vbp_src}
+C {devices/lab_pin.sym} 1060 -30 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 1060 0 0 1 {name=l20 lab=vdd}
+T {same as M4} 980 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=M6 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 30 0 1 {name=l21 lab=out}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 lab=vbp_casc}
+C {devices/lab_pin.sym} 1320 -30 0 1 {name=l23 lab=fold_in}
+C {devices/lab_pin.sym} 1320 0 0 1 {name=l24 lab=vdd}
+T {cascode 0.55 uA, short for a high folding pole} 1240 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=M7 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 30 0 1 {name=l25 lab=mirror}
+C {devices/lab_pin.sym} 1540 0 0 0 {name=l26 lab=vbp_casc}
+C {devices/lab_pin.sym} 1580 -30 0 1 {name=l27 lab=fold_ref}
+C {devices/lab_pin.sym} 1580 0 0 1 {name=l28 lab=vdd}
+T {same as M6} 1500 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 0 0 0 {name=M8 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1840 -30 0 1 {name=l29 lab=mirror}
+C {devices/lab_pin.sym} 1800 0 0 0 {name=l30 lab=vbn_casc}
+C {devices/lab_pin.sym} 1840 30 0 1 {name=l31 lab=mirror_low}
+C {devices/lab_pin.sym} 1840 0 0 1 {name=l32 lab=vss}
+T {mirror cascode, low vt for output swing} 1760 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=M15 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l33 lab=out}
+C {devices/lab_pin.sym} -20 160 0 0 {name=l34 lab=vbn_casc}
+C {devices/lab_pin.sym} 20 190 0 1 {name=l35 lab=out_low}
+C {devices/lab_pin.sym} 20 160 0 1 {name=l36 lab=vss}
+T {output cascode, same as M8} -60 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 160 0 0 {name=M9 W=0.6 L=2.4 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 130 0 1 {name=l37 lab=mirror_low}
+C {devices/lab_pin.sym} 240 160 0 0 {name=l38 lab=mirror}
+C {devices/lab_pin.sym} 280 190 0 1 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 280 160 0 1 {name=l40 lab=vss}
+T {mirror, narrow and long for low gm and 1/f noise} 200 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 160 0 0 {name=M10 W=0.6 L=2.4 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 130 0 1 {name=l41 lab=out_low}
+C {devices/lab_pin.sym} 500 160 0 0 {name=l42 lab=mirror}
+C {devices/lab_pin.sym} 540 190 0 1 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 540 160 0 1 {name=l44 lab=vss}
+T {same as M9} 460 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 160 0 0 {name=C1 model=cap_mim_m3_1 W=2.21 L=2.21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 130 0 1 {name=l45 lab=in}
+C {devices/lab_pin.sym} 780 190 0 1 {name=l46 lab=out}
+T {Cf 11.11 fF} 720 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 160 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 130 0 1 {name=l47 lab=out}
+C {devices/lab_pin.sym} 1040 190 0 1 {name=l48 lab=vss}
+T {load, loop crossover near 5 MHz} 980 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 160 0 0 {name=M11 W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 130 0 1 {name=l49 lab=lk}
+C {devices/lab_pin.sym} 1280 160 0 0 {name=l50 lab=out}
+C {devices/lab_pin.sym} 1320 190 0 1 {name=l51 lab=krum_tail}
+C {devices/lab_pin.sym} 1320 160 0 1 {name=l52 lab=vss}
+T {T3, one unit, long so the pair tail sits low} 1240 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=M12 W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 130 0 1 {name=l53 lab=in}
+C {devices/lab_pin.sym} 1540 160 0 0 {name=l54 lab=vfbk}
+C {devices/lab_pin.sym} 1580 190 0 1 {name=l55 lab=krum_tail}
+C {devices/lab_pin.sym} 1580 160 0 1 {name=l56 lab=vss}
+T {T4, first of two units} 1500 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 160 0 0 {name=M13 W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 130 0 1 {name=l57 lab=in}
+C {devices/lab_pin.sym} 1800 160 0 0 {name=l58 lab=vfbk}
+C {devices/lab_pin.sym} 1840 190 0 1 {name=l59 lab=krum_tail}
+C {devices/lab_pin.sym} 1840 160 0 1 {name=l60 lab=vss}
+T {T4, second of two units} 1760 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M14 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 290 0 1 {name=l61 lab=krum_tail}
+C {devices/lab_pin.sym} -20 320 0 0 {name=l62 lab=vbn_krum}
+C {devices/lab_pin.sym} 20 350 0 1 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 20 320 0 1 {name=l64 lab=vss}
+T {I_K tail, one of the ten bias diode units} -60 365 0 0 0.2 0.2 {}
+T {The stack nodes settle slowly after lk swings down from vdd, so the units stay narrow and T1 keeps half the depth of T2.} 200 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 320 0 0 {name=M20 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 350 0 1 {name=l65 lab=t2_1}
+C {devices/lab_pin.sym} 500 320 0 0 {name=l66 lab=lk}
+C {devices/lab_pin.sym} 540 290 0 1 {name=l67 lab=vdd}
+C {devices/lab_pin.sym} 540 320 0 1 {name=l68 lab=vdd}
+T {T2, unit 1 of 16 in series, replica unit} 460 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 320 0 0 {name=M21 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 350 0 1 {name=l69 lab=t2_2}
+C {devices/lab_pin.sym} 760 320 0 0 {name=l70 lab=lk}
+C {devices/lab_pin.sym} 800 290 0 1 {name=l71 lab=t2_1}
+C {devices/lab_pin.sym} 800 320 0 1 {name=l72 lab=vdd}
+T {T2, unit 2 of 16 in series, replica unit} 720 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 320 0 0 {name=M22 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 350 0 1 {name=l73 lab=t2_3}
+C {devices/lab_pin.sym} 1020 320 0 0 {name=l74 lab=lk}
+C {devices/lab_pin.sym} 1060 290 0 1 {name=l75 lab=t2_2}
+C {devices/lab_pin.sym} 1060 320 0 1 {name=l76 lab=vdd}
+T {T2, unit 3 of 16 in series, replica unit} 980 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 320 0 0 {name=M23 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 350 0 1 {name=l77 lab=t2_4}
+C {devices/lab_pin.sym} 1280 320 0 0 {name=l78 lab=lk}
+C {devices/lab_pin.sym} 1320 290 0 1 {name=l79 lab=t2_3}
+C {devices/lab_pin.sym} 1320 320 0 1 {name=l80 lab=vdd}
+T {T2, unit 4 of 16 in series, replica unit} 1240 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 320 0 0 {name=M24 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 350 0 1 {name=l81 lab=t2_5}
+C {devices/lab_pin.sym} 1540 320 0 0 {name=l82 lab=lk}
+C {devices/lab_pin.sym} 1580 290 0 1 {name=l83 lab=t2_4}
+C {devices/lab_pin.sym} 1580 320 0 1 {name=l84 lab=vdd}
+T {T2, unit 5 of 16 in series, replica unit} 1500 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 320 0 0 {name=M25 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 350 0 1 {name=l85 lab=t2_6}
+C {devices/lab_pin.sym} 1800 320 0 0 {name=l86 lab=lk}
+C {devices/lab_pin.sym} 1840 290 0 1 {name=l87 lab=t2_5}
+C {devices/lab_pin.sym} 1840 320 0 1 {name=l88 lab=vdd}
+T {T2, unit 6 of 16 in series, replica unit} 1760 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M26 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 510 0 1 {name=l89 lab=t2_7}
+C {devices/lab_pin.sym} -20 480 0 0 {name=l90 lab=lk}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l91 lab=t2_6}
+C {devices/lab_pin.sym} 20 480 0 1 {name=l92 lab=vdd}
+T {T2, unit 7 of 16 in series, replica unit} -60 525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 480 0 0 {name=M27 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 510 0 1 {name=l93 lab=t2_8}
+C {devices/lab_pin.sym} 240 480 0 0 {name=l94 lab=lk}
+C {devices/lab_pin.sym} 280 450 0 1 {name=l95 lab=t2_7}
+C {devices/lab_pin.sym} 280 480 0 1 {name=l96 lab=vdd}
+T {T2, unit 8 of 16 in series, replica unit} 200 525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 480 0 0 {name=M28 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 510 0 1 {name=l97 lab=t2_9}
+C {devices/lab_pin.sym} 500 480 0 0 {name=l98 lab=lk}
+C {devices/lab_pin.sym} 540 450 0 1 {name=l99 lab=t2_8}
+C {devices/lab_pin.sym} 540 480 0 1 {name=l100 lab=vdd}
+T {T2, unit 9 of 16 in series, replica unit} 460 525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 480 0 0 {name=M29 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 510 0 1 {name=l101 lab=t2_10}
+C {devices/lab_pin.sym} 760 480 0 0 {name=l102 lab=lk}
+C {devices/lab_pin.sym} 800 450 0 1 {name=l103 lab=t2_9}
+C {devices/lab_pin.sym} 800 480 0 1 {name=l104 lab=vdd}
+T {T2, unit 10 of 16 in series, replica unit} 720 525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 480 0 0 {name=M30 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 510 0 1 {name=l105 lab=t2_11}
+C {devices/lab_pin.sym} 1020 480 0 0 {name=l106 lab=lk}
+C {devices/lab_pin.sym} 1060 450 0 1 {name=l107 lab=t2_10}
+C {devices/lab_pin.sym} 1060 480 0 1 {name=l108 lab=vdd}
+T {T2, unit 11 of 16 in series, replica unit} 980 525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 480 0 0 {name=M31 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 510 0 1 {name=l109 lab=t2_12}
+C {devices/lab_pin.sym} 1280 480 0 0 {name=l110 lab=lk}
+C {devices/lab_pin.sym} 1320 450 0 1 {name=l111 lab=t2_11}
+C {devices/lab_pin.sym} 1320 480 0 1 {name=l112 lab=vdd}
+T {T2, unit 12 of 16 in series, replica unit} 1240 525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 480 0 0 {name=M32 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 510 0 1 {name=l113 lab=t2_13}
+C {devices/lab_pin.sym} 1540 480 0 0 {name=l114 lab=lk}
+C {devices/lab_pin.sym} 1580 450 0 1 {name=l115 lab=t2_12}
+C {devices/lab_pin.sym} 1580 480 0 1 {name=l116 lab=vdd}
+T {T2, unit 13 of 16 in series, replica unit} 1500 525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 480 0 0 {name=M33 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 510 0 1 {name=l117 lab=t2_14}
+C {devices/lab_pin.sym} 1800 480 0 0 {name=l118 lab=lk}
+C {devices/lab_pin.sym} 1840 450 0 1 {name=l119 lab=t2_13}
+C {devices/lab_pin.sym} 1840 480 0 1 {name=l120 lab=vdd}
+T {T2, unit 14 of 16 in series, replica unit} 1760 525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=M34 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l121 lab=t2_15}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l122 lab=lk}
+C {devices/lab_pin.sym} 20 610 0 1 {name=l123 lab=t2_14}
+C {devices/lab_pin.sym} 20 640 0 1 {name=l124 lab=vdd}
+T {T2, unit 15 of 16 in series, replica unit} -60 685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 640 0 0 {name=M35 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 670 0 1 {name=l125 lab=lk}
+C {devices/lab_pin.sym} 240 640 0 0 {name=l126 lab=lk}
+C {devices/lab_pin.sym} 280 610 0 1 {name=l127 lab=t2_15}
+C {devices/lab_pin.sym} 280 640 0 1 {name=l128 lab=vdd}
+T {T2, unit 16 of 16 in series, replica unit} 200 685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 640 0 0 {name=M40 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 670 0 1 {name=l129 lab=t1_1}
+C {devices/lab_pin.sym} 500 640 0 0 {name=l130 lab=lk}
+C {devices/lab_pin.sym} 540 610 0 1 {name=l131 lab=vdd}
+C {devices/lab_pin.sym} 540 640 0 1 {name=l132 lab=vdd}
+T {T1, unit 1 of 8 in series, twice T2} 460 685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 640 0 0 {name=M41 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 670 0 1 {name=l133 lab=t1_2}
+C {devices/lab_pin.sym} 760 640 0 0 {name=l134 lab=lk}
+C {devices/lab_pin.sym} 800 610 0 1 {name=l135 lab=t1_1}
+C {devices/lab_pin.sym} 800 640 0 1 {name=l136 lab=vdd}
+T {T1, unit 2 of 8 in series, twice T2} 720 685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 640 0 0 {name=M42 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 670 0 1 {name=l137 lab=t1_3}
+C {devices/lab_pin.sym} 1020 640 0 0 {name=l138 lab=lk}
+C {devices/lab_pin.sym} 1060 610 0 1 {name=l139 lab=t1_2}
+C {devices/lab_pin.sym} 1060 640 0 1 {name=l140 lab=vdd}
+T {T1, unit 3 of 8 in series, twice T2} 980 685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 640 0 0 {name=M43 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 670 0 1 {name=l141 lab=t1_4}
+C {devices/lab_pin.sym} 1280 640 0 0 {name=l142 lab=lk}
+C {devices/lab_pin.sym} 1320 610 0 1 {name=l143 lab=t1_3}
+C {devices/lab_pin.sym} 1320 640 0 1 {name=l144 lab=vdd}
+T {T1, unit 4 of 8 in series, twice T2} 1240 685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 640 0 0 {name=M44 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 670 0 1 {name=l145 lab=t1_5}
+C {devices/lab_pin.sym} 1540 640 0 0 {name=l146 lab=lk}
+C {devices/lab_pin.sym} 1580 610 0 1 {name=l147 lab=t1_4}
+C {devices/lab_pin.sym} 1580 640 0 1 {name=l148 lab=vdd}
+T {T1, unit 5 of 8 in series, twice T2} 1500 685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 640 0 0 {name=M45 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 670 0 1 {name=l149 lab=t1_6}
+C {devices/lab_pin.sym} 1800 640 0 0 {name=l150 lab=lk}
+C {devices/lab_pin.sym} 1840 610 0 1 {name=l151 lab=t1_5}
+C {devices/lab_pin.sym} 1840 640 0 1 {name=l152 lab=vdd}
+T {T1, unit 6 of 8 in series, twice T2} 1760 685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M46 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l153 lab=t1_7}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l154 lab=lk}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l155 lab=t1_6}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l156 lab=vdd}
+T {T1, unit 7 of 8 in series, twice T2} -60 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 800 0 0 {name=M47 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 830 0 1 {name=l157 lab=in}
+C {devices/lab_pin.sym} 240 800 0 0 {name=l158 lab=lk}
+C {devices/lab_pin.sym} 280 770 0 1 {name=l159 lab=t1_7}
+C {devices/lab_pin.sym} 280 800 0 1 {name=l160 lab=vdd}
+T {T1, unit 8 of 8 in series, twice T2} 200 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=M50 W=10 L=3.9 nf=1 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 770 0 1 {name=l161 lab=vss}
+C {devices/lab_pin.sym} 500 800 0 0 {name=l162 lab=lk}
+C {devices/lab_pin.sym} 540 830 0 1 {name=l163 lab=vss}
+C {devices/lab_pin.sym} 540 800 0 1 {name=l164 lab=vss}
+T {Cleak 0.6 pF, sized for the start-up time} 460 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 800 0 0 {name=M51 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 770 0 1 {name=l165 lab=park_n}
+C {devices/lab_pin.sym} 760 800 0 0 {name=l166 lab=park}
+C {devices/lab_pin.sym} 800 830 0 1 {name=l167 lab=vss}
+C {devices/lab_pin.sym} 800 800 0 1 {name=l168 lab=vss}
+T {park inverter, long for low power-down leakage} 720 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 800 0 0 {name=M52 W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 830 0 1 {name=l169 lab=park_n}
+C {devices/lab_pin.sym} 1020 800 0 0 {name=l170 lab=park}
+C {devices/lab_pin.sym} 1060 770 0 1 {name=l171 lab=vdd}
+C {devices/lab_pin.sym} 1060 800 0 1 {name=l172 lab=vdd}
+T {park inverter, long for low power-down leakage} 980 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=M53 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 770 0 1 {name=l173 lab=in}
+C {devices/lab_pin.sym} 1280 800 0 0 {name=l174 lab=park}
+C {devices/lab_pin.sym} 1320 830 0 1 {name=l175 lab=vgnd}
+C {devices/lab_pin.sym} 1320 800 0 1 {name=l176 lab=vss}
+T {in switch, minimum for low charge injection} 1240 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 800 0 0 {name=M54 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 830 0 1 {name=l177 lab=in}
+C {devices/lab_pin.sym} 1540 800 0 0 {name=l178 lab=park_n}
+C {devices/lab_pin.sym} 1580 770 0 1 {name=l179 lab=vgnd}
+C {devices/lab_pin.sym} 1580 800 0 1 {name=l180 lab=vdd}
+T {in switch, cancels the M53 overlap charge} 1500 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 800 0 0 {name=M55 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1840 770 0 1 {name=l181 lab=out}
+C {devices/lab_pin.sym} 1800 800 0 0 {name=l182 lab=park}
+C {devices/lab_pin.sym} 1840 830 0 1 {name=l183 lab=vfbk}
+C {devices/lab_pin.sym} 1840 800 0 1 {name=l184 lab=vss}
+T {out switch, low vt since out sits at 1.1 V} 1760 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M56 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 990 0 1 {name=l185 lab=out}
+C {devices/lab_pin.sym} -20 960 0 0 {name=l186 lab=park_n}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l187 lab=vfbk}
+C {devices/lab_pin.sym} 20 960 0 1 {name=l188 lab=vdd}
+T {out switch, pmos half} -60 1005 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 960 0 0 {name=M57 W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 280 930 0 1 {name=l189 lab=lk}
+C {devices/lab_pin.sym} 240 960 0 0 {name=l190 lab=park}
+C {devices/lab_pin.sym} 280 990 0 1 {name=l191 lab=vpre}
+C {devices/lab_pin.sym} 280 960 0 1 {name=l192 lab=vss}
+T {lk switch, low vt since lk sits near 1.1 V} 200 1005 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 960 0 0 {name=M59 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 930 0 1 {name=l193 lab=lk}
+C {devices/lab_pin.sym} 500 960 0 0 {name=l194 lab=park_n}
+C {devices/lab_pin.sym} 540 990 0 1 {name=l195 lab=lk}
+C {devices/lab_pin.sym} 540 960 0 1 {name=l196 lab=vss}
+T {half-size dummy for the M57 charge} 460 1005 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 960 0 0 {name=M58 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 990 0 1 {name=l197 lab=lk}
+C {devices/lab_pin.sym} 760 960 0 0 {name=l198 lab=park_n}
+C {devices/lab_pin.sym} 800 930 0 1 {name=l199 lab=vpre}
+C {devices/lab_pin.sym} 800 960 0 1 {name=l200 lab=vdd}
+T {lk switch, long pmos for low off leakage at ff} 720 1005 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1040 960 0 0 {name=Cw_in m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1040 930 0 1 {name=l201 lab=in}
+C {devices/lab_pin.sym} 1040 990 0 1 {name=l202 lab=vss}
+T {wire load estimate} 980 1005 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 960 0 0 {name=Cw_out m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1300 930 0 1 {name=l203 lab=out}
+C {devices/lab_pin.sym} 1300 990 0 1 {name=l204 lab=vss}
+T {wire load estimate} 1240 1005 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1560 960 0 0 {name=Cw_lk m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1560 930 0 1 {name=l205 lab=lk}
+C {devices/lab_pin.sym} 1560 990 0 1 {name=l206 lab=vss}
+T {wire load estimate} 1500 1005 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1820 960 0 0 {name=Cw_fold_in m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1820 930 0 1 {name=l207 lab=fold_in}
+C {devices/lab_pin.sym} 1820 990 0 1 {name=l208 lab=vss}
+T {wire load estimate} 1760 1005 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1120 0 0 {name=Cw_fold_ref m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 1090 0 1 {name=l209 lab=fold_ref}
+C {devices/lab_pin.sym} 0 1150 0 1 {name=l210 lab=vss}
+T {wire load estimate} -60 1165 0 0 0.2 0.2 {}
