@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] .. scripts tot.tcl]
 set directory $env(SIGNOFF_DIR)
 set level [expr {$env(SIGNOFF_VDD) / 2.0}]
 
-set settled_pulse [tot::measure [waveform::read [file join $directory settled.dat]] 50e-6 $level 2.6e-6]
+set settled_pulse [tot::measure [waveform::read [file join $directory settled.dat]] 50e-6 $level 10e-6]
 if {$settled_pulse eq ""} {
     error "the settled hit gave no ToT"
 }
@@ -22,9 +22,26 @@ set rows [tot::read_manifest [file join $directory manifest.txt]]
 if {[llength $rows] != 20} {
     error "expected 20 hits from 2.5 to 12 us, found [llength $rows]"
 }
+# the logic counts a rising disc edge once it is armed, 2.5 us after enable: a rising edge between
+# arming and the hit would be an extra count, and disc high at the hit would merge with it, so
+# either makes that hit read as missing
+set armed 2.6e-6
 foreach row $rows {
     lassign $row delay hit_time lk_release file
-    set pulse [tot::measure [waveform::read [file join $directory $file]] $hit_time $level 2.6e-6]
+    set table [waveform::read [file join $directory $file]]
+    set early {}
+    foreach rise [waveform::crossings [dict get $table time] [dict get $table disc] $level rise] {
+        if {$rise > $armed && $rise < $hit_time} {
+            lappend early $rise
+        }
+    }
+    if {$early ne ""} {
+        puts "note: [format %.1f [expr {$delay * 1e6}]] us: disc rose at [format %.3g [lindex $early 0]] s, before the hit"
+        set pulse {}
+    } elseif {[catch {tot::measure $table $hit_time $level [expr {$hit_time - 50e-9}]} pulse]} {
+        puts "note: [format %.1f [expr {$delay * 1e6}]] us: $pulse"
+        set pulse {}
+    }
     lappend delays $delay
     lappend tots [expr {$pulse eq "" ? "" : [dict get $pulse tot]}]
 }

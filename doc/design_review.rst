@@ -4,8 +4,8 @@ Design review
 The plan of the channel was reviewed before design work by reviewers who were given only the
 specification and the plan. They worked concrete cases by hand and on small behavioural models,
 without circuit simulation. A second reading of the plan added cases 11 to 13. Each case below
-held for the plan as written, and the plan was changed before the circuits were drawn. The last
-column names the bench or test that now covers the case.
+held for the plan as written and was fixed in the plan or in the first circuits. The last column
+names the bench or test that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +29,9 @@ column names the bench or test that now covers the case.
        (about 1.7 ke- of a 10 ke- hit), and the MIM corners alone move Cf from 9.1 to 13.4 fF.
        Peak over charge fell to 9.1 to 9.9 mV/ke- at ss.
      - high
-     - Gain is the least-squares slope of peak against charge over 4 to 25 ke-. The OTA's open-loop
-       gain is held near 135 so that q/(Cf + C_in/A0) stays in range at both capacitor corners.
+     - Gain is the least-squares slope of peak against charge over 4 to 25 ke-. The plan held the
+       OTA's open-loop gain near 135. The circuit showed that this leaves ss near 9 mV/ke-, so the OTA
+       is a full folded cascode with an open-loop gain near 6800 (see Design failures).
      - gain bench at every corner
    * - 3
      - ENC referred to q/Cf understated the noise. Referred to the gain that the threshold sees, it
@@ -58,7 +59,8 @@ column names the bench or test that now covers the case.
    * - 6
      - With Cleak 3 pF the ready time at ff 70 C with 1 nA came within 10% of the 10 us limit.
      - medium
-     - Cleak is 2 pF.
+     - Cleak is 2 pF in the plan. The circuit uses 0.6 pF, because T2 runs at an I/gm near 44 mV
+       and the loop would settle too slowly with 2 pF (see Design failures).
      - startup bench at ff
    * - 7
      - Each hit moves lk by about 1.4 mV and shortens the following ToTs by 5% after 5 us. The
@@ -85,3 +87,25 @@ column names the bench or test that now covers the case.
      - low
      - disc has a few mV of hysteresis.
      - tot bench (jitter estimate)
+   * - 11
+     - The lowest Krummenacher tail code gave 8 nA, which a cleared register also selects. With 1 nA
+       of leakage the leakage loop's time constant came to 9 to 12 us, so the channel would be ready
+       12 to 15 us after enable. The budget covered only the default 12 nA.
+     - high
+     - The tail is 2 nA times (6 + code), that is 12, 14, 16 or 18 nA, with code 0 the default. The
+       replica current for vpre follows the code.
+     - tot_code3 and startup_code3 benches beside tot and startup, at every corner
+   * - 12
+     - rd_shift was not restricted to enable low. A hit ending during a readout would increment a word
+       holding shifted bits of other bins, and the state of the bins after a readout was undefined.
+     - high
+     - rd_shift is accepted only while enable is low and no count is pending. Zeros shift in, so a
+       full readout clears the bins, and the first accepted shift clears overflow.
+     - logic readout test: two bursts with two readouts, rd_shift ignored while enabled
+   * - 13
+     - A replica of T2 scaled 250 times at the same current density has about 25,000 um2 of gate,
+       about 50 pF on vpre, which cannot settle in the 2 us park window.
+     - high
+     - T2 and the replica are built from one unit PMOS (W 16 um, L 0.3 um): T2 is 16 units in series
+       and the replica 16 in parallel, 77 um2 each.
+     - startup bench at every corner

@@ -4,6 +4,63 @@ Design failures
 Each failure met while the first cut was built is listed with its cause and its fix. Figures are
 from the schematic at tt unless a corner is named.
 
+Amplifier and bias generator
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the open-loop gain near 135 (a short output device without cascode) the charge gain was
+       10.6 to 11 mV/ke- at tt and came near 9 mV/ke- at ss with the capacitors high.
+     - The Krummenacher pair discharges the input during the rise, which costs about 10% of the
+       slope, on top of the C_in/A0 loss. The short device also added 1/f noise and an offset that
+       moved with bias.
+     - A full folded cascode with A0 near 6800. The gain slope is 12.5 mV/ke- at tt and stays inside
+       10 to 16 at both capacitor corners. The plan's choice of A0 near 135 is not kept.
+   * - The OTA was dead at its operating point, with in at 0.5 V.
+     - A 0.42 um wide bias diode against 12.6 um wide folding sources gave a ratio error of 9 from
+       the narrow-width effect.
+     - Every mirror ratio is built from identical unit devices.
+   * - Bias lines took 1 to 2.5 us to settle after power-down.
+     - The PMOS bias line carried 1.5 pF at 200 nA.
+     - Small units (W 1 L 1, W 0.5 L 1) and boost legs. The lines settle in about 1 us.
+   * - Phase margin was 56 deg, with the feedback factor halved at 10 MHz.
+     - Large T3 and T4 devices coupled out into in through their shared tail.
+     - T3 and T4 units of W 0.42 um, L 3.4 um. The margin is 72 deg at tt.
+   * - The T1 stack delivered 1.2 nA in place of 7.3 nA at the park release, and lk sagged 3 mV
+       afterwards.
+     - The inner nodes of the series stacks recover slowly from the 0.7 V swing of lk in power-down,
+       about 3 us for T1 and 5 to 10 us for the 16-unit T2.
+     - Narrower units (W 16 um, L 0.3 um) and a smaller Cleak.
+   * - With Cleak at 2 pF the leakage loop settled too slowly for the 10 us start-up.
+     - T2 runs with I/gm near 44 mV rather than n UT, so the loop time constant grows in proportion.
+     - Cleak is a 0.6 pF MOS capacitor, 0.97 pF on lk in all. The plan's choice of 2 pF is not kept.
+   * - lk lagged vpre by 5 to 30 mV at the park release.
+     - At 1.1 V the transmission gate on lk was nearly off from body effect.
+     - A low-Vt NMOS switch (W 4 um) with a half-size dummy, beside a PMOS of L 0.5 um.
+   * - Power-down current reached 55 nA at ff and 70 C.
+     - Inverters and power-down clamps of L 0.15 um leaked 18 nA each. The lk switch PMOS at
+       L 0.15 um also leaked 0.2 nA into lk.
+     - L 0.5 um for these devices. Power-down current is 0.2 nA in the block test.
+   * - A matched helper replica for the boost left vpre 6 mV high at the park release.
+     - The helper's error added to the replica's.
+     - A plain 2 uA sink on vpre during boost, so that vpre approaches its target from below.
+   * - The vbn_dac line gave 19 nA in place of 25 nA.
+     - A W 1.25 um leg fell into another model bin.
+     - W 1 um, L 0.87 um, which gives 24.9 nA.
+   * - The OTA mirror had 30 mV of saturation margin.
+     - The vbn_casc diode was too short.
+     - A longer vbn_casc diode at 80 nA.
+   * - disc fires for about 0.7 us just after the park release at tt.
+     - Opening the park switches injects charge that pulls out about 30 mV below its resting value.
+     - Not fixed in this cut. The pulse starts before the logic is armed and the logic counts only a
+       rising edge seen while armed, so it is not counted. Hits that arrive while it lasts are spoilt,
+       which the startup bench counts as not qualifying.
+
 Discriminator and trim
 ----------------------
 

@@ -2,8 +2,9 @@ namespace eval channel {
     # six hits in charge order, 20 us apart after the wake-up
     variable charges {5000 8000 11000 15000 19000 24000}
 
-    # ToT of those charges in 10 ns clocks on the typical curve
-    variable typical_counts {26 42 57 78 99 125}
+    # ToT of those charges in 10 ns clocks on the typical curve: the tot bench at tt on the
+    # schematic, 0 nA, interpolated between its 3 ke- steps
+    variable typical_counts {46 58 68 82 96 112}
 
     variable period_ns 10
     variable reset_ns 30
