@@ -10,7 +10,7 @@ CHANNEL_INPUTS := build/channel/stimulus.txt build/channel/hits.spice
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic logic-test scripts-test test corners $(BENCHES) clean
+.PHONY: all netlists logic logic-test scripts-test datasheet plots test corners $(BENCHES) clean
 
 all: netlists logic $(CHANNEL_INPUTS)
 	signoff sim signoff/cestot.toml channel --corner tt
@@ -53,6 +53,14 @@ corners: netlists logic $(CHANNEL_INPUTS)
 
 test: netlists logic $(CHANNEL_INPUTS) logic-test scripts-test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+datasheet:
+	tclsh scripts/datasheet.tcl build/signoff/cestot/spec/values.csv doc/datasheet.md
+
+plots:
+	@mkdir -p build/plots
+	tclsh scripts/plots.tcl build/signoff/cestot/spec build/plots
+	cp build/plots/tot_curve.png build/plots/channel_hit.png doc/
 
 clean:
 	rm -rf build

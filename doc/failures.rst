@@ -60,6 +60,18 @@ Amplifier and bias generator
      - Not fixed in this cut. The pulse starts before the logic is armed and the logic counts only a
        rising edge seen while armed, so it is not counted. Hits that arrive while it lasts are spoilt,
        which the startup bench counts as not qualifying.
+   * - 3 of 30 mismatch samples at tt locked up, with both folding nodes of the OTA near ground and
+       in near 0.65 V.
+     - The folding sources carried only 11 to 13% more than half the tail current. The two bias lines
+       come from single diodes, whose mismatch is larger than that margin, so a folding node could
+       collapse and the OTA stop.
+     - The folding sources carry 4.7 uA against 3.6 uA for each half of the tail (24 and 46 units).
+       An operating point of every one of the 30 samples now has its folding nodes near 1.4 V.
+   * - Unit arrays drawn with m= took one mismatch draw for the whole array.
+     - ngspice applies one mismatch draw to every copy that m= makes, which overstates the spread of
+       an array of units and understates its averaging.
+     - Arrays of units are xschem vector instances (for example M4[23:0]), one device and one draw
+       for each unit, as the layout will draw them.
 
 Discriminator and trim
 ----------------------
@@ -90,6 +102,52 @@ Discriminator and trim
    * - Power-down current decayed slowly, 15 nA on average.
      - vbn_dac floated in power-down in the block test.
      - bias_gen clamps vbn_dac to vss while pd is high.
+
+Noise
+-----
+
+The specification's ENC limit of 180 e- rms is not met. Three attempts were made on the first cut,
+each measured with block decks at tt, ss and ff and with a copy of the noise bench. Every attempt
+held the gain, phase margin, ToT, start-up, baseline and power-down figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 48 12 12 12
+
+   * - Attempt
+     - Change
+     - ENC tt
+     - ENC ss
+     - ENC ff
+   * - first cut
+     - folding sources and tail of L 1 um units, pair 2.6 uA a side
+     - 254
+     - 239
+     - 282
+   * - 1
+     - folding sources, tail and their bias diodes at L 3 um, pair 3.5 uA a side, long OTA mirror,
+       larger output load
+     - 223
+     - 211
+     - 248
+   * - 2
+     - low-Vt input pair, whose 1/f noise in the kit's model is far lower
+     - 202
+     - 191
+     - 227
+   * - 3
+     - input pair at L 0.25 um for a smaller C_in, pair 4 uA a side
+     - 191
+     - 181
+     - 215
+
+The ENC figures are from the copy of the noise bench, in e- rms on the schematic. Attempt 3 is kept,
+with the folding margin of the amplifier table on top of it, which brings the pair to 3.6 uA a side.
+The whole signoff run then gives 194.5, 184.7 and 215.4 e- rms at tt, ss and ff. The Krummenacher side alone gives about 130 e- at tt (the I_K tail 80, the T1 stack 67, T3 48
+and T4 2 x 39). This is shot noise in weak inversion and does not change with I_K or with the sizes
+tried, and the input pair adds about 60 e- from each device. Filters on the tail and folding-source
+bias lines were tried at tt and gained about 11 e-, but left the lines up to 0.17 V from their
+working value at the ss park release, so none is kept.
 
 Benches and measurement
 -----------------------

@@ -1,4 +1,4 @@
-# writes the datasheet's results table from the values of a whole signoff run
+# writes doc/datasheet.md from the values that a whole signoff run leaves in its spec folder
 package require csv
 
 lassign $argv values_path output_path
@@ -42,6 +42,16 @@ foreach row $rows {
 }
 
 set out [open $output_path w]
+puts $out "# cestot datasheet
+
+This file is written by scripts/datasheet.tcl from the values of \`signoff run signoff/cestot.toml\`
+(build/signoff/cestot/spec/values.csv). Every figure comes from the schematic netlists that xschem
+writes, simulated in ngspice 45 with the kit's models. The corners are tt (1.8 V, 27 C), ss (1.7 V,
+0 C, resistors and capacitors high) and ff (1.9 V, 70 C, resistors and capacitors low). A column
+marked temp=70 holds a row that the specification takes at 70 C. The limits are in the
+specification and in signoff/cestot.toml, and unmet rows are listed with their reasons in
+signoff/pending.
+"
 puts $out "| row | [join $corners { | }] | unit | from |"
 puts $out "|---|[string repeat ---| [llength $corners]]---|---|"
 foreach row $rows {

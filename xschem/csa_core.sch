@@ -18,31 +18,31 @@ C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=vbn_casc}
 C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=vbn_krum}
 C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -400 520 0 0 {name=p14 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=10 L=0.5 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=10 L=0.25 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=fold_in}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {input, 2.6 uA near weak inversion for e_n, small for C_in} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=M2 W=10 L=0.5 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input, low vt for its low 1/f noise, 4 uA near weak inversion, short for a small C_in} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 0 0 0 {name=M2 W=10 L=0.25 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 -30 0 1 {name=l5 lab=fold_ref}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l6 lab=vgnd}
 C {devices/lab_pin.sym} 280 30 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l8 lab=vss}
 T {reference side, same as M1} 200 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M3 W=0.5 L=1 nf=1 mult=34 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M3[45:0] W=0.5 L=3 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 1 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l10 lab=vbn_tail}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
-T {tail 5.4 uA, 34 units of the bias diode} 460 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=M4 W=0.5 L=1 nf=1 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {tail 7.2 uA, 46 units of the bias diode, long for low noise on the tail node} 460 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=M4[23:0] W=0.5 L=3 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l13 lab=fold_in}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l14 lab=vbp_src}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
-T {folding source 3.1 uA, 16 units of the bias diode} 720 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=M5 W=0.5 L=1 nf=1 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {folding source 4.7 uA, 24 units, a third above half the tail so a folding node cannot collapse under mismatch} 720 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=M5[23:0] W=0.5 L=3 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l17 lab=fold_ref}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 lab=vbp_src}
 C {devices/lab_pin.sym} 1060 -30 0 1 {name=l19 lab=vdd}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 1320 30 0 1 {name=l21 lab=out}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 lab=vbp_casc}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l23 lab=fold_in}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l24 lab=vdd}
-T {cascode 0.55 uA, short for a high folding pole} 1240 45 0 0 0.2 0.2 {}
+T {cascode 1.1 uA, short for a high folding pole} 1240 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=M7 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 30 0 1 {name=l25 lab=mirror}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=l26 lab=vbp_casc}
@@ -72,13 +72,13 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=l34 lab=vbn_casc}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l35 lab=out_low}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l36 lab=vss}
 T {output cascode, same as M8} -60 205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 160 0 0 {name=M9 W=0.6 L=2.4 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 160 0 0 {name=M9 W=0.42 L=5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 130 0 1 {name=l37 lab=mirror_low}
 C {devices/lab_pin.sym} 240 160 0 0 {name=l38 lab=mirror}
 C {devices/lab_pin.sym} 280 190 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 280 160 0 1 {name=l40 lab=vss}
 T {mirror, narrow and long for low gm and 1/f noise} 200 205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 160 0 0 {name=M10 W=0.6 L=2.4 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 160 0 0 {name=M10 W=0.42 L=5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 130 0 1 {name=l41 lab=out_low}
 C {devices/lab_pin.sym} 500 160 0 0 {name=l42 lab=mirror}
 C {devices/lab_pin.sym} 540 190 0 1 {name=l43 lab=vss}
@@ -88,10 +88,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 780 160 0 0 {name=C1 model=cap_mim_m3_1 W=2.21
 C {devices/lab_pin.sym} 780 130 0 1 {name=l45 lab=in}
 C {devices/lab_pin.sym} 780 190 0 1 {name=l46 lab=out}
 T {Cf 11.11 fF} 720 205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 160 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 160 0 0 {name=C2 model=cap_mim_m3_1 W=5.9 L=5.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 130 0 1 {name=l47 lab=out}
 C {devices/lab_pin.sym} 1040 190 0 1 {name=l48 lab=vss}
-T {load, loop crossover near 5 MHz} 980 205 0 0 0.2 0.2 {}
+T {load, keeps the crossover near 5 MHz at the higher pair current} 980 205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 160 0 0 {name=M11 W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l49 lab=lk}
 C {devices/lab_pin.sym} 1280 160 0 0 {name=l50 lab=out}
@@ -261,7 +261,7 @@ C {devices/lab_pin.sym} 240 800 0 0 {name=l158 lab=lk}
 C {devices/lab_pin.sym} 280 770 0 1 {name=l159 lab=t1_7}
 C {devices/lab_pin.sym} 280 800 0 1 {name=l160 lab=vdd}
 T {T1, unit 8 of 8 in series, twice T2} 200 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=M50 W=10 L=3.9 nf=1 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=M50[1:0] W=10 L=3.9 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 770 0 1 {name=l161 lab=vss}
 C {devices/lab_pin.sym} 500 800 0 0 {name=l162 lab=lk}
 C {devices/lab_pin.sym} 540 830 0 1 {name=l163 lab=vss}

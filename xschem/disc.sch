@@ -14,7 +14,7 @@ C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=pd}
 C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -400 -80 0 0 {name=p9 lab=vss}
 T {tail and bias} -60 -70 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mtail W=1 L=2 nf=1 mult=22 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mtail[21:0] W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=tail}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn_disc}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 1780 440 0 0 {name=l50 lab=trim_n}
 C {devices/lab_pin.sym} 1820 410 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 1820 440 0 1 {name=l52 lab=vdd}
 T {L=3 sets its switching point near the stage 1 balance, small gate keeps trim_n light} 1910 428 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 660 0 0 {name=Msink W=1 L=2 nf=1 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 660 0 0 {name=Msink[2:0] W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=l53 lab=stage2}
 C {devices/lab_pin.sym} 1780 660 0 0 {name=l54 lab=vbn_disc}
 C {devices/lab_pin.sym} 1820 690 0 1 {name=l55 lab=vss}
