@@ -1,6 +1,5 @@
-# loop gain of the amplifier by double injection (voltage and current) at the gates on in,
-# in a copy of the netlist that signoff supplies, so the loop is broken in the very devices it judges
 source [file join [file dirname [info script]] .. scripts loop_gain.tcl]
+source [file join [file dirname [info script]] .. scripts ngspice.tcl]
 set root [pwd]
 set directory $env(SIGNOFF_DIR)
 
@@ -8,7 +7,8 @@ set channel [open $env(SIGNOFF_NETLIST)]
 set netlist [read $channel]
 close $channel
 
-# break every gate on in inside csa_core
+# the loop is broken at every gate on in, inside a copy of the netlist that signoff supplies, so
+# that the loop gain is that of the very devices it judges
 set lines {}
 set inside 0
 set broken 0
@@ -55,19 +55,7 @@ set num_threads=1
 .end"
 close $deck
 
-# the kit's models expect ngspice's hsa compatibility mode
-set channel [open [file join $directory .spiceinit] w]
-puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-close $channel
-
-cd $directory
-if {[catch {exec ngspice -b stability.sp > stability.log 2>@1} message]} {
-    puts "ngspice failed: $message"
-    exit 1
-}
-set channel [open [file join $directory stability.log]]
-set log [read $channel]
-close $channel
+set log [ngspice::run $directory stability.sp]
 if {[catch {loop_gain::figures $log} figures]} {
     puts "stability.log: $figures"
     exit 1

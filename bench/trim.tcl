@@ -1,11 +1,10 @@
-# threshold of one mismatch sample before and after trim: the gain from two hits, then vth
-# ramped slowly past the resting output at the mid-scale code and at each step of a successive
-# approximation, all in one ngspice run so that the sample keeps its mismatch draw
+source [file join [file dirname [info script]] .. scripts ngspice.tcl]
 set root [pwd]
 set directory $env(SIGNOFF_DIR)
 set vth_nominal 1.084
 set target 1.100
 
+# the whole search runs in one ngspice run, so that the sample keeps its mismatch draw
 set deck [open [file join $directory trim.sp] w]
 puts $deck "trim: threshold of one sample before and after trim
 .include $env(SIGNOFF_HEADER)
@@ -102,19 +101,7 @@ end
 .end"
 close $deck
 
-# the kit's models expect ngspice's hsa compatibility mode
-set channel [open [file join $directory .spiceinit] w]
-puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-close $channel
-
-cd $directory
-if {[catch {exec ngspice -b trim.sp > trim.log 2>@1} message]} {
-    puts "ngspice failed: $message"
-    exit 1
-}
-set channel [open trim.log]
-set log [read $channel]
-close $channel
+set log [ngspice::run $directory trim.sp]
 
 if {![regexp {sample_gain (\S+)} $log -> gain] || ![string is double -strict $gain] || $gain <= 0} {
     puts "trim.log has no gain"
