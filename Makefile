@@ -14,6 +14,7 @@ export TMPDIR := /tmp
 
 all: netlists logic $(CHANNEL_INPUTS)
 	signoff sim signoff/cestot.toml channel --corner tt
+	@grep -h '^note: bins' build/signoff/cestot.sim.channel/spec/channel/tt/post.log
 
 netlists: $(NETLISTS)
 
