@@ -31,7 +31,7 @@ names the bench or test that now covers the case.
      - high
      - Gain is the least-squares slope of peak against charge over 4 to 25 ke-. The plan held the
        OTA's open-loop gain near 135. The circuit showed that this leaves ss near 9 mV/ke-, so the OTA
-       is a full folded cascode with an open-loop gain near 6800 (see Design failures).
+       is a full folded cascode with an open-loop gain of several thousand (see Design failures).
      - gain bench at every corner
    * - 3
      - ENC referred to q/Cf understated the noise. Referred to the gain that the threshold sees, it

@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure met while the first cut was built is listed with its cause and its fix. Figures are
-from the schematic at tt unless a corner is named.
+from the schematic at tt unless a corner is named. They come from the block test decks that were run
+while each block was sized, except where a figure is said to come from the signoff run of the whole
+channel.
 
 Amplifier and bias generator
 ----------------------------
@@ -19,8 +21,9 @@ Amplifier and bias generator
      - The Krummenacher pair discharges the input during the rise, which costs about 10% of the
        slope, on top of the C_in/A0 loss. The short device also added 1/f noise and an offset that
        moved with bias.
-     - A full folded cascode with A0 near 6800. The gain slope is 12.5 mV/ke- at tt and stays inside
-       10 to 16 at both capacitor corners. The plan's choice of A0 near 135 is not kept.
+     - A full folded cascode, whose open-loop gain was 6800 at tt in the block test. The signoff run
+       gives a gain slope of 12.7 mV/ke- at tt, 10.7 at ss and 15.0 at ff. The plan's choice of A0
+       near 135 is not kept.
    * - The OTA was dead at its operating point, with in at 0.5 V.
      - A 0.42 um wide bias diode against 12.6 um wide folding sources gave a ratio error of 9 from
        the narrow-width effect.
@@ -30,7 +33,7 @@ Amplifier and bias generator
      - Small units (W 1 L 1, W 0.5 L 1) and boost legs. The lines settle in about 1 us.
    * - Phase margin was 56 deg, with the feedback factor halved at 10 MHz.
      - Large T3 and T4 devices coupled out into in through their shared tail.
-     - T3 and T4 units of W 0.42 um, L 3.4 um. The margin is 72 deg at tt.
+     - T3 and T4 units of W 0.42 um, L 3.4 um. The signoff run gives 72 deg at tt.
    * - The T1 stack delivered 1.2 nA in place of 7.3 nA at the park release, and lk sagged 3 mV
        afterwards.
      - The inner nodes of the series stacks recover slowly from the 0.7 V swing of lk in power-down,
@@ -66,7 +69,8 @@ Amplifier and bias generator
        come from single diodes, whose mismatch is larger than that margin, so a folding node could
        collapse and the OTA stop.
      - The folding sources carry 4.7 uA against 3.6 uA for each half of the tail (24 and 46 units).
-       An operating point of every one of the 30 samples now has its folding nodes near 1.4 V.
+       An operating point of every one of the 30 samples now has its folding nodes near 1.4 V, and
+       the trim bench of the signoff run gives 55 e- rms after trim over the same 30 samples.
    * - Unit arrays drawn with m= took one mismatch draw for the whole array.
      - ngspice applies one mismatch draw to every copy that m= makes, which overstates the spread of
        an array of units and understates its averaging.
