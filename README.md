@@ -11,7 +11,7 @@ scaled replica while the bias lines settle under a timed boost.
  sensor            csa_core                           disc                 cestot_logic
  145 fF || leak ─in─┬─[folded-cascode OTA]──out──────[stage 1][stage 2]──disc──> ToT counter
  hit                │ Cf 11.11 fF in→out               ^ vth   ^ trim_dac        16 thresholds
- injector 7.32 fF ──┤ Krummenacher pair, Cleak 2 pF              4 bit            16 x 16-bit bins
+ injector 7.32 fF ──┤ Krummenacher pair, Cleak 0.6 pF            4 bit            16 x 16-bit bins
                     └ park switches (in, out, lk)                                 wake sequencer
  bias_gen: iref pd boost park krum[1:0] ──> bias lines, vpre (replica precharge of Cleak)
 ```
@@ -35,6 +35,27 @@ scaled replica while the bias lines settle under a timed boost.
 | overflow | output | digital | a ToT reached 1023 clocks since the last readout |
 | pd | output | digital | power-down state, for the system's reference |
 | vdd, vss | supply | | 1.8 V |
+
+## Registers
+
+The configuration register holds 166 bits and shifts in at cfg_din on each clock with cfg_shift
+high, only while enable is low. Reset clears it. The thresholds are ToT counts of the 100 MHz clock
+and must ascend: bin i counts T_i <= ToT < T_(i+1), bin 15 counts ToT >= T_15, and a ToT below T_0
+is dropped.
+
+| order shifted in | field | bits | meaning |
+|---|---|---|---|
+| first | T_0 to T_15 | 16 x 10, each msb first | bin thresholds |
+| then | trim | 4, msb first | threshold trim, stored offset so that a cleared field drives code 8 (mid-scale) |
+| last | krum | 2, msb first | Krummenacher tail, 2 nA x (6 + code), code 0 the default 12 nA |
+
+The bins are read out at rd_dout, bin 0 first and each bin msb first, one bit for each clock with
+rd_shift high. rd_dout holds the bit that the next shift moves out. Zeros shift in, so a full readout
+of 256 clocks clears the bins, and the first shift clears overflow.
+
+The wake sequence starts when enable rises: pd falls on the first clock, boost stays high for 150
+clocks and park for 200, and disc is ignored until 50 clocks after park falls. When enable falls the
+channel returns to power-down at once, and a ToT in progress is dropped.
 
 ## Results
 
