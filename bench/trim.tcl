@@ -22,8 +22,6 @@ xafe in tp vtp_lo vtp_hi vgnd vfbk vth iref pd boost park
 set num_threads=1
 let charges = vector(2)
 let peaks = vector(2)
-let codes = vector(6)
-let trips = vector(6)
 let k = 0
 let q = 0
 let code = 0
@@ -82,8 +80,6 @@ while step lt 6
     * vth just before disc rises; zero when disc is already high at the start
     let low = v(disc) lt 0.9
     let trip = vecmax(v(vth)*low)
-    let codes\[step\] = trial
-    let trips\[step\] = trip
     echo step \$&step code \$&trial trip \$&trip
 
     * a higher code lowers the vth at which disc fires
