@@ -1,6 +1,6 @@
 CORNER ?= tt
 LEAVES := csa_core bias_gen disc trim_dac injector
-BENCHES := gain stability noise baseline tot tot_code3 startup startup_code3 trim power channel
+BENCHES := gain stability noise baseline tot tot_code3 startup startup_code3 trim power injector channel
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
@@ -10,7 +10,10 @@ CHANNEL_INPUTS := build/channel/stimulus.txt build/channel/hits.spice
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic logic-test scripts-test datasheet plots test corners $(BENCHES) clean
+CROSSINGS := ff_low_supply ss_fast_passives ff_slow_passives
+CROSSING_BENCHES := gain power startup tot injector
+
+.PHONY: all netlists logic logic-test scripts-test datasheet plots test corners crossings $(BENCHES) clean
 
 all: netlists logic $(CHANNEL_INPUTS)
 	signoff sim signoff/cestot.toml channel --corner tt
@@ -51,6 +54,18 @@ $(BENCHES): netlists logic $(CHANNEL_INPUTS)
 corners: netlists logic $(CHANNEL_INPUTS)
 	for bench in $(BENCHES); do for corner in tt ss ff; do \
 	    signoff sim signoff/cestot.toml $$bench --corner $$corner || exit 1; done; done
+
+# each block's shortest bench once at each crossing; a bench's corners run in turn
+# because signoff sim keeps one folder a bench
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
+	@grep -h -v '^Not a sign-off' $^
+
+build/crossings/%.log: netlists logic $(CHANNEL_INPUTS)
+	@mkdir -p $(@D)
+	@rm -f $@
+	for corner in $(CROSSINGS); do \
+	    signoff sim bench/crossings.toml $* --corner $$corner >> $@.part 2>&1 || status=1; done; \
+	mv $@.part $@; exit $${status:-0}
 
 test: netlists logic $(CHANNEL_INPUTS) logic-test scripts-test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

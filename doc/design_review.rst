@@ -3,7 +3,8 @@ Design review
 
 The plan of the channel was reviewed before design work by reviewers who were given only the
 specification and the plan. They worked concrete cases by hand and on small behavioural models,
-without circuit simulation. A second reading of the plan added cases 11 to 13. Each case below
+without circuit simulation. A second reading of the plan added cases 11 to 13. Cases 14 and
+later were found on the first circuits, by reading their netlists and running short decks. Each case below
 held for the plan as written and was fixed in the plan or in the first circuits. The last column
 names the bench or test that now covers the case.
 
@@ -109,3 +110,20 @@ names the bench or test that now covers the case.
      - T2 and the replica are built from one unit PMOS (W 16 um, L 0.3 um): T2 is 16 units in series
        and the replica 16 in parallel, 77 um2 each.
      - startup bench at every corner
+   * - 17
+     - enable went straight into the configuration, wake and ToT flops. An enable edge near a clock
+       edge could leave pd, boost and park inconsistent for a cycle or drop a configuration bit.
+     - medium
+     - A two-flop synchroniser takes enable, and the wake sequence, the configuration register, the
+       ToT counter and the readout gate all use its output. pd falls on the third clock after enable.
+     - logic readout test, with enable raised and dropped at seven phases against the clock (from
+       0 to 9.99 ns after a rising edge). A zero-delay simulation cannot show metastability itself,
+       so the test checks the latency of 2 to 4 clocks and that pd, boost and park stay consistent
+       on every edge. The logic before the fix fails it.
+   * - 19
+     - The injector was never driven, because every bench parked it. Its capacitor was sized by the
+       symbol's area formula and came to 7.09 fF in the model at tt, 3.2% below 7.32 fF.
+     - medium
+     - The MIM is 1.76 um square, 7.30 fF at tt in the model with its edge term.
+     - injector bench at every corner: the 4 and 25 ke- test pulses against sensor hits of the same
+       charge in the same deck, within 3% of the step times the capacitance measured there

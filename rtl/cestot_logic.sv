@@ -27,6 +27,9 @@ module cestot_logic (
   logic [3:0]             trim_field;
   logic [1:0]             krum_field;
 
+  logic         enable_meta;
+  logic         enable_sync;
+
   logic [7:0]   wake_count;
   logic         armed;
   logic         counting;
@@ -54,13 +57,26 @@ module cestot_logic (
   assign trim_field = config_bits[5:2];
   assign krum_field = config_bits[1:0];
 
+  // enable synchroniser
+  // enable comes from the wearable's own clock domain, so every flop below
+  // sees it only through these two
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      enable_meta <= 1'b0;
+      enable_sync <= 1'b0;
+    end else begin
+      enable_meta <= enable;
+      enable_sync <= enable_meta;
+    end
+  end
+
   // configuration shift register
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       config_bits <= '0;
       trim        <= TRIM_MID;
       krum        <= '0;
-    end else if (!enable) begin
+    end else if (!enable_sync) begin
       if (cfg_shift)
         config_bits <= {config_bits[CONFIG_BITS-2:0], cfg_din};
       // the trim field is stored offset by mid-scale, so a cleared
@@ -78,7 +94,7 @@ module cestot_logic (
       park       <= 1'b1;
       boost      <= 1'b0;
       armed      <= 1'b0;
-    end else if (!enable) begin
+    end else if (!enable_sync) begin
       wake_count <= '0;
       pd         <= 1'b1;
       park       <= 1'b1;
@@ -94,7 +110,7 @@ module cestot_logic (
     end
   end
 
-  assign counting = enable && armed;
+  assign counting = enable_sync && armed;
 
   // disc synchroniser
   always_ff @(posedge clk or negedge rst_n) begin
@@ -153,7 +169,7 @@ module cestot_logic (
     end
   end
 
-  assign read_accept = rd_shift && !enable && !tot_active && !hit_valid;
+  assign read_accept = rd_shift && !enable_sync && !tot_active && !hit_valid;
   assign rd_dout = bin_bits[255];
   assign bin_base = 8'd255 - {bin_index, 4'd0};
   assign bin_selected = bin_bits[bin_base -: 16];

@@ -11,10 +11,10 @@ C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=in}
 C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
 T {test capacitor} -60 -220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Ctest model=cap_mim_m3_1 W=1.73 L=1.735 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Ctest model=cap_mim_m3_1 W=1.76 L=1.76 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=in}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=plate}
-T {7.32 fF by the symbol formula, 4 ke- for 87.5 mV, top plate c0 on in} 110 -12 0 0 0.2 0.2 {}
+T {7.32 fF at tt in the model with its edge term, 4 ke- for 87.5 mV, top plate c0 on in} 110 -12 0 0 0.2 0.2 {}
 T {plate switches} 840 -220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Mhigh W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l3 lab=vtp_hi}

@@ -123,6 +123,55 @@ module readout_tb;
         $display("  %s bin %0d read %0d expected %0d", name, i, readout[i], expected[i]);
   endtask
 
+  // enable raised at a phase against the clock, then dropped again
+  // returns 1 when the wake runs its full sequence with pd, boost and park consistent on every edge
+  task automatic wake_at_phase(input real phase, output logic consistent);
+    int n_rise;
+    int first_low;
+    int boost_width;
+    int park_width;
+    logic [3:0] trim_before;
+    logic [1:0] krum_before;
+
+    consistent  = 1'b1;
+    trim_before = trim;
+    krum_before = krum;
+    first_low   = -1;
+    boost_width = 0;
+    park_width  = 0;
+
+    @(posedge clk);
+    #(phase) enable = 1'b1;
+    for (int n = 1; n <= 260; n++) begin
+      @(posedge clk);
+      #1;
+      if (pd && (boost || !park))
+        consistent = 1'b0;
+      if (first_low < 0 && !pd)
+        first_low = n;
+      if (boost)
+        boost_width++;
+      if (!pd && park)
+        park_width++;
+    end
+    if (first_low < 2 || first_low > 4 || boost_width != 150 || park_width != 200)
+      consistent = 1'b0;
+
+    #(phase) enable = 1'b0;
+    for (int n = 1; n <= 5; n++) begin
+      @(posedge clk);
+      #1;
+      if (pd && (boost || !park))
+        consistent = 1'b0;
+    end
+    if (!pd || !park || boost || trim != trim_before || krum != krum_before)
+      consistent = 1'b0;
+    @(negedge clk);
+  endtask
+
+  real  phases [7] = '{0.0, 0.01, 2.5, 4.99, 5.0, 5.01, 9.99};
+  logic phase_consistent;
+  logic phases_consistent;
   int  pd_fall;
   int  boost_rise;
   int  boost_fall;
@@ -160,10 +209,21 @@ module readout_tb;
     @(negedge clk);
     $display("  wake pd falls at clock %0d, boost %0d to %0d, park falls at clock %0d",
              pd_fall, boost_rise, boost_fall, park_fall);
-    check("wake pd falls on the first clock", pd_fall == 1);
-    check("wake boost high for 150 clocks", boost_rise == 1 && boost_fall == 151);
-    check("wake park high for 200 clocks", park_fall == 201);
+    check("wake pd falls on the third clock, after the enable synchroniser", pd_fall == 3);
+    check("wake boost high for 150 clocks", boost_rise == 3 && boost_fall == 153);
+    check("wake park high for 200 clocks", park_fall == 203);
     sleep();
+
+    // enable edges at several phases against the clock
+    phases_consistent = 1'b1;
+    foreach (phases[i]) begin
+      wake_at_phase(phases[i], phase_consistent);
+      if (!phase_consistent) begin
+        $display("  wake with enable %0.2f ns after a rising clock edge is inconsistent", phases[i]);
+        phases_consistent = 1'b0;
+      end
+    end
+    check("wake consistent for enable at seven phases against the clock", phases_consistent);
 
     // burst 1 with hits in the blanking window
     clear_expected();
