@@ -53,9 +53,11 @@ The bins are read out at rd_dout, bin 0 first and each bin msb first, one bit fo
 rd_shift high. rd_dout holds the bit that the next shift moves out. Zeros shift in, so a full readout
 of 256 clocks clears the bins, and the first shift clears overflow.
 
-The wake sequence starts when enable rises: pd falls on the first clock, boost stays high for 150
-clocks and park for 200, and disc is ignored until 50 clocks after park falls. When enable falls the
-channel returns to power-down at once, and a ToT in progress is dropped.
+enable may change at any time against the clock. It passes a two-flop synchroniser, and the wake
+sequence, the configuration register, the ToT counter and the readout gate see only its output. The
+wake sequence starts when enable rises: pd falls on the third clock, boost stays high for 150 clocks
+from then and park for 200, and disc is ignored until 50 clocks after park falls. Two clocks after
+enable falls the channel returns to power-down, and a ToT in progress is dropped.
 
 ## Results
 
@@ -99,7 +101,8 @@ off. A run that ends SIGNOFF OPEN has every failing item on the pending list, wi
 |---|---|
 | `make` | builds the netlists and the logic, then runs the whole channel at typical: configure, wake, six hits, bins read out |
 | `make test` | builds everything from source, runs the script and logic tests, and `signoff run` on each configuration in signoff/ |
-| `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, trim, power, channel) |
+| `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, trim, power, injector, channel) |
 | `make corners` | every bench at tt, ss and ff |
+| `make crossings` | the shortest bench of each block at the three crossings outside CI, logged in build/crossings/ |
 
 The design is documented in doc/: the datasheet, the design review and the failures met.
