@@ -1,6 +1,6 @@
 CORNER ?= tt
 LEAVES := csa_core bias_gen disc trim_dac injector
-BENCHES := gain stability noise baseline tot tot_code3 startup startup_code3 trim power channel
+BENCHES := gain stability noise baseline tot tot_code3 startup startup_code3 startup_mismatch trim power channel
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem_home

@@ -48,7 +48,8 @@ names the bench or test that now covers the case.
      - high
      - vpre comes from a replica of T2 scaled 256 times at T2's current density while park is high.
        boost ends 0.5 us before park.
-     - startup bench at every corner, with lk against its target at the park release
+     - startup bench at every corner, with lk against its target at the park release, and the
+       startup_mismatch bench
    * - 5
      - trim and krum moved while the configuration register shifted, giving a spurious hit and a
        disturbed lk. boost was missing from the port lists.
@@ -78,9 +79,10 @@ names the bench or test that now covers the case.
      - The start-up bench put hits at 1 and 2 us, inside the park window where disc cannot fire, and
        a failed measure kept an earlier run's value.
      - medium
-     - Hits from 2.5 to 12 us at 0.5 us steps. A hit without a ToT never qualifies, and ready_us
-       reads 12.5 when none does.
-     - startup bench and the ready tests of the ToT script
+     - Hits from 2.5 to 12 us at 0.5 us steps, searched by bisection from the settled ToT of an
+       operating point. A hit without a ToT never qualifies, and ready_us reads 12.5 when the hit at
+       12 us does not.
+     - startup bench and the ready and search tests of the ToT script
    * - 10
      - The trailing edge crosses the threshold at about 0.1 mV/ns, so 1.4 mV of noise gives about
        13 ns rms of ToT jitter and can re-trigger a discriminator without hysteresis.
@@ -106,6 +108,7 @@ names the bench or test that now covers the case.
      - A replica of T2 scaled 250 times at the same current density has about 25,000 um2 of gate,
        about 50 pF on vpre, which cannot settle in the 2 us park window.
      - high
-     - T2 and the replica are built from one unit PMOS (W 16 um, L 0.3 um): T2 is 16 units in series
-       and the replica 16 in parallel, 77 um2 each.
-     - startup bench at every corner
+     - T2 and the replica are built from one unit PMOS (W 8 um, L 0.3 um): T2 is 16 units in series
+       and the replica 16 in parallel, 38 um2 each. The units were 16 um wide at first, and their
+       inner nodes settled too slowly after the release (see Design failures).
+     - startup bench at every corner, startup_mismatch bench over ten samples at tt and ss

@@ -58,11 +58,43 @@ Amplifier and bias generator
    * - The OTA mirror had 30 mV of saturation margin.
      - The vbn_casc diode was too short.
      - A longer vbn_casc diode at 80 nA.
-   * - disc fires for about 0.7 us just after the park release at tt.
-     - Opening the park switches injects charge that pulls out about 30 mV below its resting value.
-     - Not fixed in this cut. The pulse starts before the logic is armed and the logic counts only a
-       rising edge seen while armed, so it is not counted. Hits that arrive while it lasts are spoilt,
-       which the startup bench counts as not qualifying.
+   * - disc went high at the park release and stayed high until 3.07 us after enable at tt and
+       4.98 us at ss, past the logic's arming at 2.6 us, so every hit before 5 us at ss was spoilt
+       (startup bench of the signoff run, 1 nA).
+     - The charge of the park switches in csa_core moved out by only 2 mV. The replica in bias_gen
+       was switched off at its drains on the fast park edge. Its PMOS legs fell out of saturation and
+       coupled 16 mV into pbias, and its sink cascode, whose gate was iref, coupled 17 mV into nref.
+       vbn_krum sagged 7.6 mV, I_K fell for about 1 us, and out dipped 15 mV below the resting value
+       that sits only 3 to 4 mV above vth at 1 nA.
+     - The gates of the replica legs reach pbias through a switch that opens on park, and are pulled
+       to vdd afterwards. The drain switches of the replica open on a late park edge, starved from nref,
+       about 150 ns after the lk switch. The sink cascode takes its gate from a diode in the replica's
+       own leg. In block decks the release now moves nref by 0.9 mV and pbias by 0.9 mV, and disc stays
+       low at tt, ss and ff. The startup bench of the signoff run gives ready at 2.5 us at tt and
+       4.5 us at ss.
+   * - The first cascode diode of the replica sink, with the leg switch above it, left lk 35 mV high
+       at the park release in a block deck at tt.
+     - The NMOS leg switch at 1.06 V had too little gate drive, so the PMOS legs went into triode.
+     - The leg switch sits below the cascode diode, near 0.5 V.
+   * - After a precharge within 0.6 mV, the ToT 9 us after enable was still 2.4% long at tt, 5.8% at
+       ss and 1% short at ff (block decks, 1 nA).
+     - The inner nodes of the 16-unit T2 stack start from vdd and settle through the stack's own
+       4 nA, so lk sagged 1.7 mV after the release and recovered with the loop time constant.
+     - T1 and T2 units of W 8 um in place of 16 um, with the replica's units to match, and 26 sink
+       units in place of 27, which centres the 9 us error over the corners (-0.3% tt, +1.3% ss,
+       -2.1% ff in block decks).
+   * - Replica sink and diode units of W 2 um, L 2 um, tried for matching, left the ToT 9 us after
+       enable 40% short at tt and 60% short at ss (block decks).
+     - Four times the gate area on rep_ref at 120 nA could not settle within the park window.
+     - The units stay at W 1 um, L 1 um.
+   * - The precharge does not hold over mismatch. In ten samples at tt the ToT 9 us after enable is
+       0.6 to 6.8% off its settled value, two samples beyond 5% (startup_mismatch bench).
+     - lk at the park release is 5.6 mV rms off its settled value. The error is the sum of several
+       open-loop mirror errors of a few mV each: the replica's NMOS mirror, its PMOS copies of pbias,
+       the Krummenacher tail unit against its diode and the pbias legs of the vbn_krum diode. Making
+       any one of them four times larger in a block deck removed at most 3 mV of a 14.6 mV sample.
+     - Not fixed. A closed-loop precharge, or larger units for the tail and its diode with a longer
+       settling allowance, is left for the next cut.
    * - 3 of 30 mismatch samples at tt locked up, with both folding nodes of the OTA near ground and
        in near 0.65 V.
      - The folding sources carried only 11 to 13% more than half the tail current. The two bias lines
@@ -174,6 +206,11 @@ Benches and measurement
      - The ratio follows the injection current into the receiver, and the margin is taken relative
        to the phase at the lowest frequency. A transconductor into a low-impedance receiver is kept as
        a test, because it gives the wrong sign a loop gain of -10.9 in place of 9.09.
+   * - The startup bench cost about 10 core-minutes a corner.
+     - It simulated all 20 hit times, and its settled hit came from a 52 us run.
+     - The bench finds ready by bisection on the same grid, which takes settling to be monotonic and
+       checks the grid point after the result. The settled ToT comes from an operating point. It
+       simulates 5 to 7 hits, about 2 core-minutes a corner.
    * - Loop counters in the bench control scripts were lost after the first analysis.
      - ngspice keeps a vector made after an analysis in that analysis's plot, so the next analysis
        hides it.

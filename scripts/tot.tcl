@@ -147,3 +147,90 @@ proc tot::ready {times tots settled tolerance} {
     }
     return $ready
 }
+
+# earliest delay of an ascending grid whose hit lies within tolerance of settled, found by
+# bisection; evaluate is a command prefix that takes a delay and returns its ToT, or {} for a
+# spoilt hit. The search takes settling to be monotonic: once a hit qualifies, every later one
+# does. It checks that on the grid point after the result, and it fails when that point does not
+# qualify. The result is a dict of ready ({} when even the last point misses) and tots, the
+# ToT of every delay that it simulated.
+proc tot::search_ready {delays evaluate settled tolerance} {
+    if {![string is double -strict $settled] || $settled <= 0} {
+        error "the settled ToT is missing"
+    }
+    if {[llength $delays] == 0} {
+        error "the delay grid is empty"
+    }
+    set tots [dict create]
+    set qualifies [list apply {{delays evaluate settled tolerance tots_name index} {
+        upvar 1 $tots_name tots
+        set delay [lindex $delays $index]
+        if {![dict exists $tots $delay]} {
+            dict set tots $delay [{*}$evaluate $delay]
+        }
+        set value [dict get $tots $delay]
+        expr {[string is double -strict $value] && abs($value - $settled) <= $tolerance * $settled}
+    }} $delays $evaluate $settled $tolerance tots]
+
+    # the last point bounds the search
+    set last [expr {[llength $delays] - 1}]
+    if {![{*}$qualifies $last]} {
+        return [dict create ready {} tots $tots]
+    }
+
+    set low -1
+    set high $last
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$qualifies $middle]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+
+    # monotonic settling, checked where it costs one run
+    if {$high < $last && ![{*}$qualifies [expr {$high + 1}]]} {
+        error "settling is not monotonic: [lindex $delays $high] qualifies and\
+            [lindex $delays [expr {$high + 1}]] does not"
+    }
+    return [dict create ready [lindex $delays $high] tots $tots]
+}
+
+# ToT of a hit after wake-up, or {} when the hit is spoilt: the logic counts a rising disc edge
+# once it is armed, so a rise between arming and the hit is an extra count, and disc high at the
+# hit merges with it
+proc tot::wake_hit {table hit_time level armed} {
+    foreach rise [waveform::crossings [dict get $table time] [dict get $table disc] $level rise] {
+        if {$rise > $armed && $rise < $hit_time} {
+            return {}
+        }
+    }
+    if {[catch {measure $table $hit_time $level [expr {$hit_time - 50e-9}]} pulse] || $pulse eq ""} {
+        return {}
+    }
+    return [dict get $pulse tot]
+}
+
+# lk_settled or lk_release as printed by a start-up deck
+proc tot::read_level {log name} {
+    if {![regexp -line "^$name (\\S+)\$" $log -> value] || ![string is double -strict $value]
+            || [string match -nocase *nan* $value]} {
+        error "the log holds no $name"
+    }
+    return $value
+}
+
+# distance of a ToT from settled in percent; a spoilt hit ({}) counts as 100%
+proc tot::error_pct {value settled} {
+    if {![string is double -strict $settled] || $settled <= 0} {
+        error "the settled ToT is missing"
+    }
+    if {$value eq ""} {
+        return 100.0
+    }
+    if {![string is double -strict $value]} {
+        error "'$value' is no ToT"
+    }
+    return [expr {100.0 * abs($value - $settled) / $settled}]
+}

@@ -121,4 +121,131 @@ test measure-late-pulse "a pulse that rises long after the hit belongs to anothe
     tot::measure $table 0 0.9
 } -result {}
 
+# ToT for each delay of a grid, with a count of the runs that it stands for
+proc grid_tots {table delay} {
+    incr ::runs
+    dict get $table $delay
+}
+
+proc grid {count} {
+    set delays {}
+    for {set step 0} {$step < $count} {incr step} {
+        lappend delays [expr {2.5 + 0.5 * $step}]
+    }
+    return $delays
+}
+
+# ToT settling as 1 + 0.4 exp(-(delay - 2.5)/1.5) on the 20-point grid: within 5% from 6.0
+proc settling_table {} {
+    set table {}
+    foreach delay [grid 20] {
+        dict set table $delay [expr {1.0 + 0.4 * exp(-($delay - 2.5) / 1.5)}]
+    }
+    return $table
+}
+
+test search-ready "the search finds 6.0 on a settling curve in at most 7 runs" -setup {
+    set ::runs 0
+} -body {
+    set result [tot::search_ready [grid 20] [list grid_tots [settling_table]] 1.0 0.05]
+    list [dict get $result ready] [expr {$::runs <= 7}]
+} -result {6.0 1}
+
+test search-agrees "the search agrees with the full scan" -body {
+    set table [settling_table]
+    set full [tot::ready [grid 20] [lmap delay [grid 20] {dict get $table $delay}] 1.0 0.05]
+    expr {[dict get [tot::search_ready [grid 20] [list grid_tots $table] 1.0 0.05] ready] == $full}
+} -result 1
+
+test search-short "a ToT settling from below is found as well" -body {
+    set table {}
+    foreach delay [grid 20] {
+        dict set table $delay [expr {1.0 - 0.4 * exp(-($delay - 2.5) / 1.5)}]
+    }
+    dict get [tot::search_ready [grid 20] [list grid_tots $table] 1.0 0.05] ready
+} -result 6.0
+
+test search-first "a grid that qualifies throughout gives its first point" -body {
+    set table {}
+    foreach delay [grid 20] {
+        dict set table $delay 1.01
+    }
+    dict get [tot::search_ready [grid 20] [list grid_tots $table] 1.0 0.05] ready
+} -result 2.5
+
+test search-none "a last point that misses gives an empty result" -body {
+    set table {}
+    foreach delay [grid 20] {
+        dict set table $delay 1.2
+    }
+    dict get [tot::search_ready [grid 20] [list grid_tots $table] 1.0 0.05] ready
+} -result {}
+
+test search-spoilt "a spoilt hit counts as a miss" -body {
+    set table [settling_table]
+    foreach delay {2.5 3.0 3.5 4.0 4.5 5.0 5.5 6.0} {
+        dict set table $delay {}
+    }
+    dict get [tot::search_ready [grid 20] [list grid_tots $table] 1.0 0.05] ready
+} -result 6.5
+
+test search-not-monotonic "a miss just after the result fails" -body {
+    set table [settling_table]
+    dict set table 6.5 1.2
+    tot::search_ready [grid 20] [list grid_tots $table] 1.0 0.05
+} -returnCodes error -match glob -result {*not monotonic*}
+
+test search-no-settled "a missing settled ToT fails" -body {
+    tot::search_ready [grid 20] [list grid_tots [settling_table]] {} 0.05
+} -returnCodes error -match glob -result {*settled*}
+
+test wake-hit "a clean hit after wake-up gives its ToT" -setup {
+    set table [waveform::read [hit_table [makeFile {} hit.dat]]]
+} -body {
+    format %.3g [tot::wake_hit $table 1e-6 0.9 0.1e-6]
+} -result 1.89e-06
+
+test wake-hit-armed "a disc pulse after arming spoils the hit" -setup {
+    set table [waveform::read [hit_table [makeFile {} early.dat] 1]]
+} -body {
+    tot::wake_hit $table 1e-6 0.9 0.1e-6
+} -result {}
+
+test wake-hit-unarmed "a disc pulse before arming is ignored" -setup {
+    set table [waveform::read [hit_table [makeFile {} early.dat] 1]]
+} -body {
+    format %.3g [tot::wake_hit $table 1e-6 0.9 0.5e-6]
+} -result 1.89e-06
+
+test error-pct-sign "a ToT 4% long and one 4% short both give 4%" -body {
+    list [format %.3g [tot::error_pct 1.04 1.0]] [format %.3g [tot::error_pct 0.96 1.0]]
+} -result {4 4}
+
+test error-pct-double "a doubled ToT gives 100%" -body {
+    format %.3g [tot::error_pct 2.0e-6 1.0e-6]
+} -result 100
+
+test error-pct-spoilt "a spoilt hit gives 100%" -body {
+    tot::error_pct {} 1.0e-6
+} -result 100.0
+
+test error-pct-garbled "a garbled ToT fails" -body {
+    tot::error_pct 1.0x 1.0e-6
+} -returnCodes error -match glob -result {*no ToT*}
+
+test error-pct-no-settled "a missing settled ToT fails" -body {
+    tot::error_pct 1.0e-6 0
+} -returnCodes error -match glob -result {*settled*}
+
+test read-level "a printed level reads back" -body {
+    tot::read_level "lk_settled 1.1384e+00\nlk_release 1.1371e+00\n" lk_release
+} -result 1.1371e+00
+
+test read-level-garbled "a level that is no number fails" -body {
+    set channel [open [file join $cases garbled_levels.txt]]
+    set text [read $channel]
+    close $channel
+    tot::read_level $text lk_release
+} -returnCodes error -match glob -result {*no lk_release*}
+
 cleanupTests

@@ -73,13 +73,14 @@ reason.
 | baseline shift, 0 to 1 nA at 70 C | at most 10 mV | 5.9 mV | ss | met |
 | ToT INL, 4 to 25 ke- | at most 3% | 2.34% | ss | met |
 | ToT at 25 ke- | 0.6 to 2 us | 1.14 to 1.16 us | all | met |
-| enable to a settled 15 ke- hit, 1 nA | at most 10 us | 10.0 us (7.5 at tt) | ss | met |
+| enable to a settled 15 ke- hit, 1 nA | at most 10 us | 6.0 us (2.5 at tt, 4.5 at ss) | ff | met |
+| 15 ke- hit 9 us after enable against settled, 10 mismatch samples | at most 5% | 6.8% (5.9% at ss) | tt | unmet |
 | threshold spread after trim, 30 samples | at most 150 e- rms | 55 e- rms (319 before trim) | tt | met |
 | analog active power | at most 25 uW | 24.5 uW | tt | met |
 | power-down current (goal) | at most 50 nA | 4.6 nA | ff | met |
 | hits in their expected bins, whole channel | 0 errors | 0 | tt | met |
 | hits counted once in charge order, whole channel | 0 errors | 0 | all | met |
-| out minus vth at rest, 1 ke- | at least 12.6 mV | 4.4 mV | ff, 70 C | unmet |
+| out minus vth at rest, 1 ke- | at least 12.6 mV | 4.8 mV | ff, 70 C | unmet |
 
 The Verilog-A model, the bin bench around it, the reset test, the flow of the logic and the layout
 of the amplifier core are not built yet and stand on the pending list.
@@ -99,7 +100,7 @@ off. A run that ends SIGNOFF OPEN has every failing item on the pending list, wi
 |---|---|
 | `make` | builds the netlists and the logic, then runs the whole channel at typical: configure, wake, six hits, bins read out |
 | `make test` | builds everything from source, runs the script and logic tests, and `signoff run` on each configuration in signoff/ |
-| `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, trim, power, channel) |
+| `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, startup_mismatch, trim, power, channel) |
 | `make corners` | every bench at tt, ss and ff |
 
 The design is documented in doc/: the datasheet, the design review and the failures met.
