@@ -71,6 +71,8 @@ proc evaluate {delay} {
     return $tot
 }
 
+# bisection on the 0.5 us grid, which holds only while the ToT error shrinks monotonically with
+# the delay; the search checks the grid point after its result
 set delays {}
 for {set step 0} {$step < 20} {incr step} {
     lappend delays [expr {2.5e-6 + 0.5e-6 * $step}]

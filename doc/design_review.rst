@@ -60,8 +60,9 @@ names the bench or test that now covers the case.
    * - 6
      - With Cleak 3 pF the ready time at ff 70 C with 1 nA came within 10% of the 10 us limit.
      - medium
-     - Cleak is 2 pF in the plan. The circuit uses 0.6 pF, because T2 runs at an I/gm near 44 mV
-       and the loop would settle too slowly with 2 pF (see Design failures).
+     - Cleak is 2 pF in the plan. The circuit uses 0.3 pF, because the loop would settle too slowly
+       with 2 pF. The first cut had 0.6 pF with T2 in weak inversion, and T2 now runs in moderate
+       inversion (see Design failures).
      - startup bench at ff
    * - 7
      - Each hit moves lk by about 1.4 mV and shortens the following ToTs by 5% after 5 us. The
@@ -108,7 +109,8 @@ names the bench or test that now covers the case.
      - A replica of T2 scaled 250 times at the same current density has about 25,000 um2 of gate,
        about 50 pF on vpre, which cannot settle in the 2 us park window.
      - high
-     - T2 and the replica are built from one unit PMOS (W 8 um, L 0.3 um): T2 is 16 units in series
-       and the replica 16 in parallel, 38 um2 each. The units were 16 um wide at first, and their
-       inner nodes settled too slowly after the release (see Design failures).
+     - T2 and the replica are built from one unit PMOS (W 0.42 um, L 2 um): T2 is 16 units in series
+       and the replica 16 in parallel, 13 um2 each. Units of W 16 um, L 0.3 um came first, and their
+       inner nodes settled too slowly after the release and their precharge did not hold over
+       mismatch (see Design failures).
      - startup bench at every corner, startup_mismatch bench over ten samples at tt and ss

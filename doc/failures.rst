@@ -70,31 +70,40 @@ Amplifier and bias generator
        to vdd afterwards. The drain switches of the replica open on a late park edge, starved from nref,
        about 150 ns after the lk switch. The sink cascode takes its gate from a diode in the replica's
        own leg. In block decks the release now moves nref by 0.9 mV and pbias by 0.9 mV, and disc stays
-       low at tt, ss and ff. The startup bench of the signoff run gives ready at 2.5 us at tt and
-       4.5 us at ss.
+       low at tt, ss and ff. With the later stack units the startup bench gives ready at 5.0, 3.5
+       and 5.5 us at tt, ss and ff, and 2.5 us at every corner at tail code 3.
    * - The first cascode diode of the replica sink, with the leg switch above it, left lk 35 mV high
        at the park release in a block deck at tt.
      - The NMOS leg switch at 1.06 V had too little gate drive, so the PMOS legs went into triode.
      - The leg switch sits below the cascode diode, near 0.5 V.
    * - After a precharge within 0.6 mV, the ToT 9 us after enable was still 2.4% long at tt, 5.8% at
        ss and 1% short at ff (block decks, 1 nA).
-     - The inner nodes of the 16-unit T2 stack start from vdd and settle through the stack's own
-       4 nA, so lk sagged 1.7 mV after the release and recovered with the loop time constant.
-     - T1 and T2 units of W 8 um in place of 16 um, with the replica's units to match, and 26 sink
-       units in place of 27, which centres the 9 us error over the corners (-0.3% tt, +1.3% ss,
-       -2.1% ff in block decks).
+     - The inner nodes of the 16-unit T2 stack, of W 16 um units, start from vdd and settle through
+       the stack's own 4 nA, so lk sagged 1.7 mV after the release and recovered with the loop time
+       constant.
+     - Units of W 8 um with 26 sink units gave -0.3%, +1.3% and -2.1% (block decks). The units are
+       now narrow and long, as the next entries say, and their inner nodes are far smaller.
    * - Replica sink and diode units of W 2 um, L 2 um, tried for matching, left the ToT 9 us after
        enable 40% short at tt and 60% short at ss (block decks).
      - Four times the gate area on rep_ref at 120 nA could not settle within the park window.
      - The units stay at W 1 um, L 1 um.
-   * - The precharge does not hold over mismatch. In ten samples at tt the ToT 9 us after enable is
-       0.6 to 6.8% off its settled value, two samples beyond 5% (startup_mismatch bench).
-     - lk at the park release is 5.6 mV rms off its settled value. The error is the sum of several
+   * - With units of W 8 um the precharge did not hold over mismatch. Over ten samples the ToT 9 us
+       after enable was 0.65 to 6.8% off its settled value at tt and 0.75 to 5.9% at ss, three
+       samples beyond 5% (startup_mismatch bench).
+     - lk at the park release was 5.6 mV rms off its settled value. The error is the sum of several
        open-loop mirror errors of a few mV each: the replica's NMOS mirror, its PMOS copies of pbias,
        the Krummenacher tail unit against its diode and the pbias legs of the vbn_krum diode. Making
        any one of them four times larger in a block deck removed at most 3 mV of a 14.6 mV sample.
-     - Not fixed. A closed-loop precharge, or larger units for the tail and its diode with a longer
-       settling allowance, is left for the next cut.
+       With T2 in weak inversion each mV moved the T1 current by about 2.6%.
+     - T1, T2 and the replica are built from units of W 0.42 um, L 2 um, which run in moderate
+       inversion, and the sink has 24 units. A mV of lk moves the T1 current about a third as much,
+       and the stack nodes are small. Cleak is 0.3 pF (next entry). The
+       startup_mismatch bench gives 0.40 to 2.26% at tt and 0.51 to 1.62% at ss.
+   * - With Cleak at 0.15 pF one of ten samples at tt had disc high from 2.71 to 3.66 us after enable,
+       which spoilt its hit (startup_mismatch bench).
+     - That sample's OTA offset sent out 130 mV up at the park release. Its recovery moved lk, on the
+       smaller capacitor, far enough to pull out 5 mV below vth.
+     - Cleak of two units of W 10 um, L 1.8 um, 0.3 pF. The sample's hit is then within 1.4%.
    * - 3 of 30 mismatch samples at tt locked up, with both folding nodes of the OTA near ground and
        in near 0.65 V.
      - The folding sources carried only 11 to 13% more than half the tail current. The two bias lines

@@ -148,12 +148,11 @@ proc tot::ready {times tots settled tolerance} {
     return $ready
 }
 
-# earliest delay of an ascending grid whose hit lies within tolerance of settled, found by
-# bisection; evaluate is a command prefix that takes a delay and returns its ToT, or {} for a
-# spoilt hit. The search takes settling to be monotonic: once a hit qualifies, every later one
-# does. It checks that on the grid point after the result, and it fails when that point does not
-# qualify. The result is a dict of ready ({} when even the last point misses) and tots, the
-# ToT of every delay that it simulated.
+# earliest delay of an ascending grid from which every hit lies within tolerance of settled, by
+# bisection over evaluate, which returns a delay's ToT or {} for a spoilt hit; returns ready and
+# the tots it simulated
+# The bisection is exact only if settling is monotonic, so the point after the result is
+# simulated as well and a miss there fails the search.
 proc tot::search_ready {delays evaluate settled tolerance} {
     if {![string is double -strict $settled] || $settled <= 0} {
         error "the settled ToT is missing"

@@ -116,157 +116,157 @@ C {devices/lab_pin.sym} -20 320 0 0 {name=l62 lab=vbn_krum}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l64 lab=vss}
 T {I_K tail, one of the ten bias diode units} -60 365 0 0 0.2 0.2 {}
-T {The inner nodes of the stacks swing from vdd in power-down and settle after the release through the stack current alone, so the units are 8 um wide, and T1 keeps half the depth of T2.} 200 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 320 0 0 {name=M20 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Narrow long units put T1 and T2 in moderate inversion, for less T1 noise and a precharge error that moves the T1 current less, and keep the inner nodes of the stacks small. T1 keeps half the depth of T2.} 200 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 320 0 0 {name=M20 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 350 0 1 {name=l65 lab=t2_1}
 C {devices/lab_pin.sym} 500 320 0 0 {name=l66 lab=lk}
 C {devices/lab_pin.sym} 540 290 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 540 320 0 1 {name=l68 lab=vdd}
 T {T2, unit 1 of 16 in series, replica unit} 460 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 320 0 0 {name=M21 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 320 0 0 {name=M21 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 350 0 1 {name=l69 lab=t2_2}
 C {devices/lab_pin.sym} 760 320 0 0 {name=l70 lab=lk}
 C {devices/lab_pin.sym} 800 290 0 1 {name=l71 lab=t2_1}
 C {devices/lab_pin.sym} 800 320 0 1 {name=l72 lab=vdd}
 T {T2, unit 2 of 16 in series, replica unit} 720 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 320 0 0 {name=M22 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 320 0 0 {name=M22 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 350 0 1 {name=l73 lab=t2_3}
 C {devices/lab_pin.sym} 1020 320 0 0 {name=l74 lab=lk}
 C {devices/lab_pin.sym} 1060 290 0 1 {name=l75 lab=t2_2}
 C {devices/lab_pin.sym} 1060 320 0 1 {name=l76 lab=vdd}
 T {T2, unit 3 of 16 in series, replica unit} 980 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 320 0 0 {name=M23 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 320 0 0 {name=M23 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 350 0 1 {name=l77 lab=t2_4}
 C {devices/lab_pin.sym} 1280 320 0 0 {name=l78 lab=lk}
 C {devices/lab_pin.sym} 1320 290 0 1 {name=l79 lab=t2_3}
 C {devices/lab_pin.sym} 1320 320 0 1 {name=l80 lab=vdd}
 T {T2, unit 4 of 16 in series, replica unit} 1240 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 320 0 0 {name=M24 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 320 0 0 {name=M24 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 350 0 1 {name=l81 lab=t2_5}
 C {devices/lab_pin.sym} 1540 320 0 0 {name=l82 lab=lk}
 C {devices/lab_pin.sym} 1580 290 0 1 {name=l83 lab=t2_4}
 C {devices/lab_pin.sym} 1580 320 0 1 {name=l84 lab=vdd}
 T {T2, unit 5 of 16 in series, replica unit} 1500 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 320 0 0 {name=M25 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 320 0 0 {name=M25 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 350 0 1 {name=l85 lab=t2_6}
 C {devices/lab_pin.sym} 1800 320 0 0 {name=l86 lab=lk}
 C {devices/lab_pin.sym} 1840 290 0 1 {name=l87 lab=t2_5}
 C {devices/lab_pin.sym} 1840 320 0 1 {name=l88 lab=vdd}
 T {T2, unit 6 of 16 in series, replica unit} 1760 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M26 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M26 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l89 lab=t2_7}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l90 lab=lk}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l91 lab=t2_6}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l92 lab=vdd}
 T {T2, unit 7 of 16 in series, replica unit} -60 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 480 0 0 {name=M27 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 480 0 0 {name=M27 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 510 0 1 {name=l93 lab=t2_8}
 C {devices/lab_pin.sym} 240 480 0 0 {name=l94 lab=lk}
 C {devices/lab_pin.sym} 280 450 0 1 {name=l95 lab=t2_7}
 C {devices/lab_pin.sym} 280 480 0 1 {name=l96 lab=vdd}
 T {T2, unit 8 of 16 in series, replica unit} 200 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 480 0 0 {name=M28 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 480 0 0 {name=M28 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 510 0 1 {name=l97 lab=t2_9}
 C {devices/lab_pin.sym} 500 480 0 0 {name=l98 lab=lk}
 C {devices/lab_pin.sym} 540 450 0 1 {name=l99 lab=t2_8}
 C {devices/lab_pin.sym} 540 480 0 1 {name=l100 lab=vdd}
 T {T2, unit 9 of 16 in series, replica unit} 460 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 480 0 0 {name=M29 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 480 0 0 {name=M29 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 510 0 1 {name=l101 lab=t2_10}
 C {devices/lab_pin.sym} 760 480 0 0 {name=l102 lab=lk}
 C {devices/lab_pin.sym} 800 450 0 1 {name=l103 lab=t2_9}
 C {devices/lab_pin.sym} 800 480 0 1 {name=l104 lab=vdd}
 T {T2, unit 10 of 16 in series, replica unit} 720 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 480 0 0 {name=M30 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 480 0 0 {name=M30 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 510 0 1 {name=l105 lab=t2_11}
 C {devices/lab_pin.sym} 1020 480 0 0 {name=l106 lab=lk}
 C {devices/lab_pin.sym} 1060 450 0 1 {name=l107 lab=t2_10}
 C {devices/lab_pin.sym} 1060 480 0 1 {name=l108 lab=vdd}
 T {T2, unit 11 of 16 in series, replica unit} 980 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 480 0 0 {name=M31 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 480 0 0 {name=M31 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 510 0 1 {name=l109 lab=t2_12}
 C {devices/lab_pin.sym} 1280 480 0 0 {name=l110 lab=lk}
 C {devices/lab_pin.sym} 1320 450 0 1 {name=l111 lab=t2_11}
 C {devices/lab_pin.sym} 1320 480 0 1 {name=l112 lab=vdd}
 T {T2, unit 12 of 16 in series, replica unit} 1240 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 480 0 0 {name=M32 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 480 0 0 {name=M32 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 510 0 1 {name=l113 lab=t2_13}
 C {devices/lab_pin.sym} 1540 480 0 0 {name=l114 lab=lk}
 C {devices/lab_pin.sym} 1580 450 0 1 {name=l115 lab=t2_12}
 C {devices/lab_pin.sym} 1580 480 0 1 {name=l116 lab=vdd}
 T {T2, unit 13 of 16 in series, replica unit} 1500 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 480 0 0 {name=M33 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 480 0 0 {name=M33 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 510 0 1 {name=l117 lab=t2_14}
 C {devices/lab_pin.sym} 1800 480 0 0 {name=l118 lab=lk}
 C {devices/lab_pin.sym} 1840 450 0 1 {name=l119 lab=t2_13}
 C {devices/lab_pin.sym} 1840 480 0 1 {name=l120 lab=vdd}
 T {T2, unit 14 of 16 in series, replica unit} 1760 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=M34 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=M34 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l121 lab=t2_15}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l122 lab=lk}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l123 lab=t2_14}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l124 lab=vdd}
 T {T2, unit 15 of 16 in series, replica unit} -60 685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 640 0 0 {name=M35 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 640 0 0 {name=M35 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 670 0 1 {name=l125 lab=lk}
 C {devices/lab_pin.sym} 240 640 0 0 {name=l126 lab=lk}
 C {devices/lab_pin.sym} 280 610 0 1 {name=l127 lab=t2_15}
 C {devices/lab_pin.sym} 280 640 0 1 {name=l128 lab=vdd}
 T {T2, unit 16 of 16 in series, replica unit} 200 685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 640 0 0 {name=M40 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 640 0 0 {name=M40 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 670 0 1 {name=l129 lab=t1_1}
 C {devices/lab_pin.sym} 500 640 0 0 {name=l130 lab=lk}
 C {devices/lab_pin.sym} 540 610 0 1 {name=l131 lab=vdd}
 C {devices/lab_pin.sym} 540 640 0 1 {name=l132 lab=vdd}
 T {T1, unit 1 of 8 in series, twice T2} 460 685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 640 0 0 {name=M41 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 640 0 0 {name=M41 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 670 0 1 {name=l133 lab=t1_2}
 C {devices/lab_pin.sym} 760 640 0 0 {name=l134 lab=lk}
 C {devices/lab_pin.sym} 800 610 0 1 {name=l135 lab=t1_1}
 C {devices/lab_pin.sym} 800 640 0 1 {name=l136 lab=vdd}
 T {T1, unit 2 of 8 in series, twice T2} 720 685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 640 0 0 {name=M42 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 640 0 0 {name=M42 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 670 0 1 {name=l137 lab=t1_3}
 C {devices/lab_pin.sym} 1020 640 0 0 {name=l138 lab=lk}
 C {devices/lab_pin.sym} 1060 610 0 1 {name=l139 lab=t1_2}
 C {devices/lab_pin.sym} 1060 640 0 1 {name=l140 lab=vdd}
 T {T1, unit 3 of 8 in series, twice T2} 980 685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 640 0 0 {name=M43 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 640 0 0 {name=M43 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 670 0 1 {name=l141 lab=t1_4}
 C {devices/lab_pin.sym} 1280 640 0 0 {name=l142 lab=lk}
 C {devices/lab_pin.sym} 1320 610 0 1 {name=l143 lab=t1_3}
 C {devices/lab_pin.sym} 1320 640 0 1 {name=l144 lab=vdd}
 T {T1, unit 4 of 8 in series, twice T2} 1240 685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 640 0 0 {name=M44 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 640 0 0 {name=M44 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 670 0 1 {name=l145 lab=t1_5}
 C {devices/lab_pin.sym} 1540 640 0 0 {name=l146 lab=lk}
 C {devices/lab_pin.sym} 1580 610 0 1 {name=l147 lab=t1_4}
 C {devices/lab_pin.sym} 1580 640 0 1 {name=l148 lab=vdd}
 T {T1, unit 5 of 8 in series, twice T2} 1500 685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 640 0 0 {name=M45 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 640 0 0 {name=M45 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 670 0 1 {name=l149 lab=t1_6}
 C {devices/lab_pin.sym} 1800 640 0 0 {name=l150 lab=lk}
 C {devices/lab_pin.sym} 1840 610 0 1 {name=l151 lab=t1_5}
 C {devices/lab_pin.sym} 1840 640 0 1 {name=l152 lab=vdd}
 T {T1, unit 6 of 8 in series, twice T2} 1760 685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M46 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M46 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l153 lab=t1_7}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l154 lab=lk}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l155 lab=t1_6}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l156 lab=vdd}
 T {T1, unit 7 of 8 in series, twice T2} -60 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 800 0 0 {name=M47 W=8 L=0.3 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 800 0 0 {name=M47 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 830 0 1 {name=l157 lab=in}
 C {devices/lab_pin.sym} 240 800 0 0 {name=l158 lab=lk}
 C {devices/lab_pin.sym} 280 770 0 1 {name=l159 lab=t1_7}
 C {devices/lab_pin.sym} 280 800 0 1 {name=l160 lab=vdd}
 T {T1, unit 8 of 8 in series, twice T2} 200 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=M50[1:0] W=10 L=3.9 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=M50[1:0] W=10 L=1.8 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 770 0 1 {name=l161 lab=vss}
 C {devices/lab_pin.sym} 500 800 0 0 {name=l162 lab=lk}
 C {devices/lab_pin.sym} 540 830 0 1 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 540 800 0 1 {name=l164 lab=vss}
-T {Cleak 0.6 pF, sized for the start-up time} 460 845 0 0 0.2 0.2 {}
+T {Cleak 0.3 pF, for T2 in moderate inversion at a third of its weak-inversion gm; less lets the release transient of a sample with OTA offset pull lk too far} 460 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 800 0 0 {name=M51 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 770 0 1 {name=l165 lab=park_n}
 C {devices/lab_pin.sym} 760 800 0 0 {name=l166 lab=park}

@@ -11,7 +11,7 @@ scaled replica while the bias lines settle under a timed boost.
  sensor            csa_core                           disc                 cestot_logic
  145 fF || leak ─in─┬─[folded-cascode OTA]──out──────[stage 1][stage 2]──disc──> ToT counter
  hit                │ Cf 11.11 fF in→out               ^ vth   ^ trim_dac        16 thresholds
- injector 7.32 fF ──┤ Krummenacher pair, Cleak 0.6 pF            4 bit            16 x 16-bit bins
+ injector 7.32 fF ──┤ Krummenacher pair, Cleak 0.3 pF            4 bit            16 x 16-bit bins
                     └ park switches (in, out, lk)                                 wake sequencer
  bias_gen: iref pd boost park krum[1:0] ──> bias lines, vpre (replica precharge of Cleak)
 ```
@@ -70,17 +70,17 @@ reason.
 | charge gain | 10 to 16 mV/ke- | 10.73 to 14.99 mV/ke- | ss, ff | met |
 | phase margin | at least 60 deg | 68.4 deg | ff | met |
 | ENC | at most 180 e- rms | 215 e- rms (185 at ss, 195 at tt) | ff | unmet |
-| baseline shift, 0 to 1 nA at 70 C | at most 10 mV | 5.9 mV | ss | met |
+| baseline shift, 0 to 1 nA at 70 C | at most 10 mV | 6.0 mV | ss | met |
 | ToT INL, 4 to 25 ke- | at most 3% | 2.34% | ss | met |
 | ToT at 25 ke- | 0.6 to 2 us | 1.14 to 1.16 us | all | met |
-| enable to a settled 15 ke- hit, 1 nA | at most 10 us | 6.0 us (2.5 at tt, 4.5 at ss) | ff | met |
-| 15 ke- hit 9 us after enable against settled, 10 mismatch samples | at most 5% | 6.8% (5.9% at ss) | tt | unmet |
+| enable to a settled 15 ke- hit, 1 nA | at most 10 us | 5.5 us (5.0 at tt, 3.5 at ss) | ff | met |
+| 15 ke- hit 9 us after enable against settled, 10 mismatch samples | at most 5% | 2.26% (1.62% at ss) | tt | met |
 | threshold spread after trim, 30 samples | at most 150 e- rms | 55 e- rms (319 before trim) | tt | met |
 | analog active power | at most 25 uW | 24.5 uW | tt | met |
 | power-down current (goal) | at most 50 nA | 4.6 nA | ff | met |
 | hits in their expected bins, whole channel | 0 errors | 0 | tt | met |
 | hits counted once in charge order, whole channel | 0 errors | 0 | all | met |
-| out minus vth at rest, 1 ke- | at least 12.6 mV | 4.8 mV | ff, 70 C | unmet |
+| out minus vth at rest, 1 ke- | at least 12.6 mV | 10.1 mV | ff, 70 C | unmet |
 
 The Verilog-A model, the bin bench around it, the reset test, the flow of the logic and the layout
 of the amplifier core are not built yet and stand on the pending list.
