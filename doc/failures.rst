@@ -68,7 +68,7 @@ Amplifier and bias generator
        that sits only 3 to 4 mV above vth at 1 nA.
      - The gates of the replica legs reach pbias through a switch that opens on park, and are pulled
        to vdd afterwards. The drain switches of the replica open on a late park edge, starved from nref,
-       about 150 ns after the lk switch. The sink cascode takes its gate from a diode in the replica's
+       about 170 ns after the lk switch. The sink cascode takes its gate from a diode in the replica's
        own leg. In block decks the release now moves nref by 0.9 mV and pbias by 0.9 mV, and disc stays
        low at tt, ss and ff. With the later stack units the startup bench gives ready at 5.0, 3.5
        and 5.5 us at tt, ss and ff, and 2.5 us at every corner at tail code 3.
@@ -194,6 +194,10 @@ tried, and the input pair adds about 60 e- from each device. Filters on the tail
 bias lines were tried at tt and gained about 11 e-, but left the lines up to 0.17 V from their
 working value at the ss park release, so none is kept.
 
+Building T1 and T2 from units in moderate inversion (see Amplifier and bias generator) lowers the
+T1 shot noise. The noise bench then gives 181.2, 175.2 and 193.5 e- rms at tt, ss and ff, which
+meets the limit at ss only.
+
 Benches and measurement
 -----------------------
 
@@ -220,6 +224,11 @@ Benches and measurement
      - The bench finds ready by bisection on the same grid, which takes settling to be monotonic and
        checks the grid point after the result. The settled ToT comes from an operating point. It
        simulates 5 to 7 hits, about 2 core-minutes a corner.
+   * - The channel bench counted two hits of the tt run in the wrong bins after the T1 and T2 units
+       changed.
+     - The expected bins follow the typical ToT curve, which was still that of the earlier units,
+       7 to 11 clocks longer.
+     - The typical counts come from the tot bench at tt with the new units, 37 to 101 clocks.
    * - Loop counters in the bench control scripts were lost after the first analysis.
      - ngspice keeps a vector made after an analysis in that analysis's plot, so the next analysis
        hides it.

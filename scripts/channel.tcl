@@ -4,7 +4,7 @@ namespace eval channel {
 
     # ToT of those charges in 10 ns clocks on the typical curve: the tot bench at tt on the
     # schematic, 0 nA, interpolated between its 3 ke- steps
-    variable typical_counts {44 56 67 81 95 112}
+    variable typical_counts {37 49 60 73 86 101}
 
     variable period_ns 10
     variable reset_ns 30

@@ -67,12 +67,12 @@ reason.
 
 | figure | limit | result | corner | status |
 |---|---|---|---|---|
-| charge gain | 10 to 16 mV/ke- | 10.73 to 14.99 mV/ke- | ss, ff | met |
-| phase margin | at least 60 deg | 68.4 deg | ff | met |
-| ENC | at most 180 e- rms | 215 e- rms (185 at ss, 195 at tt) | ff | unmet |
+| charge gain | 10 to 16 mV/ke- | 10.75 to 15.04 mV/ke- | ss, ff | met |
+| phase margin | at least 60 deg | 68.3 deg | ff | met |
+| ENC | at most 180 e- rms | 193.5 e- rms (175.2 at ss, 181.2 at tt) | ff | unmet |
 | baseline shift, 0 to 1 nA at 70 C | at most 10 mV | 6.0 mV | ss | met |
-| ToT INL, 4 to 25 ke- | at most 3% | 2.34% | ss | met |
-| ToT at 25 ke- | 0.6 to 2 us | 1.14 to 1.16 us | all | met |
+| ToT INL, 4 to 25 ke- | at most 3% | 2.95% | ss | met |
+| ToT at 25 ke- | 0.6 to 2 us | 1.03 to 1.06 us | all | met |
 | enable to a settled 15 ke- hit, 1 nA | at most 10 us | 5.5 us (5.0 at tt, 3.5 at ss) | ff | met |
 | 15 ke- hit 9 us after enable against settled, 10 mismatch samples | at most 5% | 2.26% (1.62% at ss) | tt | met |
 | threshold spread after trim, 30 samples | at most 150 e- rms | 55 e- rms (319 before trim) | tt | met |
