@@ -96,14 +96,20 @@ Amplifier and bias generator
        any one of them four times larger in a block deck removed at most 3 mV of a 14.6 mV sample.
        With T2 in weak inversion each mV moved the T1 current by about 2.6%.
      - T1, T2 and the replica are built from units of W 0.42 um, L 2 um, which run in moderate
-       inversion, and the sink has 24 units. A mV of lk moves the T1 current about a third as much,
-       and the stack nodes are small. Cleak is 0.3 pF (next entry). The
-       startup_mismatch bench gives 0.40 to 2.26% at tt and 0.51 to 1.62% at ss.
+       inversion, so a mV of lk moves the T1 current less, and the stack nodes are small. The sink has
+       24 units and Cleak is 0.3 pF (next entry). The startup_mismatch bench gives 0.40 to 2.26% at
+       tt and 0.51 to 1.62% at ss.
    * - With Cleak at 0.15 pF one of ten samples at tt had disc high from 2.71 to 3.66 us after enable,
        which spoilt its hit (startup_mismatch bench).
      - That sample's OTA offset sent out 130 mV up at the park release. Its recovery moved lk, on the
        smaller capacitor, far enough to pull out 5 mV below vth.
      - Cleak of two units of W 10 um, L 1.8 um, 0.3 pF. The sample's hit is then within 1.4%.
+   * - With Cleak at 0.3 pF the ToT INL at ss is 2.95% against the 3% limit, up from 2.34% (tot
+       bench). Cleak at 0.45 pF gave 2.81%, but two of the first eight samples at tt were then 5.2
+       and 5.5% off 9 us after enable (startup_mismatch bench).
+     - lk droops while T3 is off during a hit, and the droop moves the T1 current more with the
+       smaller capacitor. A larger capacitor slows the loop that removes the precharge error.
+     - Not fixed. Cleak stays at 0.3 pF, which meets both rows.
    * - 3 of 30 mismatch samples at tt locked up, with both folding nodes of the OTA near ground and
        in near 0.65 V.
      - The folding sources carried only 11 to 13% more than half the tail current. The two bias lines
@@ -223,7 +229,7 @@ Benches and measurement
      - It simulated all 20 hit times, and its settled hit came from a 52 us run.
      - The bench finds ready by bisection on the same grid, which takes settling to be monotonic and
        checks the grid point after the result. The settled ToT comes from an operating point. It
-       simulates 5 to 7 hits, about 2 core-minutes a corner.
+       simulates 5 to 7 hits, under 2 core-minutes a corner.
    * - The channel bench counted two hits of the tt run in the wrong bins after the T1 and T2 units
        changed.
      - The expected bins follow the typical ToT curve, which was still that of the earlier units,
