@@ -107,7 +107,7 @@ Amplifier and bias generator
    * - With Cleak at 0.3 pF the ToT INL at ss is 2.95% against the 3% limit, up from 2.34% (tot
        bench). Cleak at 0.45 pF gave 2.81%, but two of the first eight samples at tt were then 5.2
        and 5.5% off 9 us after enable (startup_mismatch bench).
-     - lk droops while T3 is off during a hit, and the droop moves the T1 current more with the
+     - lk drifts up while T3 is off during a hit, and the drift moves the T1 current more with the
        smaller capacitor. A larger capacitor slows the loop that removes the precharge error.
      - Not fixed. Cleak stays at 0.3 pF, which meets both rows.
    * - 3 of 30 mismatch samples at tt locked up, with both folding nodes of the OTA near ground and
