@@ -49,7 +49,8 @@ names the bench or test that now covers the case.
      - high
      - vpre comes from a replica of T2 scaled 256 times at T2's current density while park is high.
        boost ends 0.5 us before park.
-     - startup bench at every corner, with lk against its target at the park release
+     - startup bench at every corner, with lk against its target at the park release, and the
+       startup_mismatch bench
    * - 5
      - trim and krum moved while the configuration register shifted, giving a spurious hit and a
        disturbed lk. boost was missing from the port lists.
@@ -60,8 +61,9 @@ names the bench or test that now covers the case.
    * - 6
      - With Cleak 3 pF the ready time at ff 70 C with 1 nA came within 10% of the 10 us limit.
      - medium
-     - Cleak is 2 pF in the plan. The circuit uses 0.6 pF, because T2 runs at an I/gm near 44 mV
-       and the loop would settle too slowly with 2 pF (see Design failures).
+     - Cleak is 2 pF in the plan. The circuit uses 0.3 pF, because the loop would settle too slowly
+       with 2 pF. The first cut had 0.6 pF with T2 in weak inversion, and T2 now runs in moderate
+       inversion (see Design failures).
      - startup bench at ff
    * - 7
      - Each hit moves lk by about 1.4 mV and shortens the following ToTs by 5% after 5 us. The
@@ -79,9 +81,10 @@ names the bench or test that now covers the case.
      - The start-up bench put hits at 1 and 2 us, inside the park window where disc cannot fire, and
        a failed measure kept an earlier run's value.
      - medium
-     - Hits from 2.5 to 12 us at 0.5 us steps. A hit without a ToT never qualifies, and ready_us
-       reads 12.5 when none does.
-     - startup bench and the ready tests of the ToT script
+     - Hits from 2.5 to 12 us at 0.5 us steps, searched by bisection from the settled ToT of an
+       operating point. A hit without a ToT never qualifies, and ready_us reads 12.5 when the hit at
+       12 us does not.
+     - startup bench and the ready and search tests of the ToT script
    * - 10
      - The trailing edge crosses the threshold at about 0.1 mV/ns, so 1.4 mV of noise gives about
        13 ns rms of ToT jitter and can re-trigger a discriminator without hysteresis.
@@ -107,9 +110,11 @@ names the bench or test that now covers the case.
      - A replica of T2 scaled 250 times at the same current density has about 25,000 um2 of gate,
        about 50 pF on vpre, which cannot settle in the 2 us park window.
      - high
-     - T2 and the replica are built from one unit PMOS (W 16 um, L 0.3 um): T2 is 16 units in series
-       and the replica 16 in parallel, 77 um2 each.
-     - startup bench at every corner
+     - T2 and the replica are built from one unit PMOS (W 0.42 um, L 2 um): T2 is 16 units in series
+       and the replica 16 in parallel, 13 um2 each. Units of W 16 um, L 0.3 um came first, and their
+       inner nodes settled too slowly after the release and their precharge did not hold over
+       mismatch (see Design failures).
+     - startup bench at every corner, startup_mismatch bench over ten samples at tt and ss
    * - 17
      - enable went straight into the configuration, wake and ToT flops. An enable edge near a clock
        edge could leave pd, boost and park inconsistent for a cycle or drop a configuration bit.

@@ -58,11 +58,58 @@ Amplifier and bias generator
    * - The OTA mirror had 30 mV of saturation margin.
      - The vbn_casc diode was too short.
      - A longer vbn_casc diode at 80 nA.
-   * - disc fires for about 0.7 us just after the park release at tt.
-     - Opening the park switches injects charge that pulls out about 30 mV below its resting value.
-     - Not fixed in this cut. The pulse starts before the logic is armed and the logic counts only a
-       rising edge seen while armed, so it is not counted. Hits that arrive while it lasts are spoilt,
-       which the startup bench counts as not qualifying.
+   * - disc went high at the park release and stayed high until 3.07 us after enable at tt and
+       4.98 us at ss, past the logic's arming at 2.6 us, so every hit before 5 us at ss was spoilt
+       (startup bench of the signoff run, 1 nA).
+     - The charge of the park switches in csa_core moved out by only 2 mV. The replica in bias_gen
+       was switched off at its drains on the fast park edge. Its PMOS legs fell out of saturation and
+       coupled 16 mV into pbias, and its sink cascode, whose gate was iref, coupled 17 mV into nref.
+       vbn_krum sagged 7.6 mV, I_K fell for about 1 us, and out dipped 15 mV below the resting value
+       that sits only 3 to 4 mV above vth at 1 nA.
+     - The gates of the replica legs reach pbias through a switch that opens on park, and are pulled
+       to vdd afterwards. The drain switches of the replica open on a late park edge, starved from nref,
+       about 170 ns after the lk switch. The sink cascode takes its gate from a diode in the replica's
+       own leg. In block decks the release now moves nref by 0.9 mV and pbias by 0.9 mV, and disc stays
+       low at tt, ss and ff. With the later stack units the startup bench gives ready at 5.0, 3.5
+       and 5.5 us at tt, ss and ff, and 2.5 us at every corner at tail code 3.
+   * - The first cascode diode of the replica sink, with the leg switch above it, left lk 35 mV high
+       at the park release in a block deck at tt.
+     - The NMOS leg switch at 1.06 V had too little gate drive, so the PMOS legs went into triode.
+     - The leg switch sits below the cascode diode, near 0.5 V.
+   * - After a precharge within 0.6 mV, the ToT 9 us after enable was still 2.4% long at tt, 5.8% at
+       ss and 1% short at ff (block decks, 1 nA).
+     - The inner nodes of the 16-unit T2 stack, of W 16 um units, start from vdd and settle through
+       the stack's own 4 nA, so lk sagged 1.7 mV after the release and recovered with the loop time
+       constant.
+     - Units of W 8 um with 26 sink units gave -0.3%, +1.3% and -2.1% (block decks). The units are
+       now narrow and long, as the next entries say, and their inner nodes are far smaller.
+   * - Replica sink and diode units of W 2 um, L 2 um, tried for matching, left the ToT 9 us after
+       enable 40% short at tt and 60% short at ss (block decks).
+     - Four times the gate area on rep_ref at 120 nA could not settle within the park window.
+     - The units stay at W 1 um, L 1 um.
+   * - With units of W 8 um the precharge did not hold over mismatch. Over ten samples the ToT 9 us
+       after enable was 0.65 to 6.8% off its settled value at tt and 0.75 to 5.9% at ss, three
+       samples beyond 5% (startup_mismatch bench).
+     - lk at the park release was 5.6 mV rms off its settled value. The error is the sum of several
+       open-loop mirror errors of a few mV each: the replica's NMOS mirror, its PMOS copies of pbias,
+       the Krummenacher tail unit against its diode and the pbias legs of the vbn_krum diode. Making
+       any one of them four times larger in a block deck removed at most 3 mV of a 14.6 mV sample.
+       With T2 in weak inversion each mV moved the T1 current by about 2.6%.
+     - T1, T2 and the replica are built from units of W 0.42 um, L 2 um, which run in moderate
+       inversion, so a mV of lk moves the T1 current less, and the stack nodes are small. The sink has
+       24 units and Cleak is 0.3 pF (next entry). The startup_mismatch bench gives 0.40 to 2.26% at
+       tt and 0.51 to 1.62% at ss.
+   * - With Cleak at 0.15 pF one of ten samples at tt had disc high from 2.71 to 3.66 us after enable,
+       which spoilt its hit (startup_mismatch bench).
+     - That sample's OTA offset sent out 130 mV up at the park release. Its recovery moved lk, on the
+       smaller capacitor, far enough to pull out 5 mV below vth.
+     - Cleak of two units of W 10 um, L 1.8 um, 0.3 pF. The sample's hit is then within 1.4%.
+   * - With Cleak at 0.3 pF the ToT INL at ss is 2.95% against the 3% limit, up from 2.34% (tot
+       bench). Cleak at 0.45 pF gave 2.81%, but two of the first eight samples at tt were then 5.2
+       and 5.5% off 9 us after enable (startup_mismatch bench).
+     - lk drifts up while T3 is off during a hit, and the drift moves the T1 current more with the
+       smaller capacitor. A larger capacitor slows the loop that removes the precharge error.
+     - Not fixed. Cleak stays at 0.3 pF, which meets both rows.
    * - 3 of 30 mismatch samples at tt locked up, with both folding nodes of the OTA near ground and
        in near 0.65 V.
      - The folding sources carried only 11 to 13% more than half the tail current. The two bias lines
@@ -153,6 +200,10 @@ tried, and the input pair adds about 60 e- from each device. Filters on the tail
 bias lines were tried at tt and gained about 11 e-, but left the lines up to 0.17 V from their
 working value at the ss park release, so none is kept.
 
+Building T1 and T2 from units in moderate inversion (see Amplifier and bias generator) lowers the
+T1 shot noise. The noise bench then gives 181.2, 175.2 and 193.5 e- rms at tt, ss and ff, which
+meets the limit at ss only.
+
 Benches and measurement
 -----------------------
 
@@ -174,6 +225,16 @@ Benches and measurement
      - The ratio follows the injection current into the receiver, and the margin is taken relative
        to the phase at the lowest frequency. A transconductor into a low-impedance receiver is kept as
        a test, because it gives the wrong sign a loop gain of -10.9 in place of 9.09.
+   * - The startup bench cost about 10 core-minutes a corner.
+     - It simulated all 20 hit times, and its settled hit came from a 52 us run.
+     - The bench finds ready by bisection on the same grid, which takes settling to be monotonic and
+       checks the grid point after the result. The settled ToT comes from an operating point. It
+       simulates 5 to 7 hits, under 2 core-minutes a corner.
+   * - The channel bench counted two hits of the tt run in the wrong bins after the T1 and T2 units
+       changed.
+     - The expected bins follow the typical ToT curve, which was still that of the earlier units,
+       7 to 11 clocks longer.
+     - The typical counts come from the tot bench at tt with the new units, 37 to 101 clocks.
    * - Loop counters in the bench control scripts were lost after the first analysis.
      - ngspice keeps a vector made after an analysis in that analysis's plot, so the next analysis
        hides it.
