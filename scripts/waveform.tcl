@@ -105,3 +105,14 @@ proc waveform::extreme {times values from to kind} {
     }
     return $found
 }
+
+# high pulses after start, counting one already high at start
+proc waveform::count_pulses {times values level start} {
+    set count [expr {[at $times $values $start] >= $level}]
+    foreach rise [crossings $times $values $level rise] {
+        if {$rise > $start} {
+            incr count
+        }
+    }
+    return $count
+}

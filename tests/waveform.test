@@ -39,4 +39,24 @@ test read-short-row "a row with a missing column fails" -body {
     waveform::read [file join $cases short_row_waveform.dat]
 } -returnCodes error -match glob -result {*values for 3 columns*}
 
+test count-pulses "three pulses after 1 us, one before it not counted" -body {
+    lassign [sample {0 0 0.1e-6 1 0.3e-6 1 0.4e-6 0 2e-6 0 2.1e-6 1 2.2e-6 0 3e-6 0 3.1e-6 1 3.2e-6 0 4e-6 0 4.1e-6 1 5e-6 1} 1e-8] times values
+    waveform::count_pulses $times $values 0.5 1e-6
+} -result 3
+
+test count-pulses-high-at-start "a pulse already high when counting starts is counted" -body {
+    lassign [sample {0 0 0.5e-6 1 1.5e-6 1 1.6e-6 0 3e-6 0} 1e-8] times values
+    waveform::count_pulses $times $values 0.5 1e-6
+} -result 1
+
+test count-pulses-quiet "a quiet record has no pulse" -body {
+    lassign [sample {0 0.1 3e-6 0.2} 1e-8] times values
+    waveform::count_pulses $times $values 0.5 0
+} -result 0
+
+test count-pulses-garbled "a garbled record fails" -body {
+    set table [waveform::read [file join $cases garbled_waveform.dat]]
+    waveform::count_pulses [dict get $table time] [dict get $table disc] 0.9 0
+} -returnCodes error -match glob -result {*is not a number*}
+
 cleanupTests

@@ -88,34 +88,71 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 780 160 0 0 {name=C1 model=cap_mim_m3_1 W=2.21
 C {devices/lab_pin.sym} 780 130 0 1 {name=l45 lab=in}
 C {devices/lab_pin.sym} 780 190 0 1 {name=l46 lab=out}
 T {Cf 11.11 fF} 720 205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 160 0 0 {name=C2 model=cap_mim_m3_1 W=5.9 L=5.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 160 0 0 {name=C2 model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 130 0 1 {name=l47 lab=out}
 C {devices/lab_pin.sym} 1040 190 0 1 {name=l48 lab=vss}
-T {load, keeps the crossover near 5 MHz at the higher pair current} 980 205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 160 0 0 {name=M11 W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {load, a little above the crossover optimum to cut the noise at hundreds of MHz that sets the firing rate} 980 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 160 0 0 {name=M11[1:0] W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l49 lab=lk}
 C {devices/lab_pin.sym} 1280 160 0 0 {name=l50 lab=out}
 C {devices/lab_pin.sym} 1320 190 0 1 {name=l51 lab=krum_tail}
 C {devices/lab_pin.sym} 1320 160 0 1 {name=l52 lab=vss}
-T {T3, one unit, long so the pair tail sits low} 1240 205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=M12 W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {T3, two units, long so the pair tail sits low} 1240 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=M12[4:0] W=0.42 L=3.2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 130 0 1 {name=l53 lab=in}
 C {devices/lab_pin.sym} 1540 160 0 0 {name=l54 lab=vfbk}
 C {devices/lab_pin.sym} 1580 190 0 1 {name=l55 lab=krum_tail}
 C {devices/lab_pin.sym} 1580 160 0 1 {name=l56 lab=vss}
-T {T4, first of two units} 1500 205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 160 0 0 {name=M13 W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 130 0 1 {name=l57 lab=in}
-C {devices/lab_pin.sym} 1800 160 0 0 {name=l58 lab=vfbk}
-C {devices/lab_pin.sym} 1840 190 0 1 {name=l59 lab=krum_tail}
-C {devices/lab_pin.sym} 1840 160 0 1 {name=l60 lab=vss}
-T {T4, second of two units} 1760 205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M14 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 290 0 1 {name=l61 lab=krum_tail}
-C {devices/lab_pin.sym} -20 320 0 0 {name=l62 lab=vbn_krum}
-C {devices/lab_pin.sym} 20 350 0 1 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 20 320 0 1 {name=l64 lab=vss}
-T {I_K tail, one of the ten bias diode units} -60 365 0 0 0.2 0.2 {}
+T {T4, five units slightly shorter than T3, so out rests about 12 mV above vfbk and the threshold clears the noise} 1500 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M14_0 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 290 0 1 {name=l300 lab=krum_tail}
+C {devices/lab_pin.sym} -20 320 0 0 {name=l301 lab=vbn_krum}
+C {devices/lab_pin.sym} 20 350 0 1 {name=l302 lab=krum_tail_1}
+C {devices/lab_pin.sym} 20 320 0 1 {name=l303 lab=vss}
+T {I_K tail, drain unit of eight in series} -60 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=M14_1 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1250 0 1 {name=l304 lab=krum_tail_1}
+C {devices/lab_pin.sym} -20 1280 0 0 {name=l305 lab=vbn_krum}
+C {devices/lab_pin.sym} 20 1310 0 1 {name=l306 lab=krum_tail_2}
+C {devices/lab_pin.sym} 20 1280 0 1 {name=l307 lab=vss}
+T {I_K tail, unit 2 of 8} -60 1325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1280 0 0 {name=M14_2 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1250 0 1 {name=l308 lab=krum_tail_2}
+C {devices/lab_pin.sym} 240 1280 0 0 {name=l309 lab=vbn_krum}
+C {devices/lab_pin.sym} 280 1310 0 1 {name=l310 lab=krum_tail_3}
+C {devices/lab_pin.sym} 280 1280 0 1 {name=l311 lab=vss}
+T {I_K tail, unit 3 of 8} 200 1325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1280 0 0 {name=M14_3 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1250 0 1 {name=l312 lab=krum_tail_3}
+C {devices/lab_pin.sym} 500 1280 0 0 {name=l313 lab=vbn_krum}
+C {devices/lab_pin.sym} 540 1310 0 1 {name=l314 lab=krum_tail_4}
+C {devices/lab_pin.sym} 540 1280 0 1 {name=l315 lab=vss}
+T {I_K tail, unit 4 of 8} 460 1325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1280 0 0 {name=M14_4 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1250 0 1 {name=l316 lab=krum_tail_4}
+C {devices/lab_pin.sym} 760 1280 0 0 {name=l317 lab=vbn_krum}
+C {devices/lab_pin.sym} 800 1310 0 1 {name=l318 lab=krum_tail_5}
+C {devices/lab_pin.sym} 800 1280 0 1 {name=l319 lab=vss}
+T {I_K tail, unit 5 of 8} 720 1325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1280 0 0 {name=M14_5 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1250 0 1 {name=l320 lab=krum_tail_5}
+C {devices/lab_pin.sym} 1020 1280 0 0 {name=l321 lab=vbn_krum}
+C {devices/lab_pin.sym} 1060 1310 0 1 {name=l322 lab=krum_tail_6}
+C {devices/lab_pin.sym} 1060 1280 0 1 {name=l323 lab=vss}
+T {I_K tail, unit 6 of 8} 980 1325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1280 0 0 {name=M14_6 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1250 0 1 {name=l324 lab=krum_tail_6}
+C {devices/lab_pin.sym} 1280 1280 0 0 {name=l325 lab=vbn_krum}
+C {devices/lab_pin.sym} 1320 1310 0 1 {name=l326 lab=krum_tail_7}
+C {devices/lab_pin.sym} 1320 1280 0 1 {name=l327 lab=vss}
+T {I_K tail, unit 7 of 8} 1240 1325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1280 0 0 {name=M14_7 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1250 0 1 {name=l328 lab=krum_tail_7}
+C {devices/lab_pin.sym} 1540 1280 0 0 {name=l329 lab=vbn_krum}
+C {devices/lab_pin.sym} 1580 1310 0 1 {name=l330 lab=vss}
+C {devices/lab_pin.sym} 1580 1280 0 1 {name=l331 lab=vss}
+T {I_K tail, unit 8 of 8} 1500 1325 0 0 0.2 0.2 {}
+T {Eight short units in series in place of one device: the lower units degenerate the drain unit up to about 1 MHz, which cuts the tail noise that reaches in by about a third. The bias diode uses the same stack.} 200 1200 0 0 0.2 0.2 {}
 T {The stack nodes settle slowly after lk swings down from vdd, so the units stay narrow and T1 keeps half the depth of T2.} 200 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 320 0 0 {name=M20 W=16 L=0.3 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 350 0 1 {name=l65 lab=t2_1}
