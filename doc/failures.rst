@@ -76,6 +76,34 @@ Amplifier and bias generator
        an array of units and understates its averaging.
      - Arrays of units are xschem vector instances (for example M4[23:0]), one device and one draw
        for each unit, as the layout will draw them.
+   * - A Krummenacher tail of long units in series (L 1 um then three of L 20 um) gave 181 e- at tt
+       against 194 e- for the single device, far less than its lower gm/Id promised, and the run at
+       ss stopped with a model error.
+     - The gate capacitance of long units shorts the inner nodes of the stack above about 100 kHz,
+       so in the 0.3 to 2 MHz band the drain unit makes the noise alone. The kit has no valid
+       model for an nfet_01v8 of W 0.42 um and L 20 um at ss (Pclm below zero).
+     - Eight W 0.42 um, L 1 um units in series, with the bias diode built as ten such stacks. Copies
+       of the noise bench at tt give 179 e- with the previous pair.
+   * - The stacked tail at first left vbn_krum 32 mV short of its final value at the park release,
+       with a stack of L 1 um and two of L 10 um, in the wake sequence of the power bench at tt.
+     - Ten diode stacks and the tail put 97 um2 of gate on vbn_krum, which 120 nA charges in about
+       4 us.
+     - Short units, which keep the gate area on vbn_krum near that of the previous W 1 um, L 4 um
+       mirror.
+   * - With one more T4 unit (ratio 3 to T3) the rest margin rose to 23 mV at ff and 70 C, but the
+       ToT INL at ss rose to 4.1%. Two T4 units of L 2.5 um gave 15.5 mV and 3.6%. Both are from copies
+       of the baseline bench at ff and 70 C and of the tot bench at ss.
+     - A threshold further below the resting output shortens the ToT of a 4 ke- hit more than the
+       others. A small pair with little capacitance on its tail node also discharges in more of a
+       small hit during the rise.
+     - T3 two units of L 3.4 um and T4 five units of L 3.2 um, with the output load C2 at 6.5 um
+       square. The signoff runs give a rest margin of at least 16.6 mV and an INL of at most 2.8%
+       (Amplifier noise, section Threshold, baseline and linearity, lists every variant).
+   * - With the rest margin at 14.3 mV the noise firing rate at ff came to 107 per second, in a
+       copy of the noise bench.
+     - The zero-crossing rate of the output noise is about 17 MHz, set by the noise above 10 MHz,
+       so the margin must exceed about 5.8 times the rms noise.
+     - The offset and C2 above. The noise bench gives 0.46 per second at ff.
 
 Discriminator and trim
 ----------------------
@@ -144,14 +172,27 @@ held the gain, phase margin, ToT, start-up, baseline and power-down figures.
      - 191
      - 181
      - 215
+   * - 4
+     - Krummenacher tail as eight short units in series, pair offset (T3 two units, T4 five),
+       C2 6.5 um square, worse of 0 and 1 nA with diode leakage
+     - 183.8
+     - 175.2
+     - 199.1
 
-The ENC figures are from the copy of the noise bench, in e- rms on the schematic. Attempt 3 is kept,
-with the folding margin of the amplifier table on top of it, which brings the pair to 3.6 uA a side.
-The whole signoff run then gives 194.5, 184.7 and 215.4 e- rms at tt, ss and ff. The Krummenacher side alone gives about 130 e- at tt (the I_K tail 80, the T1 stack 67, T3 48
+The ENC figures are from the copy of the noise bench, in e- rms on the schematic. Attempt 3 was kept
+in the first cut, with the folding margin of the amplifier table on top of it, which brings the pair to 3.6 uA a side.
+The whole signoff run then gave 194.5, 184.7 and 215.4 e- rms at tt, ss and ff. The Krummenacher
+side alone gave about 130 e- at tt (the I_K tail 80, the T1 stack 67, T3 48
 and T4 2 x 39). This is shot noise in weak inversion and does not change with I_K or with the sizes
 tried, and the input pair adds about 60 e- from each device. Filters on the tail and folding-source
 bias lines were tried at tt and gained about 11 e-, but left the lines up to 0.17 V from their
 working value at the ss park release, so none is kept.
+
+Attempt 4 is kept. Its figures are from the noise bench of the signoff runs, which now draws the
+leakage from a diode and takes the worse of 0 and 1 nA (194.1 e- at ff with no leakage). The tail
+stack lowers its own share from 90 to 58 e- at tt. The larger pair that the rest margin needs puts
+more capacitance on the tail node, which sends more of the T4 shot noise into in, so T4 rises from
+58 to 77 e-. The specification's limit is met at ss only.
 
 Benches and measurement
 -----------------------
@@ -178,3 +219,12 @@ Benches and measurement
      - ngspice keeps a vector made after an analysis in that analysis's plot, so the next analysis
        hides it.
      - Every loop vector is made before the first analysis, in the constant plot.
+   * - The leakage search of the noise bench read the diode current in steps of 0.24 uA.
+     - The current of a 0 V source in series with the diode came out quantised, in single
+       precision, beside the much larger currents of the channel.
+     - The search reads the diode's own current (@d[id]) and stops its secant steps once the
+       current no longer moves.
+   * - The noise bench found no spectrum after the operating points of the leakage search.
+     - ngspice numbers its plots across analyses, so the spectrum plot is not noise1 once other
+       analyses have run.
+     - The deck selects the spectrum with setplot previous, just after each .noise.

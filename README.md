@@ -22,8 +22,8 @@ scaled replica while the bias lines settle under a timed boost.
 |---|---|---|---|
 | in | inout | analog | sensor electrode, hole current in |
 | vgnd | input | analog | input reference, 0.90 V |
-| vfbk | input | analog | Krummenacher reference and resting output, 1.10 V |
-| vth | input | analog | discriminator threshold, 16 mV below the resting output |
+| vfbk | input | analog | Krummenacher reference, 1.10 V, about 12 mV below the resting output |
+| vth | input | analog | discriminator threshold, 16 mV below vfbk |
 | iref | input | analog | reference current, 200 nA into the pin, off in power-down |
 | tp, vtp_lo, vtp_hi | input | analog | test pulse and its two levels |
 | clk | input | digital | 100 MHz clock |
