@@ -63,23 +63,28 @@ The figures below come from `signoff run signoff/cestot.toml` on the schematic n
 xschem writes, with every analog block as transistors. Each is the worst of the three corners (tt
 1.8 V 27 C, ss 1.7 V 0 C, ff 1.9 V 70 C) unless a corner is named. The datasheet holds every
 corner, and the pending list of the sign-off configuration names each unmet or unbuilt row with its
-reason.
+reason. The amplifier rows (gain, phase margin, ENC, baseline, ToT, rest margin, noise
+firing, leakage ramps, power and the start-up at tt) were rerun bench by bench with `signoff sim`
+after the noise changes of the amplifier. The start-up at ss and ff, the tail-code 3 start-up, the
+threshold spread, the power-down current and the whole-channel rows are from the earlier whole run.
 
 | figure | limit | result | corner | status |
 |---|---|---|---|---|
-| charge gain | 10 to 16 mV/ke- | 10.73 to 14.99 mV/ke- | ss, ff | met |
-| phase margin | at least 60 deg | 68.4 deg | ff | met |
-| ENC | at most 180 e- rms | 215 e- rms (185 at ss, 195 at tt) | ff | unmet |
-| baseline shift, 0 to 1 nA at 70 C | at most 10 mV | 5.9 mV | ss | met |
-| ToT INL, 4 to 25 ke- | at most 3% | 2.34% | ss | met |
-| ToT at 25 ke- | 0.6 to 2 us | 1.14 to 1.16 us | all | met |
+| charge gain | 10 to 16 mV/ke- | 10.60 to 14.79 mV/ke- | ss, ff | met |
+| phase margin | at least 60 deg | 62.4 deg | ff | met |
+| ENC, worse of 0 and 1 nA | at most 180 e- rms | 199.1 e- rms (175.2 at ss, 183.8 at tt) | ff | unmet |
+| baseline shift, 0 to 1 nA at 70 C | at most 10 mV | 5.8 mV | ss | met |
+| ToT INL, 4 to 25 ke- | at most 3% | 2.79% | ss | met |
+| ToT at 25 ke- | 0.6 to 2 us | 1.08 to 1.09 us | all | met |
 | enable to a settled 15 ke- hit, 1 nA | at most 10 us | 10.0 us (7.5 at tt) | ss | met |
 | threshold spread after trim, 30 samples | at most 150 e- rms | 55 e- rms (319 before trim) | tt | met |
 | analog active power | at most 25 uW | 24.5 uW | tt | met |
 | power-down current (goal) | at most 50 nA | 4.6 nA | ff | met |
 | hits in their expected bins, whole channel | 0 errors | 0 | tt | met |
 | hits counted once in charge order, whole channel | 0 errors | 0 | all | met |
-| out minus vth at rest, 1 ke- | at least 12.6 mV | 4.4 mV | ff, 70 C | unmet |
+| out minus vth at rest, 1 ke-, 0 and 70 C | at least 12.6 mV | 16.6 mV | ff, 70 C | met |
+| noise firing at rest, 1 nA, Rice estimate | at most 1 per second | 0.46 per second | ff | met |
+| disc pulses over leakage ramps of 1 nA in 10 us | 0 | 0 | all | met |
 
 The Verilog-A model, the bin bench around it, the reset test, the flow of the logic and the layout
 of the amplifier core are not built yet and stand on the pending list.
