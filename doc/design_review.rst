@@ -73,7 +73,7 @@ names the bench or test that now covers the case.
        reached 2.6% before any discriminator walk.
      - medium
      - vth sits 16 mV below the resting output (1.2 ke- at the typical gain). The fix of case 14
-       later moved the resting output about 12 mV above vfbk, with vth still 16 mV below vfbk.
+       later moved the resting output about 10 mV above vfbk, with vth still 16 mV below vfbk.
      - tot bench at every corner, with the disc delay at 4 and 25 ke-
    * - 9
      - The start-up bench put hits at 1 and 2 us, inside the park window where disc cannot fire, and
@@ -113,12 +113,13 @@ names the bench or test that now covers the case.
    * - 14
      - With vth 16 mV below vfbk and T4 twice T3, out rested only 4 to 6 mV above vth at 70 C with
        1 nA. Against 2.3 to 2.9 mV rms of output noise and a zero-crossing rate near 17 MHz, disc
-       would fire on noise hundreds of times a second at rest.
+       would fire on noise millions of times a second at rest.
      - high
-     - The Krummenacher pair is offset on purpose (T3 two units of L 3.4 um, T4 five of L 3.2 um),
-       so out rests about 12 mV above vfbk, and C2 is 6.5 um square. Out minus vth at rest is held
-       to 1 ke- of the typical gain at 0 and 70 C at every corner, and the Rice estimate of the
-       noise firing rate to 1 per second.
+     - The Krummenacher pair is offset on purpose (T3 two units, T4 five, all L 3.4 um), so out
+       rests about 10 mV above vfbk. Out minus vth at rest is held to 1 ke- of the typical gain at
+       0 and 70 C at every corner. The Rice estimate of the noise firing rate is held to 1 per
+       second. ff misses it with 93 per second, because the larger offset that it needs costs the
+       ToT INL at ss with tail code 3.
      - baseline bench (rest_margin at 0 and 70 C), noise bench (noise_firing), leak_step bench
        (no disc pulse over leakage ramps of 1 nA in 10 us), tot bench at ss for the INL that the
        offset costs

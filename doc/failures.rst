@@ -96,14 +96,20 @@ Amplifier and bias generator
      - A threshold further below the resting output shortens the ToT of a 4 ke- hit more than the
        others. A small pair with little capacitance on its tail node also discharges in more of a
        small hit during the rise.
-     - T3 two units of L 3.4 um and T4 five units of L 3.2 um, with the output load C2 at 6.5 um
-       square. The signoff runs give a rest margin of at least 16.6 mV and an INL of at most 2.8%
-       (Amplifier noise, section Threshold, baseline and linearity, lists every variant).
+     - T3 two units and T4 five units, all of L 3.4 um. The signoff runs give a rest margin of at
+       least 14.3 mV and an INL of at most 2.59% (Amplifier noise, section Threshold, baseline and
+       linearity, lists every variant).
    * - With the rest margin at 14.3 mV the noise firing rate at ff came to 107 per second, in a
        copy of the noise bench.
      - The zero-crossing rate of the output noise is about 17 MHz, set by the noise above 10 MHz,
        so the margin must exceed about 5.8 times the rms noise.
-     - The offset and C2 above. The noise bench gives 0.46 per second at ff.
+     - Not fixed. T4 of L 3.2 um with C2 at 6.5 um square gave 0.46 per second at ff, but see the
+       next entry. The kept pair gives 93 per second at ff in the noise bench.
+   * - With T4 of L 3.2 um and C2 at 6.5 um square, the ToT INL at ss with tail code 3 came to
+       3.39% in the tot_code3 bench of the signoff run.
+     - The 2.3 mV of extra offset moved the threshold further from the resting output, and the
+       larger tail discharges more of a 4 ke- hit during the rise.
+     - T4 back to L 3.4 um and C2 back to 5.9 um square, at the cost of the noise firing rate.
 
 Discriminator and trim
 ----------------------
@@ -174,10 +180,10 @@ held the gain, phase margin, ToT, start-up, baseline and power-down figures.
      - 215
    * - 4
      - Krummenacher tail as eight short units in series, pair offset (T3 two units, T4 five),
-       C2 6.5 um square, worse of 0 and 1 nA with diode leakage
-     - 183.8
-     - 175.2
-     - 199.1
+       worse of 0 and 1 nA with diode leakage
+     - 186.7
+     - 177.1
+     - 203.9
 
 The ENC figures are from the copy of the noise bench, in e- rms on the schematic. Attempt 3 was kept
 in the first cut, with the folding margin of the amplifier table on top of it, which brings the pair to 3.6 uA a side.
@@ -189,10 +195,10 @@ bias lines were tried at tt and gained about 11 e-, but left the lines up to 0.1
 working value at the ss park release, so none is kept.
 
 Attempt 4 is kept. Its figures are from the noise bench of the signoff runs, which now draws the
-leakage from a diode and takes the worse of 0 and 1 nA (194.1 e- at ff with no leakage). The tail
+leakage from a diode and takes the worse of 0 and 1 nA (197.2 e- at ff with no leakage). The tail
 stack lowers its own share from 90 to 58 e- at tt. The larger pair that the rest margin needs puts
 more capacitance on the tail node, which sends more of the T4 shot noise into in, so T4 rises from
-58 to 77 e-. The specification's limit is met at ss only.
+58 to 80 e-. The specification's limit is met at ss only.
 
 Benches and measurement
 -----------------------

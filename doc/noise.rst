@@ -42,31 +42,32 @@ devices, so the rate is an estimate from .noise.
      - Rest margin, 1 nA
      - Firing rate
    * - tt
-     - 179.5 e-
-     - 183.8 e-
-     - 12.28 mV
-     - 2.26 mV
-     - 17.5 MHz
-     - 18.2 mV
-     - 1.1e-7 /s
+     - 181.8 e-
+     - 186.7 e-
+     - 12.53 mV
+     - 2.34 mV
+     - 18.6 MHz
+     - 16.3 mV
+     - 5.1e-4 /s
    * - ss
-     - 170.8 e-
-     - 175.2 e-
-     - 10.35 mV
-     - 1.81 mV
-     - 17.9 MHz
-     - 20.5 mV
-     - 5e-21 /s
+     - 172.4 e-
+     - 177.1 e-
+     - 10.62 mV
+     - 1.88 mV
+     - 19.1 MHz
+     - 18.5 mV
+     - 1.8e-14 /s
    * - ff
-     - 194.1 e-
-     - 199.1 e-
-     - 14.11 mV
-     - 2.81 mV
-     - 16.2 MHz
-     - 16.6 mV
-     - 0.46 /s
+     - 197.2 e-
+     - 203.9 e-
+     - 14.26 mV
+     - 2.91 mV
+     - 17.2 MHz
+     - 14.3 mV
+     - 93 /s
 
-The specification's ENC limit of 180 e- rms is met at ss only. The worst corner is ff at 70 C.
+The specification's ENC limit of 180 e- rms is met at ss only. The worst corner is ff at 70 C, where
+the noise firing rate also exceeds its limit of 1 per second.
 
 Contributions
 -------------
@@ -76,7 +77,7 @@ line with a points-per-summary argument, file devices_1na.txt of the run). The s
 grouped by block. The electron column is each group's own noise referred to the 1 ke- peak, so the
 groups add in quadrature.
 
-.. list-table:: Shares of the output noise power with 1 nA, noise bench at tt and ff, schematic
+.. list-table:: Shares of the output noise power with 1 nA, devices_1na.txt of ``signoff sim signoff/cestot.toml noise`` at tt and ff, schematic
    :header-rows: 1
 
    * - Group
@@ -85,74 +86,74 @@ groups add in quadrature.
      - ff
      - ff, e-
    * - OTA input pair (M1, M2)
-     - 22.6%
-     - 87
-     - 22.5%
-     - 94
+     - 23.3%
+     - 90
+     - 23.1%
+     - 98
    * - OTA folding sources (M4, M5)
-     - 9.3%
-     - 56
-     - 9.7%
-     - 62
+     - 9.6%
+     - 58
+     - 9.9%
+     - 64
    * - OTA cascodes and mirror (M6 to M10, M15)
-     - 3.2%
-     - 33
-     - 3.5%
-     - 37
+     - 3.3%
+     - 34
+     - 3.6%
+     - 38
    * - OTA tail (M3)
-     - 1.0%
-     - 19
-     - 1.0%
+     - 1.2%
      - 20
+     - 1.1%
+     - 21
    * - T4 (M12, five units)
-     - 17.5%
-     - 77
-     - 17.2%
-     - 82
+     - 18.2%
+     - 80
+     - 17.9%
+     - 86
    * - T3 (M11, two units)
-     - 8.1%
+     - 7.7%
      - 52
-     - 7.6%
+     - 7.3%
      - 55
    * - Krummenacher tail (M14, eight units)
-     - 10.0%
-     - 58
      - 9.5%
+     - 58
+     - 9.1%
      - 61
    * - T1 stack (M40 to M47)
-     - 15.7%
+     - 15.1%
      - 73
-     - 16.8%
+     - 16.3%
      - 82
    * - T2 stack (M20 to M35)
      - 0.1%
      - 5
      - 0.1%
-     - 6
+     - 5
    * - bias_gen, I_K diode (M32)
-     - 0.8%
+     - 0.7%
      - 16
      - 0.7%
      - 17
    * - bias_gen, the rest (mostly the pbias and nref mirrors)
-     - 6.8%
-     - 48
-     - 6.8%
+     - 6.5%
+     - 47
+     - 6.5%
      - 52
    * - sensor leakage diode (bench)
-     - 2.9%
+     - 2.8%
      - 31
-     - 2.6%
+     - 2.5%
      - 32
    * - bench reference resistors (mostly vgnd)
      - 1.9%
-     - 25
+     - 26
      - 1.9%
      - 28
    * - disc, trim_dac, injector
      - 0.2%
-     - 7
-     - 0.1%
+     - 8
+     - 0.2%
      - 8
 
 Krummenacher tail
@@ -199,8 +200,8 @@ A larger output load C2 slows the rise, which trims the series noise and the noi
 that sets nu0, but it adds ballistic deficit and lowers the gain at ss, whose limit is 10 mV/ke-.
 With the stacked tail and the pair before the offset, ENC at tt moved from 193.7 e- (C2 3 um
 square) through 186.7, 181.5 and 177.9 to 176.8 e- (C2 4.5, 5.9, 7.5 and 10 um), while the gain at
-ss fell from 10.71 (5.9 um) to 10.38 (7.5 um) and 10.09 mV/ke- (9 um). C2 is 6.5 um square, which
-gives 10.60 mV/ke- at ss. The input pair sits in weak inversion (gm/Id 23 /V at 3.6 uA), where a
+ss fell from 10.71 (5.9 um) to 10.38 (7.5 um) and 10.09 mV/ke- (9 um). C2 stays 5.9 um square, which
+gives 10.86 mV/ke- at ss with the final pair. The input pair sits in weak inversion (gm/Id 23 /V at 3.6 uA), where a
 different size only trades its noise density against C_in, and more pair current is not available
 within the power limit.
 
@@ -209,9 +210,9 @@ Threshold, baseline and linearity
 
 vth is a bench reference 16 mV below vfbk. With T4 twice T3 out rested 3.4 mV below vfbk at 0 nA
 and 1 nA moved it 5.8 mV lower, which left 4 to 6 mV between out and vth at 70 C. At that margin
-the noise would fire disc hundreds of times a second. The pair is now offset on purpose: T3 is two
-units of L 3.4 um and T4 five units of L 3.2 um, all W 0.42 um, so the pair rests balanced with out
-about 12 mV above vfbk. The baseline shift with leakage does not change, because the pair stays in
+the noise would fire disc millions of times a second. The pair is now offset on purpose: T3 is two
+units and T4 five units, all W 0.42 um and L 3.4 um, so the pair rests balanced with out about
+10 mV above vfbk. The baseline shift with leakage does not change, because the pair stays in
 weak inversion.
 
 A larger offset moves the threshold further from the resting output, and the ToT of a 4 ke- hit
@@ -248,11 +249,11 @@ margin, and the ToT INL at ss, the worst corner for the INL.
      - 15.5 mV
      - 3.59%
      -
-   * - 2 of L 3.4 um
+   * - 2 of L 3.4 um (kept)
      - 5 of L 3.4 um
      - 14.3 mV
      - 2.52%
-     - 107 /s
+     - 93 /s
    * - 2 of L 2.5 um
      - 5 of L 2.5 um
      - 12.8 mV
@@ -273,15 +274,19 @@ margin, and the ToT INL at ss, the worst corner for the INL.
      - 16.6 mV
      - 2.78%
      - 1.18 /s
-   * - 2 of L 3.4 um, C2 6.5 um (kept)
+   * - 2 of L 3.4 um, C2 6.5 um
      - 5 of L 3.2 um
      - 16.6 mV
      - 2.78%
      - 0.46 /s
 
-The kept row is from the signoff runs of the baseline, tot and noise benches. It leaves 0.2
-percentage points of INL at ss and a factor of two on the firing rate at ff. A lower threshold would need a quieter amplifier, and a higher one a faster discriminator
-at 4 ke-, whose walk of about 20 ns between 4 and 25 ke- is most of the INL.
+The kept row is from the signoff runs of the baseline, tot and noise benches. T4 of L 3.2 um with
+C2 at 6.5 um square met the firing rate at every corner, but gave a ToT INL of 3.39% at ss with
+tail code 3 (tot_code3 bench), over its limit of 3%, so the pair went back to equal units. The
+kept pair gives 2.52% at ss with code 0 and 2.59% with code 3, and the rest margin row is met at
+every corner, but the noise firing rate at ff exceeds 1 per second. A lower threshold would need a
+quieter amplifier, and a higher one a faster discriminator at 4 ke-, whose walk of about 20 ns
+between 4 and 25 ke- is most of the INL.
 
 Leakage steps
 -------------
@@ -299,13 +304,15 @@ disc pulses and the least margin of out over vth.
      - Least margin of out over vth
    * - tt
      - 0
-     - 14.4 mV
+     - 12.5 mV
    * - ss
      - 0
-     - 17.0 mV
+     - 15.0 mV
    * - ff
      - 0
-     - 12.2 mV
+     - 9.9 mV
 
 The least margin falls below the static margin at 1 nA because lk lags the rising leakage by a few
-microseconds, during which out sags further.
+microseconds, during which out sags further. At ff the dip leaves 3.4 times the rms noise for a few
+microseconds, so a ramp this fast can fire disc on noise there, which the noiseless transient
+cannot show.

@@ -22,7 +22,7 @@ scaled replica while the bias lines settle under a timed boost.
 |---|---|---|---|
 | in | inout | analog | sensor electrode, hole current in |
 | vgnd | input | analog | input reference, 0.90 V |
-| vfbk | input | analog | Krummenacher reference, 1.10 V, about 12 mV below the resting output |
+| vfbk | input | analog | Krummenacher reference, 1.10 V, about 10 mV below the resting output |
 | vth | input | analog | discriminator threshold, 16 mV below vfbk |
 | iref | input | analog | reference current, 200 nA into the pin, off in power-down |
 | tp, vtp_lo, vtp_hi | input | analog | test pulse and its two levels |
@@ -70,20 +70,20 @@ threshold spread, the power-down current and the whole-channel rows are from the
 
 | figure | limit | result | corner | status |
 |---|---|---|---|---|
-| charge gain | 10 to 16 mV/ke- | 10.60 to 14.79 mV/ke- | ss, ff | met |
-| phase margin | at least 60 deg | 62.4 deg | ff | met |
-| ENC, worse of 0 and 1 nA | at most 180 e- rms | 199.1 e- rms (175.2 at ss, 183.8 at tt) | ff | unmet |
+| charge gain | 10 to 16 mV/ke- | 10.86 to 15.13 mV/ke- | ss, ff | met |
+| phase margin | at least 60 deg | 64.1 deg | ff | met |
+| ENC, worse of 0 and 1 nA | at most 180 e- rms | 203.9 e- rms (177.1 at ss, 186.7 at tt) | ff | unmet |
 | baseline shift, 0 to 1 nA at 70 C | at most 10 mV | 5.8 mV | ss | met |
-| ToT INL, 4 to 25 ke- | at most 3% | 2.79% | ss | met |
-| ToT at 25 ke- | 0.6 to 2 us | 1.08 to 1.09 us | all | met |
-| enable to a settled 15 ke- hit, 1 nA | at most 10 us | 10.0 us (7.5 at tt) | ss | met |
+| ToT INL, 4 to 25 ke- | at most 3% | 2.52% (2.59% with tail code 3) | ss | met |
+| ToT at 25 ke- | 0.6 to 2 us | 1.09 to 1.10 us | all | met |
+| enable to a settled 15 ke- hit, 1 nA | at most 10 us | 10.0 us at ss from the earlier run (7.0 at tt) | ss | met |
 | threshold spread after trim, 30 samples | at most 150 e- rms | 55 e- rms (319 before trim) | tt | met |
 | analog active power | at most 25 uW | 24.5 uW | tt | met |
 | power-down current (goal) | at most 50 nA | 4.6 nA | ff | met |
 | hits in their expected bins, whole channel | 0 errors | 0 | tt | met |
 | hits counted once in charge order, whole channel | 0 errors | 0 | all | met |
-| out minus vth at rest, 1 ke-, 0 and 70 C | at least 12.6 mV | 16.6 mV | ff, 70 C | met |
-| noise firing at rest, 1 nA, Rice estimate | at most 1 per second | 0.46 per second | ff | met |
+| out minus vth at rest, 1 ke-, 0 and 70 C | at least 12.6 mV | 14.3 mV | ff, 70 C | met |
+| noise firing at rest, 1 nA, Rice estimate | at most 1 per second | 93 per second (5e-4 at tt) | ff | unmet |
 | disc pulses over leakage ramps of 1 nA in 10 us | 0 | 0 | all | met |
 
 The Verilog-A model, the bin bench around it, the reset test, the flow of the logic and the layout
