@@ -161,7 +161,7 @@ Krummenacher tail
 
 The tail carries 2 nA x (6 + code). At 12 nA a single device is in weak inversion whatever its
 size, and the kit's model gives it about 1.7 times the shot noise 2qI. A long device in strong
-inversion does not help in the band that matters: its gate capacitance shorts its own channel
+inversion does not help in the band that matters, because its gate capacitance shorts its own channel
 above about 100 kHz, and the drain end then makes the noise alone. The tail is therefore a stack
 of short units in series, in which the lower units degenerate the drain unit up to about 1 MHz.
 The bias diode in bias_gen is ten such stacks in parallel, so the 10:1 mirror keeps its match
@@ -210,7 +210,7 @@ Threshold, baseline and linearity
 
 vth is a bench reference 16 mV below vfbk. With T4 twice T3 out rested 3.4 mV below vfbk at 0 nA
 and 1 nA moved it 5.8 mV lower, which left 4 to 6 mV between out and vth at 70 C. At that margin
-the noise would fire disc millions of times a second. The pair is now offset on purpose: T3 is two
+the noise would fire disc millions of times a second. The pair is now offset on purpose. T3 is two
 units and T4 five units, all W 0.42 um and L 3.4 um, so the pair rests balanced with out about
 10 mV above vfbk. The baseline shift with leakage does not change, because the pair stays in
 weak inversion.
