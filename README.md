@@ -22,8 +22,8 @@ scaled replica while the bias lines settle under a timed boost.
 |---|---|---|---|
 | in | inout | analog | sensor electrode, hole current in |
 | vgnd | input | analog | input reference, 0.90 V |
-| vfbk | input | analog | Krummenacher reference and resting output, 1.10 V |
-| vth | input | analog | discriminator threshold, 16 mV below the resting output |
+| vfbk | input | analog | Krummenacher reference, 1.10 V, about 10 mV below the resting output |
+| vth | input | analog | discriminator threshold, 16 mV below vfbk |
 | iref | input | analog | reference current, 200 nA into the pin, off in power-down |
 | tp, vtp_lo, vtp_hi | input | analog | test pulse and its two levels |
 | clk | input | digital | 100 MHz clock |
@@ -65,24 +65,29 @@ The figures below come from `signoff run signoff/cestot.toml` on the schematic n
 xschem writes, with every analog block as transistors. Each is the worst of the three corners (tt
 1.8 V 27 C, ss 1.7 V 0 C, ff 1.9 V 70 C) unless a corner is named. The datasheet holds every
 corner, and the pending list of the sign-off configuration names each unmet or unbuilt row with its
-reason.
+reason. The amplifier rows (gain, phase margin, ENC, baseline, ToT, rest margin, noise
+firing, leakage ramps, power and the start-up at tt) were rerun bench by bench with `signoff sim`
+after the noise changes of the amplifier. The start-up at ss and ff, the tail-code 3 start-up, the
+threshold spread, the power-down current and the whole-channel rows are from the earlier whole run.
 
 | figure | limit | result | corner | status |
 |---|---|---|---|---|
-| charge gain | 10 to 16 mV/ke- | 10.75 to 15.04 mV/ke- | ss, ff | met |
-| phase margin | at least 60 deg | 68.3 deg | ff | met |
-| ENC | at most 180 e- rms | 193.5 e- rms (175.2 at ss, 181.2 at tt) | ff | unmet |
-| baseline shift, 0 to 1 nA at 70 C | at most 10 mV | 6.0 mV | ss | met |
-| ToT INL, 4 to 25 ke- | at most 3% | 2.95% | ss | met |
-| ToT at 25 ke- | 0.6 to 2 us | 1.03 to 1.06 us | all | met |
-| enable to a settled 15 ke- hit, 1 nA | at most 10 us | 5.5 us (5.0 at tt, 3.5 at ss) | ff | met |
+| charge gain | 10 to 16 mV/ke- | 10.86 to 15.13 mV/ke- | ss, ff | met |
+| phase margin | at least 60 deg | 64.1 deg | ff | met |
+| ENC, worse of 0 and 1 nA | at most 180 e- rms | 203.9 e- rms (177.1 at ss, 186.7 at tt) | ff | unmet |
+| baseline shift, 0 to 1 nA at 70 C | at most 10 mV | 5.8 mV | ss | met |
+| ToT INL, 4 to 25 ke- | at most 3% | 2.52% (2.59% with tail code 3) | ss | met |
+| ToT at 25 ke- | 0.6 to 2 us | 1.09 to 1.10 us | all | met |
+| enable to a settled 15 ke- hit, 1 nA | at most 10 us | 10.0 us at ss from the earlier run (7.0 at tt) | ss | met |
 | 15 ke- hit 9 us after enable against settled, 10 mismatch samples | at most 5% | 2.26% (1.62% at ss) | tt | met |
 | threshold spread after trim, 30 samples | at most 150 e- rms | 55 e- rms (319 before trim) | tt | met |
 | analog active power | at most 25 uW | 24.5 uW | tt | met |
 | power-down current (goal) | at most 50 nA | 4.6 nA | ff | met |
 | hits in their expected bins, whole channel | 0 errors | 0 | tt | met |
 | hits counted once in charge order, whole channel | 0 errors | 0 | all | met |
-| out minus vth at rest, 1 ke- | at least 12.6 mV | 10.1 mV | ff, 70 C | unmet |
+| out minus vth at rest, 1 ke-, 0 and 70 C | at least 12.6 mV | 14.3 mV | ff, 70 C | met |
+| noise firing at rest, 1 nA, Rice estimate | at most 1 per second | 93 per second (5e-4 at tt) | ff | unmet |
+| disc pulses over leakage ramps of 1 nA in 10 us | 0 | 0 | all | met |
 
 The Verilog-A model, the bin bench around it, the reset test, the flow of the logic and the layout
 of the amplifier core are not built yet and stand on the pending list.
@@ -102,7 +107,7 @@ off. A run that ends SIGNOFF OPEN has every failing item on the pending list, wi
 |---|---|
 | `make` | builds the netlists and the logic, then runs the whole channel at typical: configure, wake, six hits, bins read out |
 | `make test` | builds everything from source, runs the script and logic tests, and `signoff run` on each configuration in signoff/ |
-| `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, startup_mismatch, trim, power, injector, channel) |
+| `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, startup_mismatch, trim, power, injector, leak_step, channel) |
 | `make corners` | every bench at tt, ss and ff |
 | `make crossings` | the shortest bench of each block at the three crossings outside CI, logged in build/crossings/ |
 
