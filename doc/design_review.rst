@@ -117,6 +117,25 @@ names the bench or test that now covers the case.
        mismatch (see Design failures).
      - startup bench at every corner, startup_mismatch bench over ten samples at tt and ss
    * - 14
+     - The precharge of lk is open loop. Over eight mismatch seeds at tt, lk at the park release
+       ran from -7.2 to +11.1 mV off its settled value (-1.4 mV without mismatch). One seed gave a
+       hit 7.5 us after enable 10% short of its settled ToT, and another had disc high after
+       arming until 7.28 us.
+     - high
+     - T1, T2 and the replica are built from units of W 0.42 um, L 2 um in moderate inversion, so a
+       mV of lk moves the T1 current less, and Cleak is 0.3 pF (see Design failures).
+     - startup_mismatch bench, ten samples at tt and at ss: a 15 ke- hit 9 us after enable within
+       5% of the same sample's settled ToT
+   * - 15
+     - ENC was 194.5, 184.7 and 215.4 e- rms at tt, ss and ff against 180. The Krummenacher tail
+       (one W 1 um, L 4 um device in weak inversion) gave 21.6% of the output noise power at tt, the
+       T1 stack 14.9%, and the noise bench's leakage was an ideal source without shot noise.
+     - high
+     - The tail and its diode are stacks of eight short units, T1 runs in moderate inversion, and
+       the noise bench draws its leakage from a kit diode and takes the worse of 0 and 1 nA. The
+       limit is still missed at tt and ff (see the pending list and Design failures).
+     - noise bench at every corner, with the per-device table in the noise document
+   * - 16
      - With vth 16 mV below vfbk and T4 twice T3, out rested only 4 to 6 mV above vth at 70 C with
        1 nA. Against 2.3 to 2.9 mV rms of output noise and a zero-crossing rate near 17 MHz, disc
        would fire on noise millions of times a second at rest.
@@ -139,6 +158,16 @@ names the bench or test that now covers the case.
        0 to 9.99 ns after a rising edge). A zero-delay simulation cannot show metastability itself,
        so the test checks the latency of 2 to 4 clocks and that pd, boost and park stay consistent
        on every edge. The logic before the fix fails it.
+   * - 18
+     - disc went high at the park release and stayed high until 3.07 us after enable at tt and
+       4.98 us at ss, past the logic's arming, so every hit before 5 us at ss was spoilt. ss start-up
+       sat on 10.0 us and the analog power on 24.5 of 25 uW.
+     - high
+     - The cause was the replica in bias_gen, switched off on the fast park edge, which kicked pbias
+       and nref. Its legs now open on a late park edge about 170 ns after the lk switch, with their
+       gates isolated from pbias. Start-up is 2.5 to 5.5 us over the corners and tail codes.
+     - startup and startup_code3 benches at every corner, held to 9 us by two rows of the
+       project, power bench at tt
    * - 19
      - The injector was never driven, because every bench parked it. Its capacitor was sized by the
        symbol's area formula and came to 7.09 fF in the model at tt, 3.2% below 7.32 fF.

@@ -157,6 +157,12 @@ Amplifier and bias generator
      - The 2.3 mV of extra offset moved the threshold further from the resting output, and the
        larger tail discharges more of a 4 ke- hit during the rise.
      - T4 back to L 3.4 um and C2 back to 5.9 um square, at the cost of the noise firing rate.
+   * - After the noise and start-up changes were joined, ``signoff run signoff/cestot.toml`` gave a
+       charge gain of 2e-7 mV/ke- and out at 0 V, and ngspice found park_late floating.
+     - The Krummenacher diode stacks and the replica's late park inverter had been placed at the
+       same coordinates in the bias schematic, and xschem joined the pins that overlapped.
+     - The diode stacks sit 2000 units lower. The bias netlist was compared device by device with
+       the netlists of the two separate changes and is the same.
 
 Discriminator and trim
 ----------------------
@@ -247,8 +253,8 @@ stack lowers its own share from 90 to 58 e- at tt. The larger pair that the rest
 more capacitance on the tail node, which sends more of the T4 shot noise into in, so T4 rises from
 58 to 80 e-. The specification's limit is met at ss only.
 
-Together with attempt 4, building T1 and T2 from units in moderate inversion (see Amplifier and bias generator) lowers the
-T1 shot noise. Alone, on the earlier pair, it gave 181.2, 175.2 and
+Together with attempt 4, building T1 and T2 from units in moderate inversion (see Amplifier and
+bias generator) lowers the T1 shot noise. Alone, on the earlier pair, it gave 181.2, 175.2 and
 193.5 e- rms at tt, ss and ff in the noise bench with an ideal leakage source.
 
 Benches and measurement
