@@ -92,18 +92,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 160 0 0 {name=C2 model=cap_mim_m3_1 W=5.9
 C {devices/lab_pin.sym} 1040 130 0 1 {name=l47 lab=out}
 C {devices/lab_pin.sym} 1040 190 0 1 {name=l48 lab=vss}
 T {load, keeps the crossover near 5 MHz at the higher pair current} 980 205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 160 0 0 {name=M11[1:0] W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 160 0 0 {name=M11 W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l49 lab=lk}
 C {devices/lab_pin.sym} 1280 160 0 0 {name=l50 lab=out}
 C {devices/lab_pin.sym} 1320 190 0 1 {name=l51 lab=krum_tail}
 C {devices/lab_pin.sym} 1320 160 0 1 {name=l52 lab=vss}
-T {T3, two units, long so the pair tail sits low} 1240 205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=M12[4:0] W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {T3, one unit, long so the pair tail sits low} 1240 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=M12[1:0] W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 130 0 1 {name=l53 lab=in}
 C {devices/lab_pin.sym} 1540 160 0 0 {name=l54 lab=vfbk}
 C {devices/lab_pin.sym} 1580 190 0 1 {name=l55 lab=krum_tail}
 C {devices/lab_pin.sym} 1580 160 0 1 {name=l56 lab=vss}
-T {T4, five units against two of T3, so out rests about 10 mV above vfbk} 1500 205 0 0 0.2 0.2 {}
+T {T4, two units against one of T3, so the pair rests balanced with out at vfbk} 1500 205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M14_0 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l300 lab=krum_tail}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l301 lab=vbn_krum}
