@@ -7,10 +7,11 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 LOGIC := build/logic/cestot_logic_cosim.so
 CHANNEL_INPUTS := build/channel/stimulus.txt build/channel/hits.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic logic-test scripts-test datasheet plots test corners $(BENCHES) clean
+.PHONY: all netlists logic layout logic-test scripts-test datasheet plots test corners $(BENCHES) clean
 
 all: netlists logic $(CHANNEL_INPUTS)
 	signoff sim signoff/cestot.toml channel --corner tt
@@ -24,6 +25,13 @@ build/netlist/%.spice: xschem/%.sch
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) -N $(@F) $<
 	@grep -q '^.subckt $*' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+# the script takes seconds, so it always runs; magic exits 0 on a script error, hence the check
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/csa_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa_core.tcl </dev/null
+	@test -f build/layout/csa_core.gds || { echo "magic wrote no build/layout/csa_core.gds"; exit 1; }
 
 logic: $(LOGIC)
 
@@ -52,7 +60,7 @@ corners: netlists logic $(CHANNEL_INPUTS)
 	for bench in $(BENCHES); do for corner in tt ss ff; do \
 	    signoff sim signoff/cestot.toml $$bench --corner $$corner || exit 1; done; done
 
-test: netlists logic $(CHANNEL_INPUTS) logic-test scripts-test
+test: netlists logic layout $(CHANNEL_INPUTS) logic-test scripts-test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 datasheet:

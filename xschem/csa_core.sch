@@ -321,23 +321,3 @@ C {devices/lab_pin.sym} 760 960 0 0 {name=l198 lab=park_n}
 C {devices/lab_pin.sym} 800 930 0 1 {name=l199 lab=vpre}
 C {devices/lab_pin.sym} 800 960 0 1 {name=l200 lab=vdd}
 T {lk switch, long pmos for low off leakage at ff} 720 1005 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 960 0 0 {name=Cw_in m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 930 0 1 {name=l201 lab=in}
-C {devices/lab_pin.sym} 1040 990 0 1 {name=l202 lab=vss}
-T {wire load estimate} 980 1005 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 960 0 0 {name=Cw_out m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 930 0 1 {name=l203 lab=out}
-C {devices/lab_pin.sym} 1300 990 0 1 {name=l204 lab=vss}
-T {wire load estimate} 1240 1005 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1560 960 0 0 {name=Cw_lk m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1560 930 0 1 {name=l205 lab=lk}
-C {devices/lab_pin.sym} 1560 990 0 1 {name=l206 lab=vss}
-T {wire load estimate} 1500 1005 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1820 960 0 0 {name=Cw_fold_in m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1820 930 0 1 {name=l207 lab=fold_in}
-C {devices/lab_pin.sym} 1820 990 0 1 {name=l208 lab=vss}
-T {wire load estimate} 1760 1005 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1120 0 0 {name=Cw_fold_ref m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1090 0 1 {name=l209 lab=fold_ref}
-C {devices/lab_pin.sym} 0 1150 0 1 {name=l210 lab=vss}
-T {wire load estimate} -60 1165 0 0 0.2 0.2 {}
