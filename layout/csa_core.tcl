@@ -5,7 +5,7 @@ snap internal
 # pitches in um
 set grid 0.005
 set bar_pitch 0.8
-set drop_pitch 0.8
+set drop_pitch 0.7
 set track_pitch 0.8
 set group_gap 1.6
 
@@ -139,7 +139,7 @@ proc mos_group {name device w l strips gates ring side {islands 0}} {
         dict set levels $kind $nets
     }
     set count [expr {[llength [dict get $levels strip]] + [llength [dict get $levels gate]]}]
-    set half [expr {max($ring_width / 2.0 + 0.6, ($count + 2) * $drop_pitch / 2.0 + 0.3)}]
+    set half [expr {max($ring_width / 2.0 + 0.6, ($count + 3) * $drop_pitch / 2.0 + 0.3)}]
 
     # m1 up to each level, and a via for the bar that the top cell draws
     set ring_edge [expr {$ring_height / 2.0 + 0.085}]
@@ -328,23 +328,33 @@ set nets {in vgnd vss tail fold_in vbn_tail fold_ref vdd vbp_src mirror vbp_casc
     vbn_casc out_low vbn_krum krum_tail vfbk park vpre park_n lk out}
 set channel [expr {[llength $nets] * $track_pitch + 0.6}]
 
-# placement
+# placement, each group as close to the channel as the groups already placed under it allow
 load csa_core -silent
+set placed {}
 dict for {side list} $tiers {
-    set edge [expr {$side eq "n" ? $channel + $group_gap : -$group_gap}]
+    set base [expr {$side eq "n" ? $channel : 0}]
     foreach tier $list {
         set x 0
-        set depth 0
         foreach name $tier {
             lassign [dict get $groups $name outline] x1 y1 x2 y2
+            set width [expr {$x2 - $x1}]
+            set depth [expr {$y2 - $y1}]
+            set near 0
+            dict for {other span} $placed {
+                lassign $span other_side other_x1 other_x2 other_far
+                if {$other_side eq $side && $other_x1 < $x + $width + $group_gap
+                        && $other_x2 + $group_gap > $x} {
+                    set near [expr {max($near, $other_far)}]
+                }
+            }
+            set near [expr {$near + $group_gap}]
             set origin_x [expr {$x - $x1}]
-            set origin_y [expr {$side eq "n" ? $edge - $y1 : $edge - $y2}]
+            set origin_y [expr {$side eq "n" ? $base + $near - $y1 : -$near - $y2}]
             getcell $name child 0 0 parent [internal $origin_x] [internal $origin_y]
             dict set groups $name origin [list $origin_x $origin_y]
-            set x [expr {$origin_x + $x2 + $group_gap}]
-            set depth [expr {max($depth, $y2 - $y1)}]
+            dict set placed $name [list $side $x [expr {$x + $width}] [expr {$near + $depth}]]
+            set x [expr {$x + $width + $group_gap}]
         }
-        set edge [expr {$side eq "n" ? $edge + $depth + $group_gap : $edge - $depth - $group_gap}]
     }
 }
 
