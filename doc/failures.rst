@@ -178,3 +178,40 @@ Benches and measurement
      - ngspice keeps a vector made after an analysis in that analysis's plot, so the next analysis
        hides it.
      - Every loop vector is made before the first analysis, in the constant plot.
+
+Layout of the amplifier core
+----------------------------
+
+Each failure below was met while layout/csa_core.tcl was first built. The run that showed it is
+named in the first column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The match of ``signoff extract signoff/csa_core.toml csa_core`` found 78 pfet_01v8 in the
+       layout against 32 in the schematic, and 138 nets against 44.
+     - A via whose centre fell between two 5 nm grid points came out 0.255 um wide. Magic wrote no
+       cut for it into the GDS, so most strips and gates were left open.
+     - Every centre snaps to the grid before the via's size is applied.
+   * - Magic's DRC gave 170 metal 1 spacing errors (met1.2) in the input pair.
+     - For fingers shorter than 0.26 um the kit's generator puts the poly heads on alternate sides,
+       so every second head sat 0.01 um from the m1 of the strips that leave on that side.
+     - min_allc 0 keeps every head on the gate side. The poly spacing at the 0.54 um finger pitch is
+       then 0.21 um, the minimum.
+   * - The extraction gave 7.8 fF between in and out, 70% of Cf.
+     - The in and out tracks were neighbours along the whole routing channel.
+     - The in track takes the south edge of the channel and out the north edge, the groups on in sit
+       south and those on out north. The extraction now gives 1.0 fF, of which 0.6 fF is what Magic
+       extracts between the plates of the kit's bare MIM cell.
+   * - After the channel was reordered the match found tail shorted to out.
+     - The m3 drops of the capacitors had fixed columns that were not recorded, and a drop of tail
+       took the same column.
+     - Every drop records its column and its span before the next one is placed.
+   * - Magic's DRC gave capm.11 and met3.3d errors at both capacitors.
+     - The top plate's landing on m3 sat 0.6 um from the plate, inside the 1.34 um that a MIM keeps
+       from unrelated m3.
+     - The landing sits 1.8 um from the plate.

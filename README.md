@@ -60,7 +60,8 @@ channel returns to power-down at once, and a ToT in progress is dropped.
 ## Results
 
 The figures below come from `signoff run signoff/cestot.toml` on the schematic netlists that
-xschem writes, with every analog block as transistors. Each is the worst of the three corners (tt
+xschem writes, with every analog block as transistors. They were taken before the amplifier core was
+drawn, and the section on its layout gives the figures with the extracted core. Each is the worst of the three corners (tt
 1.8 V 27 C, ss 1.7 V 0 C, ff 1.9 V 70 C) unless a corner is named. The datasheet holds every
 corner, and the pending list of the sign-off configuration names each unmet or unbuilt row with its
 reason.
@@ -81,12 +82,56 @@ reason.
 | hits counted once in charge order, whole channel | 0 errors | 0 | all | met |
 | out minus vth at rest, 1 ke- | at least 12.6 mV | 4.4 mV | ff, 70 C | unmet |
 
-The Verilog-A model, the bin bench around it, the reset test, the flow of the logic and the layout
-of the amplifier core are not built yet and stand on the pending list.
+The Verilog-A model, the bin bench around it, the reset test and the flow of the logic are not built
+yet and stand on the pending list.
 
 ![ToT against charge at tt, from the tot bench of the signoff run, schematic](doc/tot_curve.png)
 
 ![Amplifier output and disc for the 15 ke- hit of the channel bench at tt, schematic](doc/channel_hit.png)
+
+## Layout of the amplifier core
+
+The amplifier core csa_core is drawn by layout/csa_core.tcl, a Magic script that places the kit's
+device generators and draws its own wiring. Each device group is a row of fingers in a cell of its
+own, inside a guard ring that taps its well or the substrate. The groups sit in tiers north and
+south of a routing channel that holds one m2 track for each net. Each net leaves its group on an m2
+bar beside the ring and drops to its track on m3, and each port is labelled on its track at the west
+edge of the channel. Every bench of the channel simulates the extracted core.
+
+| group | devices | drawn as |
+|---|---|---|
+| input pair | XM1, XM2 | 4 fingers each of W 2.5 L 0.25, common centroid, a shorted dummy at each end |
+| tail | XM3 | 46 fingers of W 0.5 L 3 in two rows |
+| folding sources | XM4, XM5 | 24 fingers each of W 0.5 L 3 in two rows, drains in abba order |
+| cascodes | XM6, XM7, XM8, XM15 | one device each, W 4 L 0.5 |
+| mirror | XM9, XM10 | two fingers of W 0.42 L 5 on one diffusion |
+| Krummenacher pair | XM11, XM12, XM13 | islands of W 0.42 L 3.4, T3 between the two T4 units, a shorted dummy at each end |
+| Krummenacher tail | XM14 | W 1 L 4 |
+| leakage mirror | XM40 to XM47, XM20 to XM35 | 24 fingers of W 16 L 0.3 on one diffusion, T1 from in and T2 from lk to a shared vdd strip |
+| lk capacitor | XM50 | two fingers of W 10 L 3.9 |
+| park switches | XM51 to XM59 | one device each |
+| Cf and load | XC1, XC2 | MIM, W = L = 2.21 um and 5.9 um |
+
+The unit size and count of each group are set on the lines just above the call that draws it, so a
+new size is a few edited lines and a rerun of `make layout`. The groups on in sit south of the
+channel and those on out north, and the in and out tracks take the two edges of the channel, so that
+the wiring adds little to Cf.
+
+`make layout` writes build/layout/csa_core.gds in about 2 s. `signoff extract
+signoff/csa_core.toml csa_core` writes the extracted netlist in about 2 s, and `signoff run
+signoff/csa_core.toml` runs DRC, LVS, the extraction, the gain bench at the three corners and the
+planted layout fault. The figures below come from these runs.
+
+| figure | value |
+|---|---|
+| area | 7,410 um2 (98.8 um by 75.0 um) |
+| wiring capacitance, Magic, capacitance only | 736 fF |
+| in to out | 1.0 fF, of which 0.6 fF is extracted between the plates of the kit's MIM cell |
+| in to everything else | 26.8 fF |
+| charge gain, extracted core | 12.16 mV/ke- at tt, 10.45 at ss, 14.15 at ff (12.66 at tt on the schematic) |
+| ToT at 25 ke-, extracted core, tt | 1.215 us (1.15 us on the schematic) |
+
+![The drawn amplifier core from make layout, north up, the routing channel across the middle](doc/csa_core_layout.png)
 
 ## Use
 
@@ -99,6 +144,7 @@ off. A run that ends SIGNOFF OPEN has every failing item on the pending list, wi
 |---|---|
 | `make` | builds the netlists and the logic, then runs the whole channel at typical: configure, wake, six hits, bins read out |
 | `make test` | builds everything from source, runs the script and logic tests, and `signoff run` on each configuration in signoff/ |
+| `make layout` | draws the amplifier core into build/layout/csa_core.gds |
 | `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, trim, power, channel) |
 | `make corners` | every bench at tt, ss and ff |
 
