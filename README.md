@@ -60,11 +60,11 @@ channel returns to power-down at once, and a ToT in progress is dropped.
 ## Results
 
 The figures below come from `signoff run signoff/cestot.toml` on the schematic netlists that
-xschem writes, with every analog block as transistors. They were taken before the amplifier core was
-drawn, and the section on its layout gives the figures with the extracted core. Each is the worst of the three corners (tt
+xschem writes, with every analog block as transistors. Each is the worst of the three corners (tt
 1.8 V 27 C, ss 1.7 V 0 C, ff 1.9 V 70 C) unless a corner is named. The datasheet holds every
 corner, and the pending list of the sign-off configuration names each unmet or unbuilt row with its
-reason.
+reason. The figures were taken before the amplifier core was drawn, and the section on its layout
+gives those measured since with the extracted core.
 
 | figure | limit | result | corner | status |
 |---|---|---|---|---|
@@ -124,12 +124,12 @@ planted layout fault. The figures below come from these runs.
 
 | figure | value |
 |---|---|
-| area | 7,410 um2 (98.8 um by 75.0 um) |
+| area | 7,405 um2 (98.8 um by 75.0 um) |
 | wiring capacitance, Magic, capacitance only | 736 fF |
 | in to out | 1.0 fF, of which 0.6 fF is extracted between the plates of the kit's MIM cell |
 | in to everything else | 26.8 fF |
-| charge gain, extracted core | 12.16 mV/ke- at tt, 10.45 at ss, 14.15 at ff (12.66 at tt on the schematic) |
-| ToT at 25 ke-, extracted core, tt | 1.215 us (1.15 us on the schematic) |
+| charge gain, extracted core | 12.15 mV/ke- at tt, 10.44 at ss, 14.14 at ff (12.66 at tt on the schematic) |
+| ToT at 25 ke-, extracted core, tt | 1.217 us (1.15 us on the schematic) |
 
 ![The drawn amplifier core from make layout, north up, the routing channel across the middle](doc/csa_core_layout.png)
 
