@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic layout logic-test scripts-test datasheet plots test corners $(BENCHES) clean
+.PHONY: all netlists logic layout layout-picture logic-test scripts-test datasheet plots test corners $(BENCHES) clean
 
 all: netlists logic $(CHANNEL_INPUTS)
 	signoff sim signoff/cestot.toml channel --corner tt
@@ -32,6 +32,9 @@ layout:
 	rm -f build/layout/csa_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa_core.tcl </dev/null
 	@test -f build/layout/csa_core.gds || { echo "magic wrote no build/layout/csa_core.gds"; exit 1; }
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/csa_core.gds doc/csa_core_layout.png
 
 logic: $(LOGIC)
 

@@ -1,4 +1,3 @@
-# python3 layout/picture.py build/layout/csa_core.gds doc/csa_core_layout.png
 import os
 import sys
 

@@ -131,7 +131,7 @@ planted layout fault. The figures below come from these runs.
 | charge gain, extracted core | 12.15 mV/ke- at tt, 10.44 at ss, 14.14 at ff (12.66 at tt on the schematic) |
 | ToT at 25 ke-, extracted core, tt | 1.217 us (1.15 us on the schematic) |
 
-![The drawn amplifier core from make layout, north up, the routing channel across the middle](doc/csa_core_layout.png)
+![The drawn amplifier core from make layout-picture, north up, the routing channel across the middle](doc/csa_core_layout.png)
 
 ## Use
 
