@@ -324,8 +324,10 @@ set tiers {
     s {{pair xm53 xm54 stack cf cleak xm57 xm59 xm51 xm52 xm58} {fold0} {fold1}}
 }
 set ports {in out vgnd vfbk lk vpre park vbn_tail vbp_src vbp_casc vbn_casc vbn_krum vdd vss}
-set nets {in vgnd vss tail fold_in vbn_tail fold_ref vdd vbp_src mirror vbp_casc mirror_low
-    vbn_casc out_low vbn_krum krum_tail vfbk park vpre park_n lk out}
+# park_n sits between the supplies and lk between vpre and vfbk, so that the park edges do
+# not kick lk or vpre
+set nets {in vgnd tail fold_in vbn_tail fold_ref vbp_src mirror vbp_casc mirror_low vbn_casc
+    out_low vbn_krum krum_tail park vss park_n vdd vpre lk vfbk out}
 set channel [expr {[llength $nets] * $track_pitch + 0.6}]
 
 # placement, each group as close to the channel as the groups already placed under it allow
