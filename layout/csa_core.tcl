@@ -126,6 +126,21 @@ proc mos_group {name device w l strips gates ring side {islands 0}} {
     lappend terminals [list $ring tab [expr {-$ring_width / 2.0}]] \
         [list $ring tab [expr {$ring_width / 2.0}]]
 
+    # an inner node of a series stack keeps bare diffusion, which spares it the strip's wiring load
+    set diffusion [expr {[string match *pfet* $device] ? "pdiff" : "ndiff"}]
+    foreach terminal $terminals {
+        lassign $terminal net what x
+        if {$net ne "" || $what ne "strip"} continue
+        set x [on_grid $x]
+        foreach layer [list ${diffusion}c li viali m1] {
+            box values [internal [expr {$x - 0.145}]] [internal [expr {$gate_y - $w / 2.0 - 0.05}]] \
+                [internal [expr {$x + 0.145}]] [internal [expr {$gate_y + $w / 2.0 + 0.05}]]
+            erase $layer
+        }
+        rect $diffusion [expr {$x - 0.145}] [expr {$gate_y - $w / 2.0 + 0.06}] \
+            [expr {$x + 0.145}] [expr {$gate_y + $w / 2.0 - 0.06}]
+    }
+
     # one level for each net on each side
     set levels {}
     foreach kind {strip gate} {
