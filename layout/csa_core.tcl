@@ -332,17 +332,18 @@ mos_group xm58 pfet_01v8 0.42 0.5 {lk vpre} {park_n} vdd n
 mim_group cf 2.21 2.21 in out s
 mim_group cload 5.9 5.9 out vss n
 
-# tiers count outward from the channel. groups on in sit south and groups on out north, and the
-# two tracks take the channel's south and north edges, so that few drops of one cross the other.
+# tiers count outward from the channel; groups on in sit south and groups on out north
 set tiers {
     n {{krum xm14 mirror xm8 xm15 xm55 xm56 xm6 xm7 cload} {tail0} {tail1}}
     s {{pair xm53 xm54 stack cf cleak xm57 xm59 xm51 xm52 xm58} {fold0} {fold1}}
 }
 set ports {in out vgnd vfbk lk vpre park vbn_tail vbp_src vbp_casc vbn_casc vbn_krum vdd vss}
-# park_n sits between the supplies and lk between vpre and vfbk, so that the park edges do
-# not kick lk or vpre
-set nets {in vgnd tail fold_in vbn_tail fold_ref vbp_src mirror vbp_casc mirror_low vbn_casc
-    out_low vbn_krum krum_tail park vss park_n vdd vpre lk vfbk out}
+
+# tracks from south to north. in and out keep the two edges, so that few drops of one cross the
+# other, and the folding nodes, park_n and lk sit between quiet lines, which gives vdd and vss
+# several tracks.
+set nets {in vgnd tail vbn_tail vbp_src vss fold_in vdd fold_ref vss mirror vbp_casc mirror_low
+    vbn_casc out_low vbn_krum krum_tail park vss park_n vdd vpre lk vfbk out}
 set channel [expr {[llength $nets] * $track_pitch + 0.6}]
 
 # placement, each group as close to the channel as the groups already placed under it allow
@@ -410,8 +411,17 @@ proc free_column {x1 x2 y1 y2 {near ""}} {
 set track_y {}
 set k 0
 foreach net $nets {
-    dict set track_y $net [expr {0.3 + $track_pitch / 2.0 + $k * $track_pitch}]
+    dict lappend track_y $net [expr {0.3 + $track_pitch / 2.0 + $k * $track_pitch}]
     incr k
+}
+
+proc nearest_track {net y} {
+    global track_y
+    set best {}
+    foreach ty [dict get $track_y $net] {
+        if {$best eq "" || abs($ty - $y) < abs($best - $y)} {set best $ty}
+    }
+    return $best
 }
 
 # no drop crosses a capacitor's m3 plate
@@ -438,7 +448,7 @@ foreach layer {m3 m2} {
             lassign $bar net x1 x2 y bar_layer positions
             if {$bar_layer ne $layer} continue
             set y [expr {$origin_y + $y}]
-            set to [dict get $track_y $net]
+            set to [nearest_track $net $y]
             if {$layer eq "m3"} {
                 set x [free_column [expr {$origin_x + $x1}] [expr {$origin_x + $x2}] $y $to]
             } else {
@@ -459,25 +469,43 @@ foreach layer {m3 m2} {
 set reach {}
 foreach drop $drops {
     lassign $drop net x y layer
-    set to [dict get $track_y $net]
+    set to [nearest_track $net $y]
     if {$layer ne "m3"} {via2 $x $y}
     vertical m3 $x $y $to 0.3
     via2 $x $to
     dict lappend reach $net $x
 }
 
-# tracks, with the port labels at the west end
-set west [expr {min(0, [tcl::mathfunc::min {*}[lmap column $columns {lindex $column 0}]]) - 1.0}]
-foreach net $nets {
-    set east [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 0.2}]
-    horizontal m2 [dict get $track_y $net] $west $east 0.4
+# tracks; a supply's tracks run the whole channel and meet on an m3 strap at the west end
+set west [expr {min(0, [tcl::mathfunc::min {*}[lmap column $columns {lindex $column 0}]]) - 2.5}]
+set far_east [expr {[tcl::mathfunc::max {*}[concat {*}[dict values $reach]]] + 0.2}]
+set strap [expr {$west + 0.7}]
+dict for {net ys} $track_y {
+    if {[llength $ys] > 1} {
+        vertical m3 $strap [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
+        foreach y $ys {
+            horizontal m2 $y $west $far_east 0.4
+            via2 $strap $y
+        }
+        set strap [expr {$strap + 0.7}]
+    } else {
+        set east [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 0.2}]
+        horizontal m2 $ys $west $east 0.4
+    }
+}
+
+# labels at the west end, ports in the schematic's order
+dict for {net ys} $track_y {
+    set y [lindex $ys 0]
+    rect m2 $west [expr {$y - 0.2}] [expr {$west + 0.4}] [expr {$y + 0.2}]
+    label $net c metal2
 }
 set index 0
 foreach net $ports {
-    set y [dict get $track_y $net]
-    rect m2 $west [expr {$y - 0.2}] [expr {$west + 0.4}] [expr {$y + 0.2}]
-    label $net c metal2
-    port make [incr index]
+    set y [lindex [dict get $track_y $net] 0]
+    box values [internal $west] [internal [expr {$y - 0.2}]] [internal [expr {$west + 0.4}]] \
+        [internal [expr {$y + 0.2}]]
+    port $net make [incr index]
 }
 
 puts "csa_core outline (um): [cell_outline]"
