@@ -215,3 +215,16 @@ named in the first column.
      - The top plate's landing on m3 sat 0.6 um from the plate, inside the 1.34 um that a MIM keeps
        from unrelated m3.
      - The landing sits 1.8 um from the plate.
+   * - With the extracted core, ``signoff sim signoff/cestot.toml startup --corner ss`` gave
+       11.5 us against the 10 us limit (10.0 us on the schematic).
+     - The park_n track ran beside lk, 10 fF between them, so the park release kicked the
+       precharged lk. Each inner node of the T1 and T2 stacks also carried 5 fF of contacted strip
+       and m1, which slowed its recovery after power-down.
+     - park_n sits between vss and vdd tracks and lk between vpre and vfbk, and the inner nodes of
+       a series stack are left as bare diffusion, 0.13 fF each. The same run gives 7.0 us.
+   * - ``signoff sim signoff/cestot.toml gain --corner tt`` fell from 12.15 to 12.00 mV/ke- when
+       the channel was reordered.
+     - fold_ref had 10 fF to the vbp_src track and fold_in 2 fF, so the folding sources' bias
+       followed one folding node.
+     - Each folding node sits between a vdd and a vss track, which gives both 4.5 to 5 fF to vbp_src.
+       The same run gives 12.20 mV/ke-.

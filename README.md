@@ -94,9 +94,10 @@ yet and stand on the pending list.
 The amplifier core csa_core is drawn by layout/csa_core.tcl, a Magic script that places the kit's
 device generators and draws its own wiring. Each device group is a row of fingers in a cell of its
 own, inside a guard ring that taps its well or the substrate. The groups sit in tiers north and
-south of a routing channel that holds one m2 track for each net. Each net leaves its group on an m2
-bar beside the ring and drops to its track on m3, and each port is labelled on its track at the west
-edge of the channel. Every bench of the channel simulates the extracted core.
+south of a routing channel that holds one m2 track for each net, and vdd and vss take further tracks
+that shield the folding nodes, park_n and lk. Each net leaves its group on an m2 bar beside the ring
+and drops to its track on m3, and each net is labelled on its track at the west edge of the
+channel. Every bench of the channel simulates the extracted core.
 
 | group | devices | drawn as |
 |---|---|---|
@@ -107,7 +108,7 @@ edge of the channel. Every bench of the channel simulates the extracted core.
 | mirror | XM9, XM10 | two fingers of W 0.42 L 5 on one diffusion |
 | Krummenacher pair | XM11, XM12, XM13 | islands of W 0.42 L 3.4, T3 between the two T4 units, a shorted dummy at each end |
 | Krummenacher tail | XM14 | W 1 L 4 |
-| leakage mirror | XM40 to XM47, XM20 to XM35 | 24 fingers of W 16 L 0.3 on one diffusion, T1 from in and T2 from lk to a shared vdd strip |
+| leakage mirror | XM40 to XM47, XM20 to XM35 | 24 fingers of W 16 L 0.3 on one diffusion, T1 from in and T2 from lk to a shared vdd strip, inner nodes uncontacted |
 | lk capacitor | XM50 | two fingers of W 10 L 3.9 |
 | park switches | XM51 to XM59 | one device each |
 | Cf and load | XC1, XC2 | MIM, W = L = 2.21 um and 5.9 um |
