@@ -154,6 +154,9 @@ proc mos_group {name device w l strips gates ring side {islands 0}} {
         dict set levels $kind $nets
     }
     set count [expr {[llength [dict get $levels strip]] + [llength [dict get $levels gate]]}]
+    foreach net [concat {*}[dict values $levels]] {
+        if {$net in {in fold_in fold_ref}} {incr count 2}
+    }
     set half [expr {max($ring_width / 2.0 + 0.6, ($count + 3) * $drop_pitch / 2.0 + 0.3)}]
 
     # m1 up to each level, and a via for the bar that the top cell draws
@@ -340,10 +343,11 @@ set tiers {
 set ports {in out vgnd vfbk lk vpre park vbn_tail vbp_src vbp_casc vbn_casc vbn_krum vdd vss}
 
 # tracks from south to north. in and out keep the two edges, so that few drops of one cross the
-# other, and the folding nodes, park_n and lk sit between quiet lines, which gives vdd and vss
-# several tracks.
-set nets {in vgnd tail vbn_tail vbp_src vss fold_in vdd fold_ref vss mirror vbp_casc mirror_low
-    vbn_casc out_low vbn_krum krum_tail park vss park_n vdd vpre lk vfbk out}
+# other. park and park_n lie between supplies and below krum_tail: krum_tail carries only the
+# 12 nA tail, and a park edge on it makes T4 pull a burst of charge out of in. The folding nodes
+# and lk also sit between quiet lines, which gives vdd and vss several tracks.
+set nets {in vgnd tail vbn_tail vbp_src vss fold_in vdd fold_ref vss park vdd park_n vss mirror
+    vbp_casc mirror_low vbn_casc out_low vbn_krum krum_tail vdd vpre lk vfbk out}
 set channel [expr {[llength $nets] * $track_pitch + 0.6}]
 
 # placement, each group as close to the channel as the groups already placed under it allow
@@ -376,14 +380,16 @@ dict for {side list} $tiers {
     }
 }
 
-# two drops share a column only where their spans are apart
+# two drops share a column only where their spans are apart, and a drop of a guarded net keeps
+# two pitches from any other, so that nothing couples into it along a parallel run
+set guarded {in fold_in fold_ref}
 set columns {}
-proc free_column {x1 x2 y1 y2 {near ""}} {
-    global columns drop_pitch
+proc free_column {net x1 x2 y1 y2 {near ""}} {
+    global columns drop_pitch guarded
     set low [expr {min($y1, $y2) - 0.6}]
     set high [expr {max($y1, $y2) + 0.6}]
     if {$x1 == $x2} {
-        lappend columns [list $x1 $low $high]
+        lappend columns [list $x1 $low $high $net]
         return $x1
     }
     if {$near eq ""} {set near $x1}
@@ -393,19 +399,20 @@ proc free_column {x1 x2 y1 y2 {near ""}} {
             if {$x < $x1 || $x > $x2} continue
             set clear 1
             foreach column $columns {
-                lassign $column cx cy1 cy2
-                if {abs($cx - $x) < $drop_pitch && $cy1 < $high && $cy2 > $low} {
+                lassign $column cx cy1 cy2 other
+                set apart [expr {($net in $guarded || $other in $guarded) && $net ne $other ? 2 : 1}]
+                if {abs($cx - $x) < $apart * $drop_pitch && $cy1 < $high && $cy2 > $low} {
                     set clear 0
                     break
                 }
             }
             if {$clear} {
-                lappend columns [list $x $low $high]
+                lappend columns [list $x $low $high $net]
                 return $x
             }
         }
     }
-    error "no free column between $x1 and $x2"
+    error "no free column for $net between $x1 and $x2"
 }
 
 set track_y {}
@@ -429,7 +436,7 @@ foreach name {cf cload} {
     lassign [dict get $groups $name origin] origin_x origin_y
     lassign [dict get $groups $name outline] x1 y1 x2 y2
     for {set x [expr {$origin_x + $x1 - 1.4}]} {$x <= $origin_x + $x2 + 1.4} {set x [expr {$x + 0.2}]} {
-        lappend columns [list $x [expr {$origin_y + $y1}] [expr {$origin_y + $y2}]]
+        lappend columns [list $x [expr {$origin_y + $y1}] [expr {$origin_y + $y2}] $name]
     }
 }
 
@@ -450,12 +457,12 @@ foreach layer {m3 m2} {
             set y [expr {$origin_y + $y}]
             set to [nearest_track $net $y]
             if {$layer eq "m3"} {
-                set x [free_column [expr {$origin_x + $x1}] [expr {$origin_x + $x2}] $y $to]
+                set x [free_column $net [expr {$origin_x + $x1}] [expr {$origin_x + $x2}] $y $to]
             } else {
                 set positions [lmap v $positions {expr {$origin_x + $v}}]
                 set middle [expr {([tcl::mathfunc::min {*}$positions] \
                     + [tcl::mathfunc::max {*}$positions]) / 2.0}]
-                set x [free_column [expr {$origin_x + $x1 + 0.3}] [expr {$origin_x + $x2 - 0.3}] \
+                set x [free_column $net [expr {$origin_x + $x1 + 0.3}] [expr {$origin_x + $x2 - 0.3}] \
                     $y $to $middle]
                 set ends [concat $positions $x]
                 horizontal m2 $y [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] \
