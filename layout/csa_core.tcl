@@ -155,7 +155,7 @@ proc mos_group {name device w l strips gates ring side {islands 0}} {
     }
     set count [expr {[llength [dict get $levels strip]] + [llength [dict get $levels gate]]}]
     foreach net [concat {*}[dict values $levels]] {
-        if {$net in {in fold_in fold_ref}} {incr count 2}
+        if {$net in {in fold_in fold_ref lk}} {incr count 2}
     }
     set half [expr {max($ring_width / 2.0 + 0.6, ($count + 3) * $drop_pitch / 2.0 + 0.3)}]
 
@@ -344,10 +344,12 @@ set ports {in out vgnd vfbk lk vpre park vbn_tail vbp_src vbp_casc vbn_casc vbn_
 
 # tracks from south to north. in and out keep the two edges, so that few drops of one cross the
 # other. park and park_n lie between supplies and below krum_tail: krum_tail carries only the
-# 12 nA tail, and a park edge on it makes T4 pull a burst of charge out of in. The folding nodes
-# and lk also sit between quiet lines, which gives vdd and vss several tracks.
+# 12 nA tail, and a park edge on it makes T4 pull a burst of charge out of in. lk lies between
+# supplies too, since vpre and the park lines step at the release and lk keeps any kick for
+# microseconds. The folding nodes also sit between quiet lines, which gives vdd and vss several
+# tracks.
 set nets {in vgnd tail vbn_tail vbp_src vss fold_in vdd fold_ref vss park vdd park_n vss mirror
-    vbp_casc mirror_low vbn_casc out_low vbn_krum krum_tail vdd vpre lk vfbk out}
+    vbp_casc mirror_low vbn_casc out_low vbn_krum krum_tail vdd vpre vss lk vdd vfbk out}
 set channel [expr {[llength $nets] * $track_pitch + 0.6}]
 
 # placement, each group as close to the channel as the groups already placed under it allow
@@ -382,7 +384,7 @@ dict for {side list} $tiers {
 
 # two drops share a column only where their spans are apart, and a drop of a guarded net keeps
 # two pitches from any other, so that nothing couples into it along a parallel run
-set guarded {in fold_in fold_ref}
+set guarded {in fold_in fold_ref lk}
 set columns {}
 proc free_column {net x1 x2 y1 y2 {near ""}} {
     global columns drop_pitch guarded
