@@ -228,3 +228,20 @@ named in the first column.
        followed one folding node.
      - Each folding node sits between a vdd and a vss track, which gives both 4.5 to 5 fF to vbp_src.
        The same run gives 12.20 mV/ke-.
+   * - With the tracks so reordered, ``signoff sim signoff/cestot.toml startup --corner ff`` gave
+       12.5 us: out jumped 210 mV upward at the park release, which the same run with
+       ``--schematic`` does not show, and disc rose just after the logic armed.
+     - The park track ran beside krum_tail, 2.3 fF between them. krum_tail carries only the 12 nA
+       Krummenacher tail, so the park edge pulled it down and T4 drew a burst of charge out of in.
+     - park and park_n lie between supply tracks, south of krum_tail, which sees no park edge now,
+       and the drops of in, fold_in and fold_ref keep two pitches from those of other nets. A
+       scratch deck of the release at ff shows no jump, and in sees 0.25 fF from park and 0.23 fF
+       from park_n.
+   * - After that fix the same run still gave 12 us. The ToT of the early hits was 0.77 us at 3 us
+       against 0.96 us settled, and came within 5% of it only at 12 us.
+     - lk ran beside the vpre track and took 1.3 fF more from park_n than from park. Both step at
+       the release, and lk kept a kick of 2 to 3 mV for microseconds, which moved the current of T1
+       with it. A scratch deck without the wiring capacitance of lk gives the settled ToT at 4 us.
+     - lk lies between a vss and a vdd track, and its drops keep two pitches from those of other
+       nets, which leaves 3.0 fF to vpre, 1.6 fF to park and 2.1 fF to park_n. The same run gives
+       5.5 us.

@@ -95,9 +95,10 @@ The amplifier core csa_core is drawn by layout/csa_core.tcl, a Magic script that
 device generators and draws its own wiring. Each device group is a row of fingers in a cell of its
 own, inside a guard ring that taps its well or the substrate. The groups sit in tiers north and
 south of a routing channel that holds one m2 track for each net, and vdd and vss take further tracks
-that shield the folding nodes, park_n and lk. Each net leaves its group on an m2 bar beside the ring
-and drops to its track on m3, and each net is labelled on its track at the west edge of the
-channel. Every bench of the channel simulates the extracted core.
+that shield the folding nodes, the park lines and lk. Each net leaves its group on an m2 bar beside
+the ring and drops to its track on m3, and the drops of in, fold_in, fold_ref and lk keep two pitches
+from those of other nets. Each net is labelled on its track at the west edge of the channel. Every
+bench of the channel simulates the extracted core.
 
 | group | devices | drawn as |
 |---|---|---|
@@ -121,16 +122,32 @@ the wiring adds little to Cf.
 `make layout` writes build/layout/csa_core.gds in about 2 s. `signoff extract
 signoff/csa_core.toml csa_core` writes the extracted netlist in about 2 s, and `signoff run
 signoff/csa_core.toml` runs DRC, LVS, the extraction, the gain bench at the three corners and the
-planted layout fault. The figures below come from these runs.
+planted layout fault. The layout figures come from these runs.
 
 | figure | value |
 |---|---|
-| area | 7,405 um2 (98.8 um by 75.0 um) |
-| wiring capacitance, Magic, capacitance only | 736 fF |
+| area | 8,279 um2 (103.8 um by 79.8 um) |
+| wiring capacitance, Magic, capacitance only | 715 fF |
 | in to out | 1.0 fF, of which 0.6 fF is extracted between the plates of the kit's MIM cell |
-| in to everything else | 26.8 fF |
-| charge gain, extracted core | 12.15 mV/ke- at tt, 10.44 at ss, 14.14 at ff (12.66 at tt on the schematic) |
-| ToT at 25 ke-, extracted core, tt | 1.217 us (1.15 us on the schematic) |
+| in to everything else | 27.1 fF |
+| in to park and to park_n | 0.27 fF and 0.20 fF |
+| lk to vpre, park and park_n | 3.0 fF, 1.6 fF and 2.1 fF |
+
+The channel figures below come from `signoff sim signoff/cestot.toml BENCH --corner C` with the
+extracted core and the other blocks as schematics. The worst corner is named as in the results
+above.
+
+| figure | limit | extracted core | schematic |
+|---|---|---|---|
+| charge gain | 10 to 16 mV/ke- | GAIN_RANGE | 10.73 to 14.99 mV/ke- |
+| phase margin | at least 60 deg | 67.9 deg, ff | 68.4 deg |
+| ENC | at most 180 e- rms | 222 e- rms, ff (189 at ss, 199 at tt) | 215 e- rms |
+| baseline shift, 0 to 1 nA at 70 C | at most 10 mV | 5.9 mV, ss | 5.9 mV |
+| out minus vth at rest, 1 ke- | at least 12.6 mV | 4.3 mV, ff | 4.4 mV |
+| ToT INL, 4 to 25 ke- | at most 3% | 2.19%, ss | 2.34% |
+| ToT at 25 ke- | 0.6 to 2 us | 1.18 us at all three | 1.14 to 1.16 us |
+| enable to a settled 15 ke- hit, 1 nA | at most 10 us | STARTUP | 10.0 us (7.5 at tt) |
+| analog active power, tt | at most 25 uW | 24.6 uW | 24.5 uW |
 
 ![The drawn amplifier core from make layout-picture, north up, the routing channel across the middle](doc/csa_core_layout.png)
 
