@@ -134,20 +134,21 @@ planted layout fault. The layout figures come from these runs.
 | lk to vpre, park and park_n | 3.0 fF, 1.6 fF and 2.1 fF |
 
 The channel figures below come from `signoff sim signoff/cestot.toml BENCH --corner C` with the
-extracted core and the other blocks as schematics. The worst corner is named as in the results
-above.
+extracted core and the other blocks as schematics, and the charge gain at ss and ff from the run of
+signoff/csa_core.toml. The worst corner is named as in the results above.
 
 | figure | limit | extracted core | schematic |
 |---|---|---|---|
-| charge gain | 10 to 16 mV/ke- | GAIN_RANGE | 10.73 to 14.99 mV/ke- |
-| phase margin | at least 60 deg | 67.9 deg, ff | 68.4 deg |
+| charge gain | 10 to 16 mV/ke- | 10.43 to 14.11 mV/ke-, ss and ff (12.13 at tt) | 10.73 to 14.99 mV/ke- |
+| phase margin | at least 60 deg | 68.0 deg, ff | 68.4 deg |
 | ENC | at most 180 e- rms | 222 e- rms, ff (189 at ss, 199 at tt) | 215 e- rms |
 | baseline shift, 0 to 1 nA at 70 C | at most 10 mV | 5.9 mV, ss | 5.9 mV |
 | out minus vth at rest, 1 ke- | at least 12.6 mV | 4.3 mV, ff | 4.4 mV |
-| ToT INL, 4 to 25 ke- | at most 3% | 2.19%, ss | 2.34% |
-| ToT at 25 ke- | 0.6 to 2 us | 1.18 us at all three | 1.14 to 1.16 us |
-| enable to a settled 15 ke- hit, 1 nA | at most 10 us | STARTUP | 10.0 us (7.5 at tt) |
+| ToT INL, 4 to 25 ke- | at most 3% | 2.22%, ss | 2.34% |
+| ToT at 25 ke- | 0.6 to 2 us | 1.17 to 1.18 us | 1.14 to 1.16 us |
+| enable to a settled 15 ke- hit, 1 nA | at most 10 us | 10.0 us, ss (6.0 at tt, 5.5 at ff) | 10.0 us (7.5 at tt) |
 | analog active power, tt | at most 25 uW | 24.6 uW | 24.5 uW |
+| hits in their expected bins, whole channel, tt | 0 errors | 0 | 0 |
 
 ![The drawn amplifier core from make layout-picture, north up, the routing channel across the middle](doc/csa_core_layout.png)
 
