@@ -221,13 +221,14 @@ named in the first column.
        precharged lk. Each inner node of the T1 and T2 stacks also carried 5 fF of contacted strip
        and m1, which slowed its recovery after power-down.
      - park_n sits between vss and vdd tracks and lk between vpre and vfbk, and the inner nodes of
-       a series stack are left as bare diffusion, 0.13 fF each. The same run gives 7.0 us.
+       a series stack are left as bare diffusion, 0.13 fF each. The same run then gave 7.0 us, and
+       it gives 10.0 us with the final tracks.
    * - ``signoff sim signoff/cestot.toml gain --corner tt`` fell from 12.15 to 12.00 mV/ke- when
        the channel was reordered.
      - fold_ref had 10 fF to the vbp_src track and fold_in 2 fF, so the folding sources' bias
        followed one folding node.
-     - Each folding node sits between a vdd and a vss track, which gives both 4.5 to 5 fF to vbp_src.
-       The same run gives 12.20 mV/ke-.
+     - Each folding node sits between a vdd and a vss track, which gave both 4.5 to 5 fF to vbp_src
+       and 12.20 mV/ke- in the same run. The final layout gives 12.13 mV/ke-.
    * - With the tracks so reordered, ``signoff sim signoff/cestot.toml startup --corner ff`` gave
        12.5 us: out jumped 210 mV upward at the park release, which the same run with
        ``--schematic`` does not show, and disc rose just after the logic armed.
