@@ -9,6 +9,9 @@ set drop_pitch 0.7
 set track_pitch 0.8
 set group_gap 1.6
 
+# nets whose drops keep clear of the others'
+set guarded {in fold_in fold_ref lk}
+
 proc internal {x} {
     global grid
     return [expr {round($x / $grid)}]
@@ -84,7 +87,7 @@ proc cell_outline {} {
 # series stack; islands gives each finger its own diffusion and two strips. On side n the gates
 # face north and the strips face the channel to the south; side s is the mirror.
 proc mos_group {name device w l strips gates ring side {islands 0}} {
-    global groups bar_pitch drop_pitch
+    global groups bar_pitch drop_pitch guarded
     set fingers [llength $gates]
     set head_offset [expr {[string match *pfet* $device] ? 0.32 : 0.275}]
     set sign [expr {$side eq "n" ? -1 : 1}]
@@ -155,7 +158,7 @@ proc mos_group {name device w l strips gates ring side {islands 0}} {
     }
     set count [expr {[llength [dict get $levels strip]] + [llength [dict get $levels gate]]}]
     foreach net [concat {*}[dict values $levels]] {
-        if {$net in {in fold_in fold_ref lk}} {incr count 2}
+        if {$net in $guarded} {incr count 2}
     }
     set half [expr {max($ring_width / 2.0 + 0.6, ($count + 3) * $drop_pitch / 2.0 + 0.3)}]
 
@@ -384,7 +387,6 @@ dict for {side list} $tiers {
 
 # two drops share a column only where their spans are apart, and a drop of a guarded net keeps
 # two pitches from any other, so that nothing couples into it along a parallel run
-set guarded {in fold_in fold_ref lk}
 set columns {}
 proc free_column {net x1 x2 y1 y2 {near ""}} {
     global columns drop_pitch guarded
