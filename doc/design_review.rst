@@ -3,7 +3,8 @@ Design review
 
 The plan of the channel was reviewed before design work by reviewers who were given only the
 specification and the plan. They worked concrete cases by hand and on small behavioural models,
-without circuit simulation. A second reading of the plan added cases 11 to 13. Each case below
+without circuit simulation. A second reading of the plan added cases 11 to 13. Cases 14 and
+later were found on the first circuits, by reading their netlists and running short decks. Each case below
 held for the plan as written and was fixed in the plan or in the first circuits. The last column
 names the bench or test that now covers the case.
 
@@ -48,7 +49,8 @@ names the bench or test that now covers the case.
      - high
      - vpre comes from a replica of T2 scaled 256 times at T2's current density while park is high.
        boost ends 0.5 us before park.
-     - startup bench at every corner, with lk against its target at the park release
+     - startup bench at every corner, with lk against its target at the park release, and the
+       startup_mismatch bench
    * - 5
      - trim and krum moved while the configuration register shifted, giving a spurious hit and a
        disturbed lk. boost was missing from the port lists.
@@ -59,8 +61,9 @@ names the bench or test that now covers the case.
    * - 6
      - With Cleak 3 pF the ready time at ff 70 C with 1 nA came within 10% of the 10 us limit.
      - medium
-     - Cleak is 2 pF in the plan. The circuit uses 0.6 pF, because T2 runs at an I/gm near 44 mV
-       and the loop would settle too slowly with 2 pF (see Design failures).
+     - Cleak is 2 pF in the plan. The circuit uses 0.3 pF, because the loop would settle too slowly
+       with 2 pF. The first cut had 0.6 pF with T2 in weak inversion, and T2 now runs in moderate
+       inversion (see Design failures).
      - startup bench at ff
    * - 7
      - Each hit moves lk by about 1.4 mV and shortens the following ToTs by 5% after 5 us. The
@@ -72,15 +75,17 @@ names the bench or test that now covers the case.
      - At ss a 21 mV threshold is 1.9 ke-, so a 4 ke- hit does not fully switch the pair and the INL
        reached 2.6% before any discriminator walk.
      - medium
-     - vth sits 16 mV below the resting output (1.2 ke- at the typical gain).
+     - vth sits 16 mV below the resting output (1.2 ke- at the typical gain). The fix of case 14
+       later moved the resting output about 10 mV above vfbk, with vth still 16 mV below vfbk.
      - tot bench at every corner, with the disc delay at 4 and 25 ke-
    * - 9
      - The start-up bench put hits at 1 and 2 us, inside the park window where disc cannot fire, and
        a failed measure kept an earlier run's value.
      - medium
-     - Hits from 2.5 to 12 us at 0.5 us steps. A hit without a ToT never qualifies, and ready_us
-       reads 12.5 when none does.
-     - startup bench and the ready tests of the ToT script
+     - Hits from 2.5 to 12 us at 0.5 us steps, searched by bisection from the settled ToT of an
+       operating point. A hit without a ToT never qualifies, and ready_us reads 12.5 when the hit at
+       12 us does not.
+     - startup bench and the ready and search tests of the ToT script
    * - 10
      - The trailing edge crosses the threshold at about 0.1 mV/ns, so 1.4 mV of noise gives about
        13 ns rms of ToT jitter and can re-trigger a discriminator without hysteresis.
@@ -106,6 +111,38 @@ names the bench or test that now covers the case.
      - A replica of T2 scaled 250 times at the same current density has about 25,000 um2 of gate,
        about 50 pF on vpre, which cannot settle in the 2 us park window.
      - high
-     - T2 and the replica are built from one unit PMOS (W 16 um, L 0.3 um): T2 is 16 units in series
-       and the replica 16 in parallel, 77 um2 each.
-     - startup bench at every corner
+     - T2 and the replica are built from one unit PMOS (W 0.42 um, L 2 um): T2 is 16 units in series
+       and the replica 16 in parallel, 13 um2 each. Units of W 16 um, L 0.3 um came first, and their
+       inner nodes settled too slowly after the release and their precharge did not hold over
+       mismatch (see Design failures).
+     - startup bench at every corner, startup_mismatch bench over ten samples at tt and ss
+   * - 14
+     - With vth 16 mV below vfbk and T4 twice T3, out rested only 4 to 6 mV above vth at 70 C with
+       1 nA. Against 2.3 to 2.9 mV rms of output noise and a zero-crossing rate near 17 MHz, disc
+       would fire on noise millions of times a second at rest.
+     - high
+     - The Krummenacher pair is offset on purpose (T3 two units, T4 five, all L 3.4 um), so out
+       rests about 10 mV above vfbk. Out minus vth at rest is held to 1 ke- of the typical gain at
+       0 and 70 C at every corner. The Rice estimate of the noise firing rate is held to 1 per
+       second. ff misses it with 93 per second, because the larger offset that it needs costs the
+       ToT INL at ss with tail code 3.
+     - baseline bench (rest_margin at 0 and 70 C), noise bench (noise_firing), leak_step bench
+       (no disc pulse over leakage ramps of 1 nA in 10 us), tot bench at ss for the INL that the
+       offset costs
+   * - 17
+     - enable went straight into the configuration, wake and ToT flops. An enable edge near a clock
+       edge could leave pd, boost and park inconsistent for a cycle or drop a configuration bit.
+     - medium
+     - A two-flop synchroniser takes enable, and the wake sequence, the configuration register, the
+       ToT counter and the readout gate all use its output. pd falls on the third clock after enable.
+     - logic readout test, with enable raised and dropped at seven phases against the clock (from
+       0 to 9.99 ns after a rising edge). A zero-delay simulation cannot show metastability itself,
+       so the test checks the latency of 2 to 4 clocks and that pd, boost and park stay consistent
+       on every edge. The logic before the fix fails it.
+   * - 19
+     - The injector was never driven, because every bench parked it. Its capacitor was sized by the
+       symbol's area formula and came to 7.09 fF in the model at tt, 3.2% below 7.32 fF.
+     - medium
+     - The MIM is 1.76 um square, 7.30 fF at tt in the model with its edge term.
+     - injector bench at every corner: the 4 and 25 ke- test pulses against sensor hits of the same
+       charge in the same deck, within 3% of the step times the capacitance measured there

@@ -11,7 +11,7 @@ scaled replica while the bias lines settle under a timed boost.
  sensor            csa_core                           disc                 cestot_logic
  145 fF || leak ─in─┬─[folded-cascode OTA]──out──────[stage 1][stage 2]──disc──> ToT counter
  hit                │ Cf 11.11 fF in→out               ^ vth   ^ trim_dac        16 thresholds
- injector 7.32 fF ──┤ Krummenacher pair, Cleak 0.6 pF            4 bit            16 x 16-bit bins
+ injector 7.32 fF ──┤ Krummenacher pair, Cleak 0.3 pF            4 bit            16 x 16-bit bins
                     └ park switches (in, out, lk)                                 wake sequencer
  bias_gen: iref pd boost park krum[1:0] ──> bias lines, vpre (replica precharge of Cleak)
 ```
@@ -22,8 +22,8 @@ scaled replica while the bias lines settle under a timed boost.
 |---|---|---|---|
 | in | inout | analog | sensor electrode, hole current in |
 | vgnd | input | analog | input reference, 0.90 V |
-| vfbk | input | analog | Krummenacher reference and resting output, 1.10 V |
-| vth | input | analog | discriminator threshold, 16 mV below the resting output |
+| vfbk | input | analog | Krummenacher reference, 1.10 V, about 10 mV below the resting output |
+| vth | input | analog | discriminator threshold, 16 mV below vfbk |
 | iref | input | analog | reference current, 200 nA into the pin, off in power-down |
 | tp, vtp_lo, vtp_hi | input | analog | test pulse and its two levels |
 | clk | input | digital | 100 MHz clock |
@@ -53,9 +53,11 @@ The bins are read out at rd_dout, bin 0 first and each bin msb first, one bit fo
 rd_shift high. rd_dout holds the bit that the next shift moves out. Zeros shift in, so a full readout
 of 256 clocks clears the bins, and the first shift clears overflow.
 
-The wake sequence starts when enable rises: pd falls on the first clock, boost stays high for 150
-clocks and park for 200, and disc is ignored until 50 clocks after park falls. When enable falls the
-channel returns to power-down at once, and a ToT in progress is dropped.
+enable may change at any time against the clock. It passes a two-flop synchroniser, and the wake
+sequence, the configuration register, the ToT counter and the readout gate see only its output. The
+wake sequence starts when enable rises: pd falls on the third clock, boost stays high for 150 clocks
+from then and park for 200, and disc is ignored until 50 clocks after park falls. Two clocks after
+enable falls the channel returns to power-down, and a ToT in progress is dropped.
 
 ## Results
 
@@ -63,24 +65,29 @@ The figures below come from `signoff run signoff/cestot.toml` on the schematic n
 xschem writes, with every analog block as transistors. Each is the worst of the three corners (tt
 1.8 V 27 C, ss 1.7 V 0 C, ff 1.9 V 70 C) unless a corner is named. The datasheet holds every
 corner, and the pending list of the sign-off configuration names each unmet or unbuilt row with its
-reason. The figures were taken before the amplifier core was drawn, and the section on its layout
-gives those measured since with the extracted core.
+reason. The amplifier rows (gain, phase margin, ENC, baseline, ToT, rest margin, noise
+firing, leakage ramps, power and the start-up at tt) were rerun bench by bench with `signoff sim`
+after the noise changes of the amplifier. The start-up at ss and ff, the tail-code 3 start-up, the
+threshold spread, the power-down current and the whole-channel rows are from the earlier whole run.
 
 | figure | limit | result | corner | status |
 |---|---|---|---|---|
-| charge gain | 10 to 16 mV/ke- | 10.73 to 14.99 mV/ke- | ss, ff | met |
-| phase margin | at least 60 deg | 68.4 deg | ff | met |
-| ENC | at most 180 e- rms | 215 e- rms (185 at ss, 195 at tt) | ff | unmet |
-| baseline shift, 0 to 1 nA at 70 C | at most 10 mV | 5.9 mV | ss | met |
-| ToT INL, 4 to 25 ke- | at most 3% | 2.34% | ss | met |
-| ToT at 25 ke- | 0.6 to 2 us | 1.14 to 1.16 us | all | met |
-| enable to a settled 15 ke- hit, 1 nA | at most 10 us | 10.0 us (7.5 at tt) | ss | met |
+| charge gain | 10 to 16 mV/ke- | 10.86 to 15.13 mV/ke- | ss, ff | met |
+| phase margin | at least 60 deg | 64.1 deg | ff | met |
+| ENC, worse of 0 and 1 nA | at most 180 e- rms | 203.9 e- rms (177.1 at ss, 186.7 at tt) | ff | unmet |
+| baseline shift, 0 to 1 nA at 70 C | at most 10 mV | 5.8 mV | ss | met |
+| ToT INL, 4 to 25 ke- | at most 3% | 2.52% (2.59% with tail code 3) | ss | met |
+| ToT at 25 ke- | 0.6 to 2 us | 1.09 to 1.10 us | all | met |
+| enable to a settled 15 ke- hit, 1 nA | at most 10 us | 10.0 us at ss from the earlier run (7.0 at tt) | ss | met |
+| 15 ke- hit 9 us after enable against settled, 10 mismatch samples | at most 5% | 2.26% (1.62% at ss) | tt | met |
 | threshold spread after trim, 30 samples | at most 150 e- rms | 55 e- rms (319 before trim) | tt | met |
 | analog active power | at most 25 uW | 24.5 uW | tt | met |
 | power-down current (goal) | at most 50 nA | 4.6 nA | ff | met |
 | hits in their expected bins, whole channel | 0 errors | 0 | tt | met |
 | hits counted once in charge order, whole channel | 0 errors | 0 | all | met |
-| out minus vth at rest, 1 ke- | at least 12.6 mV | 4.4 mV | ff, 70 C | unmet |
+| out minus vth at rest, 1 ke-, 0 and 70 C | at least 12.6 mV | 14.3 mV | ff, 70 C | met |
+| noise firing at rest, 1 nA, Rice estimate | at most 1 per second | 93 per second (5e-4 at tt) | ff | unmet |
+| disc pulses over leakage ramps of 1 nA in 10 us | 0 | 0 | all | met |
 
 The Verilog-A model, the bin bench around it, the reset test and the flow of the logic are not built
 yet and stand on the pending list.
@@ -164,7 +171,8 @@ off. A run that ends SIGNOFF OPEN has every failing item on the pending list, wi
 | `make` | builds the netlists and the logic, then runs the whole channel at typical: configure, wake, six hits, bins read out |
 | `make test` | builds everything from source, runs the script and logic tests, and `signoff run` on each configuration in signoff/ |
 | `make layout` | draws the amplifier core into build/layout/csa_core.gds |
-| `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, trim, power, channel) |
+| `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, startup_mismatch, trim, power, injector, leak_step, channel) |
 | `make corners` | every bench at tt, ss and ff |
+| `make crossings` | the shortest bench of each block at the three crossings outside CI, logged in build/crossings/ |
 
 The design is documented in doc/: the datasheet, the design review and the failures met.
