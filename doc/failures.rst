@@ -299,7 +299,7 @@ Benches and measurement
 Layout of the amplifier core
 ----------------------------
 
-Each failure below was met while layout/csa_core.tcl was first built. The run that showed it is
+Each failure below was met while layout/csa_core.tcl was built or brought to new sizes. The run that showed it is
 named in the first column.
 
 .. list-table::
@@ -363,3 +363,17 @@ named in the first column.
      - lk lies between a vss and a vdd track, and its drops keep two pitches from those of other
        nets, which leaves 3.0 fF to vpre, 1.6 fF to park and 2.1 fF to park_n. The same run gives
        5.5 us.
+   * - ``make layout`` stopped with no free column for fold_in between 99.19 and 105.49 um, after
+       the leakage mirror took its W 0.42 L 2 units.
+     - The leakage mirror grew from 14 um to 57 um wide and pushed cleak and xm57 under xm6. Their
+       lk drops took every column within two pitches that the fold_in drop of xm6 could use.
+     - The leakage mirror sits at the east end of the south tier, which moves cleak and the park
+       switches west, away from the cascodes.
+   * - ``signoff run signoff/csa_core.toml`` gave 22 each of difftap.1_a and difftap.3 in the
+       KLayout deck and 88 diff/tap.1, 66 diff/tap.3 and 22 poly.7 in Magic's, all at the inner
+       nodes of the leakage mirror.
+     - The bare diffusion that replaces the contacted strip of an inner node was drawn 0.06 um
+       inside the gate width at each edge, from a gate centre that lies 2.5 nm off the grid for a
+       pfet. At W 0.42 this left a notch beside every gate.
+     - The bare diffusion takes the exact height of the generator's gate layer. The same run then
+       passes DRC in both decks.

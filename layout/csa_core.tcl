@@ -131,6 +131,7 @@ proc mos_group {name device w l strips gates ring side {islands 0}} {
 
     # an inner node of a series stack keeps bare diffusion, which spares it the strip's wiring load
     set diffusion [expr {[string match *pfet* $device] ? "pdiff" : "ndiff"}]
+    lassign [layer_outline [expr {[string match *pfet* $device] ? "pfet" : "nfet"}]] - channel_y1 - channel_y2
     foreach terminal $terminals {
         lassign $terminal net what x
         if {$net ne "" || $what ne "strip"} continue
@@ -140,8 +141,7 @@ proc mos_group {name device w l strips gates ring side {islands 0}} {
                 [internal [expr {$x + 0.145}]] [internal [expr {$gate_y + $w / 2.0 + 0.05}]]
             erase $layer
         }
-        rect $diffusion [expr {$x - 0.145}] [expr {$gate_y - $w / 2.0 + 0.06}] \
-            [expr {$x + 0.145}] [expr {$gate_y + $w / 2.0 - 0.06}]
+        rect $diffusion [expr {$x - 0.145}] $channel_y1 [expr {$x + 0.145}] $channel_y2
     }
 
     # one level for each net on each side
@@ -300,17 +300,34 @@ mos_group xm15 nfet_01v8_lvt $casc_w $casc_l {out_low out} {vbn_casc} vss n
 # mirror
 mos_group mirror nfet_01v8 0.42 5 {mirror_low vss out_low} {mirror mirror} vss n
 
-# Krummenacher pair, T3 between the two T4 units with dummies at the ends
+# Krummenacher pair, common centroid with dummies at the ends
 set krum_w 0.42
 set krum_l 3.4
-mos_group krum nfet_01v8 $krum_w $krum_l \
-    {vss vss in krum_tail lk krum_tail krum_tail in vss vss} \
-    {vss vfbk out vfbk vss} vss n 1
-mos_group xm14 nfet_01v8 1 4 {krum_tail vss} {vbn_krum} vss n
+set krum_order {t4 t4 t3 t4 t3 t4 t4}
+set strips {vss vss}
+set gates {vss}
+set flip 0
+foreach unit $krum_order {
+    set drain [expr {$unit eq "t3" ? "lk" : "in"}]
+    lappend strips {*}[expr {$flip ? [list krum_tail $drain] : [list $drain krum_tail]}]
+    lappend gates [expr {$unit eq "t3" ? "out" : "vfbk"}]
+    set flip [expr {!$flip}]
+}
+lappend strips vss vss
+lappend gates vss
+mos_group krum nfet_01v8 $krum_w $krum_l $strips $gates vss n 1
+
+# Krummenacher tail, one stack
+set krum_tail_w 0.42
+set krum_tail_l 1
+set krum_tail_units 8
+mos_group krum_tail nfet_01v8 $krum_tail_w $krum_tail_l \
+    [concat krum_tail [lrepeat [expr {$krum_tail_units - 1}] ""] vss] \
+    [lrepeat $krum_tail_units vbn_krum] vss n
 
 # leakage mirror, T1 from in and T2 from lk to a shared vdd strip
-set stack_w 16
-set stack_l 0.3
+set stack_w 0.42
+set stack_l 2
 set t1_units 8
 set t2_units 16
 set strips [concat in [lrepeat [expr {$t1_units - 1}] ""] vdd [lrepeat [expr {$t2_units - 1}] ""] lk]
@@ -318,7 +335,7 @@ mos_group stack pfet_01v8 $stack_w $stack_l $strips [lrepeat [expr {$t1_units + 
 
 # lk capacitor
 set cleak_w 10
-set cleak_l 3.9
+set cleak_l 1.8
 set cleak_units 2
 mos_group cleak nfet_01v8 $cleak_w $cleak_l [lrepeat [expr {$cleak_units + 1}] vss] \
     [lrepeat $cleak_units lk] vss n
@@ -340,8 +357,8 @@ mim_group cload 5.9 5.9 out vss n
 
 # tiers count outward from the channel; groups on in sit south and groups on out north
 set tiers {
-    n {{krum xm14 mirror xm8 xm15 xm55 xm56 xm6 xm7 cload} {tail0} {tail1}}
-    s {{pair xm53 xm54 stack cf cleak xm57 xm59 xm51 xm52 xm58} {fold0} {fold1}}
+    n {{krum krum_tail mirror xm8 xm15 xm55 xm56 xm6 xm7 cload} {tail0} {tail1}}
+    s {{pair xm53 xm54 cf cleak xm57 xm59 xm51 xm52 xm58 stack} {fold0} {fold1}}
 }
 set ports {in out vgnd vfbk lk vpre park vbn_tail vbp_src vbp_casc vbn_casc vbn_krum vdd vss}
 

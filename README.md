@@ -114,10 +114,10 @@ bench of the channel simulates the extracted core.
 | folding sources | XM4, XM5 | 24 fingers each of W 0.5 L 3 in two rows, drains in abba order |
 | cascodes | XM6, XM7, XM8, XM15 | one device each, W 4 L 0.5 |
 | mirror | XM9, XM10 | two fingers of W 0.42 L 5 on one diffusion |
-| Krummenacher pair | XM11, XM12, XM13 | islands of W 0.42 L 3.4, T3 between the two T4 units, a shorted dummy at each end |
-| Krummenacher tail | XM14 | W 1 L 4 |
-| leakage mirror | XM40 to XM47, XM20 to XM35 | 24 fingers of W 16 L 0.3 on one diffusion, T1 from in and T2 from lk to a shared vdd strip, inner nodes uncontacted |
-| lk capacitor | XM50 | two fingers of W 10 L 3.9 |
+| Krummenacher pair | XM11[1:0], XM12[4:0] | seven islands of W 0.42 L 3.4 in the order T4 T4 T3 T4 T3 T4 T4, a shorted dummy at each end |
+| Krummenacher tail | XM14_0 to XM14_7 | 8 fingers of W 0.42 L 1 on one diffusion, inner nodes uncontacted |
+| leakage mirror | XM40 to XM47, XM20 to XM35 | 24 fingers of W 0.42 L 2 on one diffusion, T1 from in and T2 from lk to a shared vdd strip, inner nodes uncontacted |
+| lk capacitor | XM50[1:0] | two fingers of W 10 L 1.8 |
 | park switches | XM51 to XM59 | one device each |
 | Cf and load | XC1, XC2 | MIM, W = L = 2.21 um and 5.9 um |
 
@@ -133,29 +133,24 @@ planted layout fault. The layout figures come from these runs.
 
 | figure | value |
 |---|---|
-| area | 8,279 um2 (103.8 um by 79.8 um) |
-| wiring capacitance, Magic, capacitance only | 715 fF |
-| in to out | 1.0 fF, of which 0.6 fF is extracted between the plates of the kit's MIM cell |
-| in to everything else | 27.1 fF |
-| in to park and to park_n | 0.27 fF and 0.20 fF |
-| lk to vpre, park and park_n | 3.0 fF, 1.6 fF and 2.1 fF |
+| area | 10,180 um2 (141.3 um by 72.1 um) |
+| wiring capacitance, Magic, capacitance only | 767 fF |
+| in to out | 1.06 fF, of which 0.6 fF is extracted between the plates of the kit's MIM cell |
+| in to everything else | 30.4 fF |
+| in to park and to park_n | 0.75 fF and 0.66 fF |
+| lk to vpre, park and park_n | 3.6 fF, 0.5 fF and 1.8 fF |
+| krum_tail to park and park_n | none extracted |
 
-The channel figures below come from `signoff sim signoff/cestot.toml BENCH --corner C` with the
+The channel figures below come from `signoff sim signoff/cestot.toml BENCH --corner tt` with the
 extracted core and the other blocks as schematics, and the charge gain at ss and ff from the run of
-signoff/csa_core.toml. The worst corner is named as in the results above.
+signoff/csa_core.toml. The other rows of the specification are figures of the full sign-off run.
 
-| figure | limit | extracted core | schematic |
-|---|---|---|---|
-| charge gain | 10 to 16 mV/ke- | 10.43 to 14.11 mV/ke-, ss and ff (12.13 at tt) | 10.73 to 14.99 mV/ke- |
-| phase margin | at least 60 deg | 68.0 deg, ff | 68.4 deg |
-| ENC | at most 180 e- rms | 222 e- rms, ff (189 at ss, 199 at tt) | 215 e- rms |
-| baseline shift, 0 to 1 nA at 70 C | at most 10 mV | 5.9 mV, ss | 5.9 mV |
-| out minus vth at rest, 1 ke- | at least 12.6 mV | 4.3 mV, ff | 4.4 mV |
-| ToT INL, 4 to 25 ke- | at most 3% | 2.22%, ss | 2.34% |
-| ToT at 25 ke- | 0.6 to 2 us | 1.17 to 1.18 us | 1.14 to 1.16 us |
-| enable to a settled 15 ke- hit, 1 nA | at most 10 us | 10.0 us, ss (6.0 at tt, 5.5 at ff) | 10.0 us (7.5 at tt) |
-| analog active power, tt | at most 25 uW | 24.6 uW | 24.5 uW |
-| hits in their expected bins, whole channel, tt | 0 errors | 0 | 0 |
+| figure | limit | extracted core |
+|---|---|---|
+| charge gain | 10 to 16 mV/ke- | 10.45 to 14.25 mV/ke-, ss and ff (12.30 at tt) |
+| ToT INL, 4 to 25 ke-, tt | at most 3% | 2.22% |
+| ToT at 25 ke-, tt | 0.6 to 2 us | 1.05 us |
+| enable to a settled 15 ke- hit, 1 nA, tt | at most 10 us | 6.5 us |
 
 ![The drawn amplifier core from make layout-picture, north up, the routing channel across the middle](doc/csa_core_layout.png)
 
