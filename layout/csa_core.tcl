@@ -306,12 +306,15 @@ set krum_l 3.4
 set krum_order {t4 t4 t3 t4 t3 t4 t4}
 set strips {vss vss}
 set gates {vss}
-set flip 0
+
+# drains face outward, so that each device sees both orientations
+set centre [expr {([llength $krum_order] - 1) / 2.0}]
+set index 0
 foreach unit $krum_order {
     set drain [expr {$unit eq "t3" ? "lk" : "in"}]
-    lappend strips {*}[expr {$flip ? [list krum_tail $drain] : [list $drain krum_tail]}]
+    lappend strips {*}[expr {$index > $centre ? [list krum_tail $drain] : [list $drain krum_tail]}]
     lappend gates [expr {$unit eq "t3" ? "out" : "vfbk"}]
-    set flip [expr {!$flip}]
+    incr index
 }
 lappend strips vss vss
 lappend gates vss

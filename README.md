@@ -114,7 +114,7 @@ bench of the channel simulates the extracted core.
 | folding sources | XM4, XM5 | 24 fingers each of W 0.5 L 3 in two rows, drains in abba order |
 | cascodes | XM6, XM7, XM8, XM15 | one device each, W 4 L 0.5 |
 | mirror | XM9, XM10 | two fingers of W 0.42 L 5 on one diffusion |
-| Krummenacher pair | XM11[1:0], XM12[4:0] | seven islands of W 0.42 L 3.4 in the order T4 T4 T3 T4 T3 T4 T4, a shorted dummy at each end |
+| Krummenacher pair | XM11[1:0], XM12[4:0] | seven islands of W 0.42 L 3.4 in the order T4 T4 T3 T4 T3 T4 T4 with drains facing outward, a shorted dummy at each end |
 | Krummenacher tail | XM14_0 to XM14_7 | 8 fingers of W 0.42 L 1 on one diffusion, inner nodes uncontacted |
 | leakage mirror | XM40 to XM47, XM20 to XM35 | 24 fingers of W 0.42 L 2 on one diffusion, T1 from in and T2 from lk to a shared vdd strip, inner nodes uncontacted |
 | lk capacitor | XM50[1:0] | two fingers of W 10 L 1.8 |
@@ -134,9 +134,9 @@ planted layout fault. The layout figures come from these runs.
 | figure | value |
 |---|---|
 | area | 10,180 um2 (141.3 um by 72.1 um) |
-| wiring capacitance, Magic, capacitance only | 767 fF |
-| in to out | 1.06 fF, of which 0.6 fF is extracted between the plates of the kit's MIM cell |
-| in to everything else | 30.4 fF |
+| wiring capacitance, Magic, capacitance only | 768 fF |
+| in to out | 1.10 fF, of which 0.6 fF is extracted between the plates of the kit's MIM cell |
+| in to everything else | 31.3 fF |
 | in to park and to park_n | 0.75 fF and 0.66 fF |
 | lk to vpre, park and park_n | 3.6 fF, 0.5 fF and 1.8 fF |
 | krum_tail to park and park_n | none extracted |
@@ -147,7 +147,7 @@ signoff/csa_core.toml. The other rows of the specification are figures of the fu
 
 | figure | limit | extracted core |
 |---|---|---|
-| charge gain | 10 to 16 mV/ke- | 10.45 to 14.25 mV/ke-, ss and ff (12.30 at tt) |
+| charge gain | 10 to 16 mV/ke- | 10.43 to 14.23 mV/ke-, ss and ff (12.28 at tt) |
 | ToT INL, 4 to 25 ke-, tt | at most 3% | 2.22% |
 | ToT at 25 ke-, tt | 0.6 to 2 us | 1.05 us |
 | enable to a settled 15 ke- hit, 1 nA, tt | at most 10 us | 6.5 us |
