@@ -148,9 +148,9 @@ signoff/csa_core.toml. The other rows of the specification are figures of the fu
 | figure | limit | extracted core |
 |---|---|---|
 | charge gain | 10 to 16 mV/ke- | 10.43 to 14.23 mV/ke-, ss and ff (12.28 at tt) |
-| ToT INL, 4 to 25 ke-, tt | at most 3% | 2.22% |
-| ToT at 25 ke-, tt | 0.6 to 2 us | 1.05 us |
-| enable to a settled 15 ke- hit, 1 nA, tt | at most 10 us | 6.5 us |
+| ToT INL, 4 to 25 ke-, tt | at most 3% | 2.25% |
+| ToT at 25 ke-, tt | 0.6 to 2 us | 1.06 us |
+| enable to a settled 15 ke- hit, 1 nA, tt | at most 10 us | 6.0 us |
 
 ![The drawn amplifier core from make layout-picture, north up, the routing channel across the middle](doc/csa_core_layout.png)
 
