@@ -7,13 +7,14 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 LOGIC := build/logic/cestot_logic_cosim.so
 CHANNEL_INPUTS := build/channel/stimulus.txt build/channel/hits.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export TMPDIR := /tmp
 
 CROSSINGS := ff_low_supply ss_fast_passives ff_slow_passives
 CROSSING_BENCHES := gain power startup tot injector
 
-.PHONY: all netlists logic logic-test scripts-test datasheet plots test corners crossings $(BENCHES) clean
+.PHONY: all netlists logic layout layout-picture logic-test scripts-test datasheet plots test corners crossings $(BENCHES) clean
 
 all: netlists logic $(CHANNEL_INPUTS)
 	signoff sim signoff/cestot.toml channel --corner tt
@@ -27,6 +28,16 @@ build/netlist/%.spice: xschem/%.sch
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) -N $(@F) $<
 	@grep -q '^.subckt $*' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+# the script takes seconds, so it always runs; magic exits 0 on a script error, hence the check
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/csa_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa_core.tcl </dev/null
+	@test -f build/layout/csa_core.gds || { echo "magic wrote no build/layout/csa_core.gds"; exit 1; }
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/csa_core.gds doc/csa_core_layout.png
 
 logic: $(LOGIC)
 
@@ -67,7 +78,7 @@ build/crossings/%.log: netlists logic $(CHANNEL_INPUTS)
 	    signoff sim bench/crossings.toml $* --corner $$corner >> $@.part 2>&1 || status=1; done; \
 	mv $@.part $@; exit $${status:-0}
 
-test: netlists logic $(CHANNEL_INPUTS) logic-test scripts-test
+test: netlists logic layout $(CHANNEL_INPUTS) logic-test scripts-test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 datasheet:

@@ -301,3 +301,85 @@ Benches and measurement
      - ngspice numbers its plots across analyses, so the spectrum plot is not noise1 once other
        analyses have run.
      - The deck selects the spectrum with setplot previous, just after each .noise.
+
+Layout of the amplifier core
+----------------------------
+
+Each failure below was met while layout/csa_core.tcl was built or brought to new sizes. The run that showed it is
+named in the first column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The match of ``signoff extract signoff/csa_core.toml csa_core`` found 78 pfet_01v8 in the
+       layout against 32 in the schematic, and 138 nets against 44.
+     - A via whose centre fell between two 5 nm grid points came out 0.255 um wide. Magic wrote no
+       cut for it into the GDS, so most strips and gates were left open.
+     - Every centre snaps to the grid before the via's size is applied.
+   * - Magic's DRC gave 170 metal 1 spacing errors (met1.2) in the input pair.
+     - For fingers shorter than 0.26 um the kit's generator puts the poly heads on alternate sides,
+       so every second head sat 0.01 um from the m1 of the strips that leave on that side.
+     - min_allc 0 keeps every head on the gate side. The poly spacing at the 0.54 um finger pitch is
+       then 0.21 um, the minimum.
+   * - The extraction gave 7.8 fF between in and out, 70% of Cf.
+     - The in and out tracks were neighbours along the whole routing channel.
+     - The in track takes the south edge of the channel and out the north edge, the groups on in sit
+       south and those on out north. The extraction now gives 1.0 fF, of which 0.6 fF is what Magic
+       extracts between the plates of the kit's bare MIM cell.
+   * - After the channel was reordered the match found tail shorted to out.
+     - The m3 drops of the capacitors had fixed columns that were not recorded, and a drop of tail
+       took the same column.
+     - Every drop records its column and its span before the next one is placed.
+   * - Magic's DRC gave capm.11 and met3.3d errors at both capacitors.
+     - The top plate's landing on m3 sat 0.6 um from the plate, inside the 1.34 um that a MIM keeps
+       from unrelated m3.
+     - The landing sits 1.8 um from the plate.
+   * - With the extracted core, ``signoff sim signoff/cestot.toml startup --corner ss`` gave
+       11.5 us against the 10 us limit (10.0 us on the schematic).
+     - The park_n track ran beside lk, 10 fF between them, so the park release kicked the
+       precharged lk. Each inner node of the T1 and T2 stacks also carried 5 fF of contacted strip
+       and m1, which slowed its recovery after power-down.
+     - park_n sits between vss and vdd tracks and lk between vpre and vfbk, and the inner nodes of
+       a series stack are left as bare diffusion, 0.13 fF each. The same run then gave 7.0 us, and
+       it gives 10.0 us with the final tracks.
+   * - ``signoff sim signoff/cestot.toml gain --corner tt`` fell from 12.15 to 12.00 mV/ke- when
+       the channel was reordered.
+     - fold_ref had 10 fF to the vbp_src track and fold_in 2 fF, so the folding sources' bias
+       followed one folding node.
+     - Each folding node sits between a vdd and a vss track, which gave both 4.5 to 5 fF to vbp_src
+       and 12.20 mV/ke- in the same run. The final layout gives 12.13 mV/ke-.
+   * - With the tracks so reordered, ``signoff sim signoff/cestot.toml startup --corner ff`` gave
+       12.5 us: out jumped 210 mV upward at the park release, which the same run with
+       ``--schematic`` does not show, and disc rose just after the logic armed.
+     - The park track ran beside krum_tail, 2.3 fF between them. krum_tail carries only the 12 nA
+       Krummenacher tail, so the park edge pulled it down and T4 drew a burst of charge out of in.
+     - park and park_n lie between supply tracks, south of krum_tail, which sees no park edge now,
+       and the drops of in, fold_in and fold_ref keep two pitches from those of other nets. A
+       scratch deck of the release at ff shows no jump, and in sees 0.25 fF from park and 0.23 fF
+       from park_n.
+   * - After that fix the same run still gave 12 us. The ToT of the early hits was 0.77 us at 3 us
+       against 0.96 us settled, and came within 5% of it only at 12 us.
+     - lk ran beside the vpre track and took 1.3 fF more from park_n than from park. Both step at
+       the release, and lk kept a kick of 2 to 3 mV for microseconds, which moved the current of T1
+       with it. A scratch deck without the wiring capacitance of lk gives the settled ToT at 4 us.
+     - lk lies between a vss and a vdd track, and its drops keep two pitches from those of other
+       nets, which leaves 3.0 fF to vpre, 1.6 fF to park and 2.1 fF to park_n. The same run gives
+       5.5 us.
+   * - ``make layout`` stopped with no free column for fold_in between 99.19 and 105.49 um, after
+       the leakage mirror took its W 0.42 L 2 units.
+     - The leakage mirror grew from 14 um to 57 um wide and pushed cleak and xm57 under xm6. Their
+       lk drops took every column within two pitches that the fold_in drop of xm6 could use.
+     - The leakage mirror sits at the east end of the south tier, which moves cleak and the park
+       switches west, away from the cascodes.
+   * - ``signoff run signoff/csa_core.toml`` gave 22 each of difftap.1_a and difftap.3 in the
+       KLayout deck and 88 diff/tap.1, 66 diff/tap.3 and 22 poly.7 in Magic's, all at the inner
+       nodes of the leakage mirror.
+     - The bare diffusion that replaces the contacted strip of an inner node was drawn 0.06 um
+       inside the gate width at each edge, from a gate centre that lies 2.5 nm off the grid for a
+       pfet. At W 0.42 this left a notch beside every gate.
+     - The bare diffusion takes the exact height of the generator's gate layer. The same run then
+       passes DRC in both decks.

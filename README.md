@@ -89,12 +89,70 @@ threshold spread, the power-down current and the whole-channel rows are from the
 | noise firing at rest, 1 nA, Rice estimate | at most 1 per second | 93 per second (5e-4 at tt) | ff | unmet |
 | disc pulses over leakage ramps of 1 nA in 10 us | 0 | 0 | all | met |
 
-The Verilog-A model, the bin bench around it, the reset test, the flow of the logic and the layout
-of the amplifier core are not built yet and stand on the pending list.
+The Verilog-A model, the bin bench around it, the reset test and the flow of the logic are not built
+yet and stand on the pending list.
 
 ![ToT against charge at tt, from the tot bench of the signoff run, schematic](doc/tot_curve.png)
 
 ![Amplifier output and disc for the 15 ke- hit of the channel bench at tt, schematic](doc/channel_hit.png)
+
+## Layout of the amplifier core
+
+The amplifier core csa_core is drawn by layout/csa_core.tcl, a Magic script that places the kit's
+device generators and draws its own wiring. Each device group is a row of fingers in a cell of its
+own, inside a guard ring that taps its well or the substrate. The groups sit in tiers north and
+south of a routing channel that holds one m2 track for each net, and vdd and vss take further tracks
+that shield the folding nodes, the park lines and lk. Each net leaves its group on an m2 bar beside
+the ring and drops to its track on m3, and the drops of in, fold_in, fold_ref and lk keep two pitches
+from those of other nets. Each net is labelled on its track at the west edge of the channel. Every
+bench of the channel simulates the extracted core.
+
+| group | devices | drawn as |
+|---|---|---|
+| input pair | XM1, XM2 | 4 fingers each of W 2.5 L 0.25, common centroid, a shorted dummy at each end |
+| tail | XM3 | 46 fingers of W 0.5 L 3 in two rows |
+| folding sources | XM4, XM5 | 24 fingers each of W 0.5 L 3 in two rows, drains in abba order |
+| cascodes | XM6, XM7, XM8, XM15 | one device each, W 4 L 0.5 |
+| mirror | XM9, XM10 | two fingers of W 0.42 L 5 on one diffusion |
+| Krummenacher pair | XM11[1:0], XM12[4:0] | seven islands of W 0.42 L 3.4 in the order T4 T4 T3 T4 T3 T4 T4 with drains facing outward, a shorted dummy at each end |
+| Krummenacher tail | XM14_0 to XM14_7 | 8 fingers of W 0.42 L 1 on one diffusion, inner nodes uncontacted |
+| leakage mirror | XM40 to XM47, XM20 to XM35 | 24 fingers of W 0.42 L 2 on one diffusion, T1 from in and T2 from lk to a shared vdd strip, inner nodes uncontacted |
+| lk capacitor | XM50[1:0] | two fingers of W 10 L 1.8 |
+| park switches | XM51 to XM59 | one device each |
+| Cf and load | XC1, XC2 | MIM, W = L = 2.21 um and 5.9 um |
+
+The unit size and count of each group are set on the lines just above the call that draws it, so a
+new size is a few edited lines and a rerun of `make layout`. The groups on in sit south of the
+channel and those on out north, and the in and out tracks take the two edges of the channel, so that
+the wiring adds little to Cf.
+
+`make layout` writes build/layout/csa_core.gds in about 2 s. `signoff extract
+signoff/csa_core.toml csa_core` writes the extracted netlist in about 2 s, and `signoff run
+signoff/csa_core.toml` runs DRC, LVS, the extraction, the gain bench at the three corners and the
+planted layout fault. The layout figures come from these runs.
+
+| figure | value |
+|---|---|
+| area | 10,180 um2 (141.3 um by 72.1 um) |
+| wiring capacitance, Magic, capacitance only | 768 fF |
+| in to out | 1.10 fF, of which 0.6 fF is extracted between the plates of the kit's MIM cell |
+| in to everything else | 31.3 fF |
+| in to park and to park_n | 0.75 fF and 0.66 fF |
+| lk to vpre, park and park_n | 3.6 fF, 0.5 fF and 1.8 fF |
+| krum_tail to park and park_n | none extracted |
+
+The channel figures below come from `signoff sim signoff/cestot.toml BENCH --corner tt` with the
+extracted core and the other blocks as schematics, and the charge gain at ss and ff from the run of
+signoff/csa_core.toml. The other rows of the specification are figures of the full sign-off run.
+
+| figure | limit | extracted core |
+|---|---|---|
+| charge gain | 10 to 16 mV/ke- | 10.43 to 14.23 mV/ke-, ss and ff (12.28 at tt) |
+| ToT INL, 4 to 25 ke-, tt | at most 3% | 2.25% |
+| ToT at 25 ke-, tt | 0.6 to 2 us | 1.06 us |
+| enable to a settled 15 ke- hit, 1 nA, tt | at most 10 us | 6.0 us |
+
+![The drawn amplifier core from make layout-picture, north up, the routing channel across the middle](doc/csa_core_layout.png)
 
 ## Use
 
@@ -107,6 +165,7 @@ off. A run that ends SIGNOFF OPEN has every failing item on the pending list, wi
 |---|---|
 | `make` | builds the netlists and the logic, then runs the whole channel at typical: configure, wake, six hits, bins read out |
 | `make test` | builds everything from source, runs the script and logic tests, and `signoff run` on each configuration in signoff/ |
+| `make layout` | draws the amplifier core into build/layout/csa_core.gds |
 | `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, startup_mismatch, trim, power, injector, leak_step, channel) |
 | `make corners` | every bench at tt, ss and ff |
 | `make crossings` | the shortest bench of each block at the three crossings outside CI, logged in build/crossings/ |
