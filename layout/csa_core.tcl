@@ -303,7 +303,7 @@ mos_group mirror nfet_01v8 0.42 5 {mirror_low vss out_low} {mirror mirror} vss n
 # Krummenacher pair, common centroid with dummies at the ends
 set krum_w 0.42
 set krum_l 3.4
-set krum_order {t4 t4 t3 t4 t3 t4 t4}
+set krum_order {t4 t3 t4}
 set strips {vss vss}
 set gates {vss}
 

@@ -2,9 +2,9 @@ namespace eval channel {
     # six hits in charge order, 20 us apart after the wake-up
     variable charges {5000 8000 11000 15000 19000 24000}
 
-    # ToT of those charges in 10 ns clocks on the typical curve: the tot bench at tt on the
-    # schematic, 0 nA, interpolated between its 3 ke- steps
-    variable typical_counts {37 49 60 73 86 101}
+    # ToT of those charges in 10 ns clocks on the typical curve: the tot bench at tt with the
+    # extracted core, 0 nA, interpolated between its 3 ke- steps
+    variable typical_counts {39 51 62 76 89 105}
 
     variable period_ns 10
     variable reset_ns 30

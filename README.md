@@ -114,7 +114,7 @@ bench of the channel simulates the extracted core.
 | folding sources | XM4, XM5 | 24 fingers each of W 0.5 L 3 in two rows, drains in abba order |
 | cascodes | XM6, XM7, XM8, XM15 | one device each, W 4 L 0.5 |
 | mirror | XM9, XM10 | two fingers of W 0.42 L 5 on one diffusion |
-| Krummenacher pair | XM11[1:0], XM12[4:0] | seven islands of W 0.42 L 3.4 in the order T4 T4 T3 T4 T3 T4 T4 with drains facing outward, a shorted dummy at each end |
+| Krummenacher pair | XM11, XM12[1:0] | three islands of W 0.42 L 3.4 in the order T4 T3 T4 with drains facing outward, a shorted dummy at each end |
 | Krummenacher tail | XM14_0 to XM14_7 | 8 fingers of W 0.42 L 1 on one diffusion, inner nodes uncontacted |
 | leakage mirror | XM40 to XM47, XM20 to XM35 | 24 fingers of W 0.42 L 2 on one diffusion, T1 from in and T2 from lk to a shared vdd strip, inner nodes uncontacted |
 | lk capacitor | XM50[1:0] | two fingers of W 10 L 1.8 |
