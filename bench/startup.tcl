@@ -10,7 +10,7 @@ if {$code ni {0 1 2 3}} {
     exit 1
 }
 set enable 0.1e-6
-set armed 2.63e-6
+set armed 5.13e-6
 set tolerance 0.05
 
 # one deck: awake from its operating point for the settled hit, or woken at ten

@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] .. scripts tot.tcl]
 
 set directory $env(SIGNOFF_DIR)
 set level [expr {$env(SIGNOFF_VDD) / 2.0}]
-set armed 2.63e-6
+set armed 5.13e-6
 set hit 9.1e-6
 
 set channel [open [file join $directory levels.txt]]

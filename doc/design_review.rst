@@ -138,16 +138,14 @@ names the bench or test that now covers the case.
    * - 16
      - With vth 16 mV below vfbk and T4 twice T3, out rested only 4 to 6 mV above vth at 70 C with
        1 nA. Against 2.3 to 2.9 mV rms of output noise and a zero-crossing rate near 17 MHz, disc
-       would fire on noise millions of times a second at rest.
+       would fire on noise thousands of times a second at rest.
      - high
-     - The Krummenacher pair is offset on purpose (T3 two units, T4 five, all L 3.4 um), so out
-       rests about 10 mV above vfbk. Out minus vth at rest is held to 1 ke- of the typical gain at
-       0 and 70 C at every corner. The Rice estimate of the noise firing rate is held to 1 per
-       second. ff misses it with 93 per second, because the larger offset that it needs costs the
-       ToT INL at ss with tail code 3.
+     - Not fixed. An offset pair (T3 two units, T4 five) met the rest margin and the firing rate,
+       but with the later leakage loop it took the ToT INL at ss to 3.40% (4.33% with tail code 3).
+       The pair is back to one unit of T3 and two of T4, and both rows stand on the pending list
+       with their attempts (see Design failures).
      - baseline bench (rest_margin at 0 and 70 C), noise bench (noise_firing), leak_step bench
-       (no disc pulse over leakage ramps of 1 nA in 10 us), tot bench at ss for the INL that the
-       offset costs
+       (no disc pulse over leakage ramps of 1 nA in 10 us), tot and tot_code3 benches at ss
    * - 17
      - enable went straight into the configuration, wake and ToT flops. An enable edge near a clock
        edge could leave pd, boost and park inconsistent for a cycle or drop a configuration bit.
@@ -165,7 +163,8 @@ names the bench or test that now covers the case.
      - high
      - The cause was the replica in bias_gen, switched off on the fast park edge, which kicked pbias
        and nref. Its legs now open on a late park edge about 170 ns after the lk switch, with their
-       gates isolated from pbias. Start-up is 2.5 to 5.5 us over the corners and tail codes.
+       gates isolated from pbias. With the extracted core and mismatch a smaller dip remained in
+       3 of 20 samples, so the logic now blanks disc until 300 clocks after park falls.
      - startup and startup_code3 benches at every corner, held to 9 us by two rows of the
        project, power bench at tt
    * - 19

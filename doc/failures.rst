@@ -157,6 +157,14 @@ Amplifier and bias generator
      - The 2.3 mV of extra offset moved the threshold further from the resting output, and the
        larger tail discharges more of a 4 ke- hit during the rise.
      - T4 back to L 3.4 um and C2 back to 5.9 um square, at the cost of the noise firing rate.
+   * - With the extracted core, 3 of the 20 samples of the startup_mismatch bench (tt sample 6, ss
+       samples 6 and 7) had disc high after the logic armed at 2.63 us, from 2.75 us until as late
+       as 4.54 us, so their hit 9 us after enable counted as spoilt (``signoff run
+       signoff/cestot.toml`` on commit ff93066). All 20 were met on the schematic.
+     - In those samples out dips up to 20 mV below its resting level between 0.6 and 2.4 us after
+       the park release. The cause in the extracted wiring was not isolated.
+     - The logic blanks disc until 300 clocks after park falls (500 clocks after pd), 5.1 us after
+       enable, which leaves the start-up rows within 9 us.
    * - After the noise and start-up changes were joined, ``signoff run signoff/cestot.toml`` gave a
        charge gain of 2e-7 mV/ke- and out at 0 V, and ngspice found park_late floating.
      - The Krummenacher diode stacks and the replica's late park inverter had been placed at the
@@ -256,6 +264,47 @@ more capacitance on the tail node, which sends more of the T4 shot noise into in
 Together with attempt 4, building T1 and T2 from units in moderate inversion (see Amplifier and
 bias generator) lowers the T1 shot noise. Alone, on the earlier pair, it gave 181.2, 175.2 and
 193.5 e- rms at tt, ss and ff in the noise bench with an ideal leakage source.
+
+Rest margin and noise firing
+----------------------------
+
+The rest margin row (out minus vth at rest, at least 12.6 mV at 0 and 70 C with 0 and 1 nA) and the
+noise firing row (a Rice estimate of at most 1 per second at 1 nA) are not met. Four attempts were
+recorded, and each one that met both rows took a ToT INL row at ss past its 3% limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Attempt, run
+     - Rest margin, worst
+     - Noise firing at ff
+     - ToT INL at ss, code 0 and code 3
+   * - T3 two units and T4 five, with the first-cut leakage loop (baseline, noise and tot benches
+       of the noise work, schematic)
+     - 14.3 mV
+     - 93 /s
+     - 2.52%, 2.59%
+   * - The same with T4 of L 3.2 um and C2 6.5 um square (copies of the same benches)
+     - 16.6 mV
+     - 0.46 /s
+     - 2.78%, 3.39%
+   * - T3 two units and T4 five, with T1 and T2 in moderate inversion and Cleak 0.3 pF
+       (``signoff run signoff/cestot.toml`` on commit 0cea6d2, schematic)
+     - 20.0 mV
+     - 1.3e-4 /s
+     - 3.40%, 4.33%
+   * - The same with vth 12.5 mV below vfbk in place of 16 mV (tot, tot_code3 and noise benches
+       on commit 0cea6d2 with that bench reference)
+     - 16.5 mV at ff, from the noise bench
+     - 0.40 /s
+     - 2.96%, 3.16%
+
+The offset pair moves the threshold further from the resting output, and the smaller Cleak lets
+lk drift further while T3 is off during a hit. Together they compress the ToT of small hits at ss.
+The pair is back to one unit of T3 and two of T4, which keeps both INL rows met (2.97% and 2.84%
+at ss in ``signoff run signoff/cestot.toml`` on commit 7aa07aa, schematic) and leaves out 10.0 mV
+above vth at ff and 70 C with 1 nA.
 
 Benches and measurement
 -----------------------

@@ -30,7 +30,7 @@ operating point of the same deck. disc and the logic filter the noise above a fe
 which this estimate ignores, so the rate is an upper bound. ngspice has no transient noise in its
 devices, so the rate is an estimate from .noise.
 
-.. list-table:: ENC and noise firing, noise bench (``signoff sim signoff/cestot.toml noise --corner C``), schematic
+.. list-table:: ENC and noise firing, noise bench of ``signoff run signoff/cestot.toml`` on commit ff93066, extracted core
    :header-rows: 1
 
    * - Corner
@@ -42,42 +42,44 @@ devices, so the rate is an estimate from .noise.
      - Rest margin, 1 nA
      - Firing rate
    * - tt
-     - 181.8 e-
-     - 186.7 e-
-     - 12.53 mV
-     - 2.34 mV
-     - 18.6 MHz
-     - 16.3 mV
-     - 5.1e-4 /s
+     - 171.9 e-
+     - 178.8 e-
+     - 11.05 mV
+     - 1.98 mV
+     - 17.5 MHz
+     - 12.4 mV
+     - 0.057 /s
    * - ss
-     - 172.4 e-
-     - 177.1 e-
-     - 10.62 mV
-     - 1.88 mV
-     - 19.1 MHz
-     - 18.5 mV
-     - 1.8e-14 /s
+     - 164.8 e-
+     - 170.9 e-
+     - 9.62 mV
+     - 1.64 mV
+     - 18.1 MHz
+     - 14.6 mV
+     - 1.4e-10 /s
    * - ff
-     - 197.2 e-
-     - 203.9 e-
-     - 14.26 mV
-     - 2.91 mV
-     - 17.2 MHz
-     - 14.3 mV
-     - 93 /s
+     - 185.1 e-
+     - 196.5 e-
+     - 12.19 mV
+     - 2.40 mV
+     - 16.1 MHz
+     - 10.0 mV
+     - 2777 /s
 
-The specification's ENC limit of 180 e- rms is met at ss only. The worst corner is ff at 70 C, where
-the noise firing rate also exceeds its limit of 1 per second.
+The specification's ENC limit of 180 e- rms is met at tt and ss and missed at ff at 70 C, where the
+noise firing rate also exceeds its limit of 1 per second.
 
 Contributions
 -------------
 
 The deck lists each device's share of the output noise power with 1 nA of leakage (the .noise
-line with a points-per-summary argument, file devices_1na.txt of the run). The shares below are
+line with a points-per-summary argument, file devices_1na.txt of the run). The table below was taken
+before the pair went back to one unit of T3 and two of T4 and before T1 and T2 moved to moderate
+inversion, so its T1, T3 and T4 rows are higher than in the final design. The shares below are
 grouped by block. The electron column is each group's own noise referred to the 1 ke- peak, so the
 groups add in quadrature.
 
-.. list-table:: Shares of the output noise power with 1 nA, devices_1na.txt of ``signoff sim signoff/cestot.toml noise`` at tt and ff, schematic
+.. list-table:: Shares of the output noise power with 1 nA, devices_1na.txt of ``signoff sim signoff/cestot.toml noise`` at tt and ff on the schematic with the offset pair (T3 two units, T4 five) and the first-cut leakage loop
    :header-rows: 1
 
    * - Group
@@ -209,11 +211,10 @@ Threshold, baseline and linearity
 ---------------------------------
 
 vth is a bench reference 16 mV below vfbk. With T4 twice T3 out rested 3.4 mV below vfbk at 0 nA
-and 1 nA moved it 5.8 mV lower, which left 4 to 6 mV between out and vth at 70 C. At that margin
-the noise would fire disc millions of times a second. The pair is now offset on purpose. T3 is two
-units and T4 five units, all W 0.42 um and L 3.4 um, so the pair rests balanced with out about
-10 mV above vfbk. The baseline shift with leakage does not change, because the pair stays in
-weak inversion.
+in the first cut and 1 nA moved it 5.8 mV lower, which left 4 to 6 mV between out and vth at 70 C.
+At that margin the noise fires disc thousands of times a second at ff. An offset pair (T3 two
+units and T4 five, all W 0.42 um and L 3.4 um) rests with out about 10 mV above vfbk, and the
+variants below were tried on it.
 
 A larger offset moves the threshold further from the resting output, and the ToT of a 4 ke- hit
 at ss then falls below the straight line through the other charges. The tail-node capacitance of
@@ -280,13 +281,15 @@ margin, and the ToT INL at ss, the worst corner for the INL.
      - 2.78%
      - 0.46 /s
 
-The kept row is from the signoff runs of the baseline, tot and noise benches. T4 of L 3.2 um with
-C2 at 6.5 um square met the firing rate at every corner, but gave a ToT INL of 3.39% at ss with
-tail code 3 (tot_code3 bench), over its limit of 3%, so the pair went back to equal units. The
-kept pair gives 2.52% at ss with code 0 and 2.59% with code 3, and the rest margin row is met at
-every corner, but the noise firing rate at ff exceeds 1 per second. A lower threshold would need a
-quieter amplifier, and a higher one a faster discriminator at 4 ke-, whose walk of about 20 ns
-between 4 and 25 ke- is most of the INL.
+The row marked kept was first kept, from the signoff runs of the baseline, tot and noise benches
+with the first-cut leakage loop. T4 of L 3.2 um with C2 at 6.5 um square met the firing rate at
+every corner, but gave a ToT INL of 3.39% at ss with tail code 3. Once T1 and T2 moved to
+moderate inversion with a 0.3 pF Cleak, the kept offset pair gave 3.40% at ss with code 0 and
+4.33% with code 3, and a threshold 12.5 mV below vfbk brought those to 2.96% and 3.16% (see Design
+failures). The pair is therefore back to one unit of T3 and two of T4, which keeps both INL rows
+met, and the rest margin and noise firing rows stand on the pending list. A lower threshold would
+need a quieter amplifier, and a higher one a faster discriminator at 4 ke-, whose walk of about
+20 ns between 4 and 25 ke- is most of the INL.
 
 Leakage steps
 -------------
@@ -296,7 +299,7 @@ The leak_step bench starts from the operating point with the channel awake, ramp
 leakage loop follows, and out stays above vth through both ramps. The bench prints the number of
 disc pulses and the least margin of out over vth.
 
-.. list-table:: Leakage ramps, leak_step bench (``signoff sim signoff/cestot.toml leak_step --corner C``), schematic
+.. list-table:: Leakage ramps, leak_step bench of ``signoff run signoff/cestot.toml`` on commit ff93066, extracted core
    :header-rows: 1
 
    * - Corner
@@ -304,15 +307,15 @@ disc pulses and the least margin of out over vth.
      - Least margin of out over vth
    * - tt
      - 0
-     - 12.5 mV
+     - 9.3 mV
    * - ss
      - 0
-     - 15.0 mV
+     - 11.9 mV
    * - ff
      - 0
-     - 9.9 mV
+     - 6.4 mV
 
 The least margin falls below the static margin at 1 nA because lk lags the rising leakage by a few
-microseconds, during which out sags further. At ff the dip leaves 3.4 times the rms noise for a few
+microseconds, during which out sags further. At ff the dip leaves 2.7 times the rms noise for a few
 microseconds, so a ramp this fast can fire disc on noise there, which the noiseless transient
 cannot show.

@@ -45,8 +45,10 @@ set out [open $output_path w]
 puts $out "# cestot datasheet
 
 This file is written by scripts/datasheet.tcl from the values of \`signoff run signoff/cestot.toml\`
-(build/signoff/cestot/spec/values.csv). Every figure comes from the schematic netlists that xschem
-writes, simulated in ngspice 45 with the kit's models. The corners are tt (1.8 V, 27 C), ss (1.7 V,
+(build/signoff/cestot/spec/values.csv), simulated in ngspice 45 with the kit's models. The
+amplifier core (csa_core) is the netlist extracted from its layout, with its wiring capacitance,
+and the other blocks are the schematic netlists that xschem writes. signoff labels a row
+schematic in the last column while any block of its bench is still a schematic. The corners are tt (1.8 V, 27 C), ss (1.7 V,
 0 C, resistors and capacitors high) and ff (1.9 V, 70 C, resistors and capacitors low). A column
 marked temp=70 holds a row that the specification takes at 70 C. The limits are in the
 specification and in signoff/cestot.toml, and unmet rows are listed with their reasons in

@@ -197,9 +197,12 @@ proc tot::search_ready {delays evaluate settled tolerance} {
 }
 
 # ToT of a hit after wake-up, or {} when the hit is spoilt: the logic counts a rising disc edge
-# once it is armed, so a rise between arming and the hit is an extra count, and disc high at the
-# hit merges with it
+# once it is armed, so a hit before arming is not counted, a rise between arming and the hit is an
+# extra count, and disc high at the hit merges with it
 proc tot::wake_hit {table hit_time level armed} {
+    if {$hit_time <= $armed} {
+        return {}
+    }
     foreach rise [waveform::crossings [dict get $table time] [dict get $table disc] $level rise] {
         if {$rise > $armed && $rise < $hit_time} {
             return {}

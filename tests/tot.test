@@ -217,6 +217,12 @@ test wake-hit-unarmed "a disc pulse before arming is ignored" -setup {
     format %.3g [tot::wake_hit $table 1e-6 0.9 0.5e-6]
 } -result 1.89e-06
 
+test wake-hit-before-arming "a hit before arming is not counted" -setup {
+    set table [waveform::read [hit_table [makeFile {} late.dat] 0]]
+} -body {
+    tot::wake_hit $table 1e-6 0.9 1.2e-6
+} -result {}
+
 test error-pct-sign "a ToT 4% long and one 4% short both give 4%" -body {
     list [format %.3g [tot::error_pct 1.04 1.0]] [format %.3g [tot::error_pct 0.96 1.0]]
 } -result {4 4}

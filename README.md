@@ -56,45 +56,48 @@ of 256 clocks clears the bins, and the first shift clears overflow.
 enable may change at any time against the clock. It passes a two-flop synchroniser, and the wake
 sequence, the configuration register, the ToT counter and the readout gate see only its output. The
 wake sequence starts when enable rises: pd falls on the third clock, boost stays high for 150 clocks
-from then and park for 200, and disc is ignored until 50 clocks after park falls. Two clocks after
-enable falls the channel returns to power-down, and a ToT in progress is dropped.
+from then and park for 200, and disc is ignored until 300 clocks after park falls, while the
+amplifier settles from the park release. Two clocks after enable falls the channel returns to
+power-down, and a ToT in progress is dropped.
 
 ## Results
 
-The figures below come from `signoff run signoff/cestot.toml` on the schematic netlists that
-xschem writes, with every analog block as transistors. Each is the worst of the three corners (tt
-1.8 V 27 C, ss 1.7 V 0 C, ff 1.9 V 70 C) unless a corner is named. The datasheet holds every
-corner, and the pending list of the sign-off configuration names each unmet or unbuilt row with its
-reason. The amplifier rows (gain, phase margin, ENC, baseline, ToT, rest margin, noise
-firing, leakage ramps, power and the start-up at tt) were rerun bench by bench with `signoff sim`
-after the noise changes of the amplifier. The start-up at ss and ff, the tail-code 3 start-up, the
-threshold spread, the power-down current and the whole-channel rows are from the earlier whole run.
+The figures below come from `signoff run signoff/cestot.toml` on commit ff93066, in which the
+amplifier core (csa_core) is the netlist extracted from its layout and the other blocks are the
+schematic netlists that xschem writes, with every analog block as transistors. Each is the worst of
+the three corners (tt 1.8 V 27 C, ss 1.7 V 0 C, ff 1.9 V 70 C) unless a corner is named. The
+datasheet holds every corner, and the pending list of the sign-off configuration names each unmet
+or unbuilt row with its reason.
 
 | figure | limit | result | corner | status |
 |---|---|---|---|---|
-| charge gain | 10 to 16 mV/ke- | 10.86 to 15.13 mV/ke- | ss, ff | met |
-| phase margin | at least 60 deg | 64.1 deg | ff | met |
-| ENC, worse of 0 and 1 nA | at most 180 e- rms | 203.9 e- rms (177.1 at ss, 186.7 at tt) | ff | unmet |
-| baseline shift, 0 to 1 nA at 70 C | at most 10 mV | 5.8 mV | ss | met |
-| ToT INL, 4 to 25 ke- | at most 3% | 2.52% (2.59% with tail code 3) | ss | met |
-| ToT at 25 ke- | 0.6 to 2 us | 1.09 to 1.10 us | all | met |
-| enable to a settled 15 ke- hit, 1 nA | at most 10 us | 10.0 us at ss from the earlier run (7.0 at tt) | ss | met |
-| 15 ke- hit 9 us after enable against settled, 10 mismatch samples | at most 5% | 2.26% (1.62% at ss) | tt | met |
-| threshold spread after trim, 30 samples | at most 150 e- rms | 55 e- rms (319 before trim) | tt | met |
-| analog active power | at most 25 uW | 24.5 uW | tt | met |
-| power-down current (goal) | at most 50 nA | 4.6 nA | ff | met |
+| charge gain | 10 to 16 mV/ke- | 10.40 to 14.06 mV/ke- | ss, ff | met |
+| phase margin | at least 60 deg | 68.0 deg | ff | met |
+| ENC, worse of 0 and 1 nA | at most 180 e- rms | 196.5 e- rms (170.9 at ss, 178.8 at tt) | ff | unmet |
+| baseline shift, 0 to 1 nA at 70 C | at most 10 mV | 6.0 mV | ss | met |
+| ToT INL, 4 to 25 ke- | at most 3% | 2.84% (2.69% with tail code 3) | ss | met |
+| ToT at 25 ke- | 0.6 to 2 us | 1.09 us (0.75 with tail code 3) | all | met |
+| enable to a settled 15 ke- hit, 1 nA | at most 10 us, 9 us kept | 3.0 us (5.0 with tail code 3) | ss, ff | met |
+| 15 ke- hit 9 us after enable against settled, 10 mismatch samples at tt and ss | at most 5% | 3 of 20 samples spoilt by disc after arming, the rest within 3.5% | tt, ss | unmet |
+| threshold spread after trim, 30 samples | at most 150 e- rms | 62 e- rms (437 before trim) | tt | met |
+| analog active power | at most 25 uW | 24.6 uW | tt | met |
+| power-down current (goal) | at most 50 nA | 4.8 nA | ff | met |
+| injector charge against step times capacitance, 4 and 25 ke- | at most 3% | 0.25% | ss | met |
+| injector capacitance | 7.32 fF within 3% | 7.30 fF | tt | met |
 | hits in their expected bins, whole channel | 0 errors | 0 | tt | met |
 | hits counted once in charge order, whole channel | 0 errors | 0 | all | met |
-| out minus vth at rest, 1 ke-, 0 and 70 C | at least 12.6 mV | 14.3 mV | ff, 70 C | met |
-| noise firing at rest, 1 nA, Rice estimate | at most 1 per second | 93 per second (5e-4 at tt) | ff | unmet |
+| out minus vth at rest, 0 and 70 C, 0 and 1 nA | at least 12.6 mV | 10.0 mV | ff, 70 C | unmet |
+| noise firing at rest, 1 nA, Rice estimate | at most 1 per second | 2777 per second (0.06 at tt) | ff | unmet |
 | disc pulses over leakage ramps of 1 nA in 10 us | 0 | 0 | all | met |
 
+signoff labels these rows as schematic, because four blocks of each bench are still schematics.
 The Verilog-A model, the bin bench around it, the reset test and the flow of the logic are not built
-yet and stand on the pending list.
+yet and stand on the pending list. The ToT INL at the ff_slow_passives crossing (3.17%) is in
+doc/crossings.rst and on the pending list.
 
-![ToT against charge at tt, from the tot bench of the signoff run, schematic](doc/tot_curve.png)
+![ToT against charge at tt, from the tot bench of the signoff run on commit ff93066, extracted core](doc/tot_curve.png)
 
-![Amplifier output and disc for the 15 ke- hit of the channel bench at tt, schematic](doc/channel_hit.png)
+![Amplifier output and disc for the 15 ke- hit of the channel bench at tt, same run](doc/channel_hit.png)
 
 ## Layout of the amplifier core
 
@@ -129,28 +132,21 @@ the wiring adds little to Cf.
 `make layout` writes build/layout/csa_core.gds in about 2 s. `signoff extract
 signoff/csa_core.toml csa_core` writes the extracted netlist in about 2 s, and `signoff run
 signoff/csa_core.toml` runs DRC, LVS, the extraction, the gain bench at the three corners and the
-planted layout fault. The layout figures come from these runs.
+planted layout fault. The area and the wiring capacitance come from the run on commit ff93066.
+The couplings were read from the extracted netlist of the drawing with a seven-unit Krummenacher
+pair, one step earlier, and the pair's own nets may differ slightly now.
 
 | figure | value |
 |---|---|
 | area | 10,180 um2 (141.3 um by 72.1 um) |
-| wiring capacitance, Magic, capacitance only | 768 fF |
+| wiring capacitance, Magic, capacitance only | 725 fF |
 | in to out | 1.10 fF, of which 0.6 fF is extracted between the plates of the kit's MIM cell |
 | in to everything else | 31.3 fF |
 | in to park and to park_n | 0.75 fF and 0.66 fF |
 | lk to vpre, park and park_n | 3.6 fF, 0.5 fF and 1.8 fF |
 | krum_tail to park and park_n | none extracted |
 
-The channel figures below come from `signoff sim signoff/cestot.toml BENCH --corner tt` with the
-extracted core and the other blocks as schematics, and the charge gain at ss and ff from the run of
-signoff/csa_core.toml. The other rows of the specification are figures of the full sign-off run.
-
-| figure | limit | extracted core |
-|---|---|---|
-| charge gain | 10 to 16 mV/ke- | 10.43 to 14.23 mV/ke-, ss and ff (12.28 at tt) |
-| ToT INL, 4 to 25 ke-, tt | at most 3% | 2.25% |
-| ToT at 25 ke-, tt | 0.6 to 2 us | 1.06 us |
-| enable to a settled 15 ke- hit, 1 nA, tt | at most 10 us | 6.0 us |
+The channel's figures with the extracted core are in the results above.
 
 ![The drawn amplifier core from make layout-picture, north up, the routing channel across the middle](doc/csa_core_layout.png)
 
