@@ -114,7 +114,9 @@ transistors at 70 C meet high capacitors. It is not mended and stands on the pen
 charge gain there is 10.27 mV/ke-, 2.7% above its limit, because Cf is at its high corner. The
 analog power of 26.2 uW at ff_slow_passives is a figure only, since the specification holds power
 at typical. The injector's capacitance follows its MIM corner, and its charge error stays under
-0.1% at every crossing.
+0.1% at every crossing. The start-up figures were taken before the logic's blanking grew
+to 300 clocks after the park release, which puts the first counted hit at 5.5 us after enable or
+later on the 0.5 us grid of the bench.
 
 First cut
 ---------

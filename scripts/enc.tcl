@@ -2,24 +2,29 @@ source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval enc {}
 
-# rms of a noise density given in V/rtHz, trapezoids on the squared density
-proc enc::integrate {frequencies densities} {
+# integral of f^order times the squared density, trapezoids on the integrand
+proc enc::moment {frequencies densities order} {
     if {[llength $frequencies] < 2 || [llength $frequencies] != [llength $densities]} {
         error "a spectrum needs at least two points with a density each"
     }
     set total 0.0
     set previous_frequency [lindex $frequencies 0]
-    set previous_power [expr {[lindex $densities 0] ** 2}]
+    set previous_term [expr {[lindex $densities 0] ** 2 * $previous_frequency ** $order}]
     foreach frequency [lrange $frequencies 1 end] density [lrange $densities 1 end] {
         if {$frequency <= $previous_frequency} {
             error "frequencies must rise: $frequency after $previous_frequency"
         }
-        set power [expr {$density * $density}]
-        set total [expr {$total + 0.5 * ($power + $previous_power) * ($frequency - $previous_frequency)}]
+        set term [expr {$density * $density * $frequency ** $order}]
+        set total [expr {$total + 0.5 * ($term + $previous_term) * ($frequency - $previous_frequency)}]
         set previous_frequency $frequency
-        set previous_power $power
+        set previous_term $term
     }
-    return [expr {sqrt($total)}]
+    return $total
+}
+
+# rms of a noise density given in V/rtHz
+proc enc::integrate {frequencies densities} {
+    return [expr {sqrt([moment $frequencies $densities 0])}]
 }
 
 # peak excursion of out below its level just before the hit
@@ -43,29 +48,11 @@ proc enc::electrons {noise_rms peak charge_e} {
 
 # upcrossing rate of zero for noise of the given density, from the spectral moments
 proc enc::zero_crossing_rate {frequencies densities} {
-    if {[llength $frequencies] < 2 || [llength $frequencies] != [llength $densities]} {
-        error "a spectrum needs at least two points with a density each"
-    }
-    set moment0 0.0
-    set moment2 0.0
-    set previous_frequency [lindex $frequencies 0]
-    set previous_power [expr {[lindex $densities 0] ** 2}]
-    foreach frequency [lrange $frequencies 1 end] density [lrange $densities 1 end] {
-        if {$frequency <= $previous_frequency} {
-            error "frequencies must rise: $frequency after $previous_frequency"
-        }
-        set power [expr {$density * $density}]
-        set step [expr {$frequency - $previous_frequency}]
-        set moment0 [expr {$moment0 + 0.5 * ($power + $previous_power) * $step}]
-        set moment2 [expr {$moment2 + 0.5 * ($power * $frequency ** 2
-            + $previous_power * $previous_frequency ** 2) * $step}]
-        set previous_frequency $frequency
-        set previous_power $power
-    }
+    set moment0 [moment $frequencies $densities 0]
     if {$moment0 <= 0} {
         error "the spectrum holds no noise"
     }
-    return [expr {sqrt($moment2 / $moment0)}]
+    return [expr {sqrt([moment $frequencies $densities 2] / $moment0)}]
 }
 
 # Rice's rate of noise crossings of a level margin away from the mean

@@ -62,7 +62,7 @@ power-down, and a ToT in progress is dropped.
 
 ## Results
 
-The figures below come from `signoff run signoff/cestot.toml` on commit ff93066, in which the
+The figures below come from `signoff run signoff/cestot.toml` on commit d5cf8c9, in which the
 amplifier core (csa_core) is the netlist extracted from its layout and the other blocks are the
 schematic netlists that xschem writes, with every analog block as transistors. Each is the worst of
 the three corners (tt 1.8 V 27 C, ss 1.7 V 0 C, ff 1.9 V 70 C) unless a corner is named. The
@@ -77,8 +77,8 @@ or unbuilt row with its reason.
 | baseline shift, 0 to 1 nA at 70 C | at most 10 mV | 6.0 mV | ss | met |
 | ToT INL, 4 to 25 ke- | at most 3% | 2.84% (2.69% with tail code 3) | ss | met |
 | ToT at 25 ke- | 0.6 to 2 us | 1.09 us (0.75 with tail code 3) | all | met |
-| enable to a settled 15 ke- hit, 1 nA | at most 10 us, 9 us kept | 3.0 us (5.0 with tail code 3) | ss, ff | met |
-| 15 ke- hit 9 us after enable against settled, 10 mismatch samples at tt and ss | at most 5% | 3 of 20 samples spoilt by disc after arming, the rest within 3.5% | tt, ss | unmet |
+| enable to a settled 15 ke- hit, 1 nA | at most 10 us, 9 us kept | 5.5 us, the first hit after the blanking, also with tail code 3 | all | met |
+| 15 ke- hit 9 us after enable against settled, 10 mismatch samples at tt and ss | at most 5% | 3.45% | tt | met |
 | threshold spread after trim, 30 samples | at most 150 e- rms | 62 e- rms (437 before trim) | tt | met |
 | analog active power | at most 25 uW | 24.6 uW | tt | met |
 | power-down current (goal) | at most 50 nA | 4.8 nA | ff | met |
@@ -95,7 +95,7 @@ The Verilog-A model, the bin bench around it, the reset test and the flow of the
 yet and stand on the pending list. The ToT INL at the ff_slow_passives crossing (3.17%) is in
 doc/crossings.rst and on the pending list.
 
-![ToT against charge at tt, from the tot bench of the signoff run on commit ff93066, extracted core](doc/tot_curve.png)
+![ToT against charge at tt, from the tot bench of the signoff run on commit d5cf8c9, extracted core](doc/tot_curve.png)
 
 ![Amplifier output and disc for the 15 ke- hit of the channel bench at tt, same run](doc/channel_hit.png)
 

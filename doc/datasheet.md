@@ -19,7 +19,7 @@ signoff/pending.
 | baseline_shift |  |  |  | 5.922 | 6.028 | 5.834 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | mV | schematic |
 | tot_inl | 1.973 | 2.84 | 1.276 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | % FS | schematic |
 | tot_25ke | 1.087 | 1.089 | 1.086 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | us | schematic |
-| startup | 2.5 | 3 | 3 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | us | schematic |
+| startup | 5.5 | 5.5 | 5.5 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | us | schematic |
 | threshold_spread |  |  |  |  |  |  | 62.44 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | e- rms | schematic |
 | threshold_spread_untrimmed |  |  |  |  |  |  | 436.8 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | e- rms | schematic |
 | analog_power | 24.56 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | uW | schematic |
@@ -31,8 +31,8 @@ signoff/pending.
 | leak_step_firing | 0 | 0 | 0 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | schematic |
 | tot_inl_tail_code3 | 1.597 | 2.691 | 0.7595 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | % FS | schematic |
 | tot_25ke_tail_code3 | 0.7497 | 0.7547 | 0.746 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | us | schematic |
-| startup_margin | 2.5 | 3 | 3 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | us | schematic |
-| startup_tail_code3 | 5 | 4.5 | 4.5 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | us | schematic |
+| startup_margin | 5.5 | 5.5 | 5.5 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | us | schematic |
+| startup_tail_code3 | 5.5 | 5.5 | 5.5 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | us | schematic |
 | injector_charge | 0.05224 | 0.2513 | 0.04857 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | % | schematic |
 | injector_capacitance | 7.296 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | fF | schematic |
-| startup_mismatch |  |  |  |  |  |  |  |  |  |  | 2.09 | 1.16 | 2.83 | 0.0397 | 1.62 | 100 | 3.19 | 3.45 | 0.0963 | 0.318 | 2.79 | 0.567 | 2.08 | 1.27 | 1.73 | 100 | 100 | 1.77 | 0.593 | 1.89 | % | schematic |
+| startup_mismatch |  |  |  |  |  |  |  |  |  |  | 2.09 | 1.16 | 2.83 | 0.0397 | 1.62 | 1.07 | 3.19 | 3.45 | 0.0963 | 0.318 | 2.79 | 0.567 | 2.08 | 1.27 | 1.73 | 1.12 | 2.2 | 1.77 | 0.593 | 1.89 | % | schematic |
