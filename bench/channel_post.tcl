@@ -12,7 +12,7 @@ set overflow [expr {[waveform::at $times [dict get $table overflow_level] [expr 
 # each hit's own ToT on the disc pin, in clocks
 set counts {}
 set hit $channel::first_hit_ns
-set armed [expr {($channel::enable_ns + 5030) * 1e-9}]
+set armed [expr {$channel::enable_ns * 1e-9 + $tot::arming_delay}]
 foreach charge $channel::charges {
     set pulse [tot::measure $table [expr {$hit * 1e-9}] $level $armed]
     if {$pulse eq ""} {

@@ -10,7 +10,7 @@ if {$code ni {0 1 2 3}} {
     exit 1
 }
 set enable 0.1e-6
-set armed 5.13e-6
+set armed [expr {$enable + $tot::arming_delay}]
 set tolerance 0.05
 
 # one deck: awake from its operating point for the settled hit, or woken at ten
@@ -72,10 +72,14 @@ proc evaluate {delay} {
 }
 
 # bisection on the 0.5 us grid, which holds only while the ToT error shrinks monotonically with
-# the delay; the search checks the grid point after its result
+# the delay; the search checks the grid point after its result. Hits before arming are never
+# counted, so the grid starts after it.
 set delays {}
 for {set step 0} {$step < 20} {incr step} {
-    lappend delays [expr {2.5e-6 + 0.5e-6 * $step}]
+    set delay [expr {2.5e-6 + 0.5e-6 * $step}]
+    if {$enable + $delay > $armed} {
+        lappend delays $delay
+    }
 }
 if {[catch {tot::search_ready $delays evaluate $settled $tolerance} result]} {
     puts $result

@@ -2,8 +2,9 @@ source [file join [file dirname [info script]] .. scripts tot.tcl]
 
 set directory $env(SIGNOFF_DIR)
 set level [expr {$env(SIGNOFF_VDD) / 2.0}]
-set armed 5.13e-6
-set hit 9.1e-6
+set enable 0.1e-6
+set armed [expr {$enable + $tot::arming_delay}]
+set hit [expr {$enable + 9e-6}]
 
 set channel [open [file join $directory levels.txt]]
 set levels [read $channel]

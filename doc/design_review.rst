@@ -82,8 +82,8 @@ names the bench or test that now covers the case.
      - The start-up bench put hits at 1 and 2 us, inside the park window where disc cannot fire, and
        a failed measure kept an earlier run's value.
      - medium
-     - Hits from 2.5 to 12 us at 0.5 us steps, searched by bisection from the settled ToT of an
-       operating point. A hit without a ToT never qualifies, and ready_us reads 12.5 when the hit at
+     - Hits on a grid from 2.5 to 12 us at 0.5 us steps, from its first point after the logic arms,
+       searched by bisection from the settled ToT of an operating point. A hit without a ToT never qualifies, and ready_us reads 12.5 when the hit at
        12 us does not.
      - startup bench and the ready and search tests of the ToT script
    * - 10

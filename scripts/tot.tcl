@@ -1,6 +1,10 @@
 source [file join [file dirname [info script]] waveform.tcl]
 
-namespace eval tot {}
+namespace eval tot {
+    # the logic counts disc edges from 500 clocks after pd falls, and pd falls three clocks
+    # after enable, behind the enable synchroniser
+    variable arming_delay 5.03e-6
+}
 
 # least-squares line through the points, as {slope intercept}
 proc tot::fit {xs ys} {
