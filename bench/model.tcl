@@ -1,0 +1,245 @@
+source [file join [file dirname [info script]] .. scripts ngspice.tcl]
+source [file join [file dirname [info script]] .. scripts model.tcl]
+
+set root [pwd]
+set directory $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set level [expr {$vdd / 2.0}]
+set electron 1.602177e-19
+set hit_time 1e-6
+set leakage 1e-9
+set tail_ratio 2
+set calibration_charges {4000 25000}
+set curve_charges {4000 7000 10000 13000 16000 19000 22000 25000}
+set recovery_after 1.5e-6
+
+# transistors: rest at 0 and 1 nA, then isolated hits of 4, 15 and 25 ke-
+set deck [open [file join $directory transistors.sp] w]
+puts $deck "model: amplifier and discriminator on transistors
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include [file join $root bench common.spice]
+.include [file join $root bench awake.spice]
+.include [file join $root spice cestot_afe.spice]
+.option num_threads=1 sparse
+.param thit=$hit_time qhit=0 ileak=0
+
+xafe in tp vtp_lo vtp_hi vgnd vfbk vth iref pd boost park
++ trim3 trim2 trim1 trim0 krum1 krum0 disc vdd 0 cestot_afe
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+echo rest_0 \$&v(xafe.out)
+echo vfbk_level \$&v(vfbk)
+alterparam ileak = $leakage
+reset
+op
+echo rest_1 \$&v(xafe.out)
+alterparam ileak = 0
+foreach charge 4000 15000 25000
+    alterparam qhit = \$charge
+    reset
+    save v(xafe.out) v(disc) v(vth)
+    tran 1n 4.5u
+    let out = v(xafe.out)
+    let vth = v(vth)
+    wrdata transistors_{\$charge}.dat out disc vth
+end
+.endc
+.end"
+close $deck
+
+# discriminator alone with its bias and trim, inp ramped 10 mV either side of vth at 2 mV/us
+set deck [open [file join $directory disc.sp] w]
+puts $deck "model: discriminator trip points
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include [file join $root bench common.spice]
+.include [file join $root bench awake.spice]
+.option num_threads=1 sparse
+.param thit=1 qhit=0 ileak=0
+
+* the sensor has no amplifier here, so a resistor gives its node a dc path
+rsensor in vgnd 1meg
+
+vinp inp_source 0 pwl(0 {vth_start + 10m} 2u {vth_start + 10m} 12u {vth_start - 10m} 14u {vth_start - 10m}
++ 24u {vth_start + 10m})
+rinp inp_source inp 10k
+xbias iref pd boost park krum1 krum0 vbn_tail vbp_src vbp_casc vbn_casc vbn_krum vpre
++ vbn_disc vbn_dac vdd 0 bias_gen
+xtrim trim3 trim2 trim1 trim0 vbn_dac trim_p trim_n vdd 0 trim_dac
+xdisc inp vth trim_p trim_n vbn_disc disc pd vdd 0 disc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(inp) v(vth) v(disc)
+tran 10n 26u
+let inp = v(inp)
+let vth = v(vth)
+wrdata disc.dat inp vth disc
+.endc
+.end"
+close $deck
+
+set log [ngspice::run $directory transistors.sp]
+foreach name {rest_0 rest_1 vfbk_level} {
+    set $name [tot::read_level $log $name]
+}
+ngspice::run $directory disc.sp
+lassign [model::trips [waveform::read [file join $directory disc.dat]] $level] lower upper
+
+foreach charge {4000 15000 25000} {
+    set transistors($charge) [waveform::read [file join $directory transistors_$charge.dat]]
+    set pulse [tot::measure $transistors($charge) $hit_time $level]
+    if {$pulse eq ""} {
+        puts "the transistors gave no ToT at $charge e-"
+        exit 1
+    }
+    set transistor_tot($charge) [dict get $pulse tot]
+}
+
+# figures that the model must reproduce
+proc figures {tables} {
+    global hit_time level lower upper recovery_after
+    set small [dict get $tables 4000]
+    set large [dict get $tables 25000]
+    lassign [model::peak $small $hit_time] rest_small excursion_small
+    lassign [model::peak $large $hit_time] rest_large excursion_large
+    set tot_small [dict get [tot::measure $small $hit_time $level] tot]
+    set tot_large [dict get [tot::measure $large $hit_time $level] tot]
+    lassign [model::edge_delays $large $hit_time $level $lower $upper] leading trailing
+    return [dict create \
+        gain [expr {($excursion_large - $excursion_small) / 21000.0}] \
+        tot_slope [expr {($tot_large - $tot_small) / 21000.0}] \
+        rise [model::rise_time $small $hit_time] \
+        leading $leading trailing $trailing \
+        recovery [model::recovery $large $hit_time $level $rest_large $recovery_after]]
+}
+set target [figures [dict create 4000 $transistors(4000) 25000 $transistors(25000)]]
+
+# the model, compiled afresh so that a failed build can't leave an old library in place
+set library [file join $directory cestot_afe.osdi]
+file delete $library
+catch {exec openvaf [file join $root model cestot_afe.va] -o $library 2>@1} message
+if {![file exists $library]} {
+    puts "openvaf failed: $message"
+    exit 1
+}
+
+proc card {} {
+    global parameters
+    set line ".model afe cestot_afe_model"
+    dict for {name value} $parameters {
+        append line "\n+ $name=[format %.6g $value]"
+    }
+    return $line
+}
+
+proc run_model {name charges} {
+    global directory vdd root hit_time
+    set deck [open [file join $directory $name.sp] w]
+    puts $deck "model: Verilog-A amplifier and discriminator
+.param vdd=$vdd
+.include [file join $root bench common.spice]
+.option num_threads=1
+.param thit=$hit_time qhit=0 ileak=0
+
+nafe in vgnd vfbk vth out disc vdd 0 afe
+[card]
+
+.control
+pre_osdi cestot_afe.osdi
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach charge $charges
+    alterparam qhit = \$charge
+    reset
+    tran 1n 4.5u
+    let vth = v(vth)
+    wrdata ${name}_{\$charge}.dat out disc vth
+end
+.endc
+.end"
+    close $deck
+    ngspice::run $directory $name.sp
+    set tables {}
+    foreach charge $charges {
+        dict set tables $charge [waveform::read [file join $directory ${name}_$charge.dat]]
+    }
+    return $tables
+}
+
+# first guesses from the transistors' figures
+set discharge [expr {$electron / [dict get $target tot_slope]}]
+set parameters [dict create \
+    cf_eff [expr {$electron / [dict get $target gain]}] \
+    tau_rise [expr {[dict get $target rise] / 2.2}] \
+    rest_offset [expr {$rest_0 - $vfbk_level}] \
+    i_dis $discharge \
+    tail_ratio $tail_ratio \
+    v_pair [model::pair_voltage [expr {$rest_0 - $rest_1}] $leakage $discharge $tail_ratio] \
+    tau_loop 10e-6 \
+    disc_offset [expr {($lower + $upper) / 2}] \
+    hysteresis [expr {$upper - $lower}] \
+    tau_disc_on [expr {[dict get $target leading] / log(2)}] \
+    tau_disc_off [expr {[dict get $target trailing] / log(2)}]]
+
+# fixed-point calibration: each parameter moves by the ratio of its figure on the transistors
+# to the model's, with the sign of its effect
+set steps {
+    cf_eff gain -1
+    i_dis tot_slope -1
+    tau_rise rise 1
+    tau_loop recovery -2
+    tau_disc_on leading 1
+    tau_disc_off trailing 1
+}
+for {set round 1} {$round <= 12} {incr round} {
+    set fitted [figures [run_model calibration $calibration_charges]]
+    set residual 0.0
+    foreach {name figure power} $steps {
+        set error [expr {abs([dict get $fitted $figure] / [dict get $target $figure] - 1)}]
+        set residual [expr {max($residual, $error)}]
+        dict set parameters $name [model::step [dict get $parameters $name] \
+            [dict get $target $figure] [dict get $fitted $figure] $power]
+    }
+    dict set parameters v_pair [model::pair_voltage [expr {$rest_0 - $rest_1}] $leakage \
+        [dict get $parameters i_dis] $tail_ratio]
+    puts "note: calibration round $round, worst figure [format %.3g [expr {100 * $residual}]]% off"
+}
+
+# predictions
+set tables [run_model curve [lsort -integer -unique [concat $curve_charges 15000]]]
+set points {}
+set tots {}
+foreach charge $curve_charges {
+    set pulse [tot::measure [dict get $tables $charge] $hit_time $level]
+    if {$pulse eq ""} {
+        puts "the model gave no ToT at $charge e-"
+        exit 1
+    }
+    lappend points $charge
+    lappend tots [dict get $pulse tot]
+}
+set model_15ke [dict get [tot::measure [dict get $tables 15000] $hit_time $level] tot]
+
+set channel [open [file join $directory model_parameters.spice] w]
+puts $channel "* written by bench/model.tcl from the transistors at $env(SIGNOFF_CORNER)\n[card]"
+close $channel
+
+puts "calibration_residual_pct = [format %.3g [expr {100 * $residual}]]"
+dict for {name value} $parameters {
+    puts "note: $name [format %.4g $value]"
+}
+puts "tot_15ke_transistors_us = [format %.4g [expr {$transistor_tot(15000) * 1e6}]]"
+puts "tot_15ke_us = [format %.4g [expr {$model_15ke * 1e6}]]"
+puts "tot_15ke_error_pct = [format %.3g [tot::error_pct $model_15ke $transistor_tot(15000)]]"
+puts "tot_4ke_us = [format %.4g [expr {[lindex $tots 0] * 1e6}]]"
+puts "tot_25ke_us = [format %.4g [expr {[lindex $tots end] * 1e6}]]"
+puts "inl_pct = [format %.3g [tot::inl_pct $points $tots [lindex $tots end]]]"
