@@ -1,6 +1,6 @@
 CORNER ?= tt
 LEAVES := csa_core bias_gen disc trim_dac injector
-BENCHES := gain stability noise baseline tot tot_code3 startup startup_code3 startup_mismatch trim power injector leak_step channel
+BENCHES := gain stability noise baseline tot tot_code3 startup startup_code3 startup_mismatch trim model power injector leak_step channel
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
@@ -14,7 +14,10 @@ export TMPDIR := /tmp
 CROSSINGS := ff_low_supply ss_fast_passives ff_slow_passives
 CROSSING_BENCHES := gain power startup tot injector
 
-.PHONY: all netlists logic layout layout-picture logic-test scripts-test datasheet plots test corners crossings $(BENCHES) clean
+MODEL_CORNERS := tt ss ff
+MODEL_PARAMETERS := $(MODEL_CORNERS:%=build/records/model_%.spice)
+
+.PHONY: all netlists logic layout layout-picture logic-test scripts-test datasheet plots test corners crossings model-curve pileup $(BENCHES) clean
 
 all: netlists logic $(CHANNEL_INPUTS)
 	signoff sim signoff/cestot.toml channel --corner tt
@@ -80,6 +83,21 @@ build/crossings/%.log: netlists logic $(CHANNEL_INPUTS)
 
 test: netlists logic layout $(CHANNEL_INPUTS) logic-test scripts-test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# model parameters from the model bench, one corner after another because the bench keeps one folder
+$(MODEL_PARAMETERS) &: netlists
+	@mkdir -p build/records
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim signoff/cestot.toml model --corner $$corner || exit 1; \
+	    cp build/signoff/cestot.sim.model/spec/model/$$corner/model_parameters.spice build/records/model_$$corner.spice; done
+
+model-curve: $(MODEL_PARAMETERS)
+	tclsh bench/model_records.tcl curve build/records $(foreach corner,$(MODEL_CORNERS),$(corner)=build/records/model_$(corner).spice)
+	cp build/records/tot_curve_model.png doc/
+
+pileup: $(MODEL_PARAMETERS)
+	tclsh bench/model_records.tcl pileup build/records tt=build/records/model_tt.spice
+	cp build/records/pileup.png doc/
 
 datasheet:
 	tclsh scripts/datasheet.tcl build/signoff/cestot/spec/values.csv doc/datasheet.md

@@ -1,4 +1,3 @@
-source [file join [file dirname [info script]] .. scripts ngspice.tcl]
 source [file join [file dirname [info script]] .. scripts model.tcl]
 
 set root [pwd]
@@ -12,6 +11,11 @@ set tail_ratio 2
 set calibration_charges {4000 25000}
 set curve_charges {4000 7000 10000 13000 16000 19000 22000 25000}
 set recovery_after 1.5e-6
+
+# hits on the transistors and the end of each record, long enough for a ToT three times the
+# design's and the recovery after the largest
+set transistor_runs {4000 3e-6 15000 4e-6 25000 6e-6}
+set model_stop 10e-6
 
 # transistors: rest at 0 and 1 nA, then isolated hits of 4, 15 and 25 ke-
 set deck [open [file join $directory transistors.sp] w]
@@ -39,15 +43,9 @@ reset
 op
 echo rest_1 \$&v(xafe.out)
 alterparam ileak = 0
-foreach charge 4000 15000 25000
-    alterparam qhit = \$charge
-    reset
-    save v(xafe.out) v(disc) v(vth)
-    tran 1n 4.5u
-    let out = v(xafe.out)
-    let vth = v(vth)
-    wrdata transistors_{\$charge}.dat out disc vth
-end
+[join [lmap {charge stop} $transistor_runs {
+    format "alterparam qhit = %d\nreset\nsave v(xafe.out) v(disc) v(vth)\ntran 1n %g\nlet out = v(xafe.out)\nlet vth = v(vth)\nwrdata transistors_%d.dat out disc vth" $charge $stop $charge
+}] \n]
 .endc
 .end"
 close $deck
@@ -116,63 +114,20 @@ proc figures {tables} {
     return [dict create \
         gain [expr {($excursion_large - $excursion_small) / 21000.0}] \
         tot_slope [expr {($tot_large - $tot_small) / 21000.0}] \
+        tot_large $tot_large \
         rise [model::rise_time $small $hit_time] \
         leading $leading trailing $trailing \
         recovery [model::recovery $large $hit_time $level $rest_large $recovery_after]]
 }
 set target [figures [dict create 4000 $transistors(4000) 25000 $transistors(25000)]]
 
-# the model, compiled afresh so that a failed build can't leave an old library in place
-set library [file join $directory cestot_afe.osdi]
-file delete $library
-catch {exec openvaf [file join $root model cestot_afe.va] -o $library 2>@1} message
-if {![file exists $library]} {
-    puts "openvaf failed: $message"
-    exit 1
-}
-
-proc card {} {
-    global parameters
-    set line ".model afe cestot_afe_model"
-    dict for {name value} $parameters {
-        append line "\n+ $name=[format %.6g $value]"
-    }
-    return $line
-}
+model::compile $root $directory
 
 proc run_model {name charges} {
-    global directory vdd root hit_time
-    set deck [open [file join $directory $name.sp] w]
-    puts $deck "model: Verilog-A amplifier and discriminator
-.param vdd=$vdd
-.include [file join $root bench common.spice]
-.option num_threads=1
-.param thit=$hit_time qhit=0 ileak=0
-
-nafe in vgnd vfbk vth out disc vdd 0 afe
-[card]
-
-.control
-pre_osdi cestot_afe.osdi
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-foreach charge $charges
-    alterparam qhit = \$charge
-    reset
-    tran 1n 4.5u
-    let vth = v(vth)
-    wrdata ${name}_{\$charge}.dat out disc vth
-end
-.endc
-.end"
-    close $deck
-    ngspice::run $directory $name.sp
-    set tables {}
-    foreach charge $charges {
-        dict set tables $charge [waveform::read [file join $directory ${name}_$charge.dat]]
-    }
-    return $tables
+    global directory vdd root hit_time parameters model_stop
+    set runs [lmap charge $charges {list ${name}_$charge [dict create qhit $charge]}]
+    set tables [model::simulate $root $directory $name [model::card $parameters] $vdd $hit_time $model_stop $runs]
+    return [dict create {*}[concat {*}[lmap charge $charges {list $charge [dict get $tables ${name}_$charge]}]]]
 }
 
 # first guesses from the transistors' figures
@@ -183,7 +138,7 @@ set parameters [dict create \
     rest_offset [expr {$rest_0 - $vfbk_level}] \
     i_dis $discharge \
     tail_ratio $tail_ratio \
-    v_pair [model::pair_voltage [expr {$rest_0 - $rest_1}] $leakage $discharge $tail_ratio] \
+    v_pair 40e-3 \
     tau_loop 10e-6 \
     disc_offset [expr {($lower + $upper) / 2}] \
     hysteresis [expr {$upper - $lower}] \
@@ -195,12 +150,13 @@ set parameters [dict create \
 set steps {
     cf_eff gain -1
     i_dis tot_slope -1
+    v_pair tot_large 1
     tau_rise rise 1
     tau_loop recovery -2
     tau_disc_on leading 1
     tau_disc_off trailing 1
 }
-for {set round 1} {$round <= 12} {incr round} {
+for {set round 1} {$round <= 40} {incr round} {
     set fitted [figures [run_model calibration $calibration_charges]]
     set residual 0.0
     foreach {name figure power} $steps {
@@ -209,8 +165,8 @@ for {set round 1} {$round <= 12} {incr round} {
         dict set parameters $name [model::step [dict get $parameters $name] \
             [dict get $target $figure] [dict get $fitted $figure] $power]
     }
-    dict set parameters v_pair [model::pair_voltage [expr {$rest_0 - $rest_1}] $leakage \
-        [dict get $parameters i_dis] $tail_ratio]
+    dict set parameters tail_ratio [model::pair_ratio [expr {$rest_0 - $rest_1}] $leakage \
+        [dict get $parameters i_dis] [dict get $parameters v_pair]]
     puts "note: calibration round $round, worst figure [format %.3g [expr {100 * $residual}]]% off"
 }
 
@@ -230,7 +186,7 @@ foreach charge $curve_charges {
 set model_15ke [dict get [tot::measure [dict get $tables 15000] $hit_time $level] tot]
 
 set channel [open [file join $directory model_parameters.spice] w]
-puts $channel "* written by bench/model.tcl from the transistors at $env(SIGNOFF_CORNER)\n[card]"
+puts $channel "* written by bench/model.tcl from the transistors at $env(SIGNOFF_CORNER)\n* vdd $vdd\n[model::card $parameters]"
 close $channel
 
 puts "calibration_residual_pct = [format %.3g [expr {100 * $residual}]]"

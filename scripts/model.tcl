@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] tot.tcl]
+source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval model {}
 
@@ -96,21 +97,96 @@ proc model::recovery {table hit_time level rest after} {
     return [expr {[waveform::at $times [dict get $table out] $when] - $rest}]
 }
 
-# pair slope n UT that gives the measured rest shift: at rest T4 carries the leakage plus k times
-# T3's current, so its share of the tail is (leakage + k I_K)/((1 + k) I_K)
-proc model::pair_voltage {shift leakage discharge ratio} {
-    if {$shift <= 0} {
-        error "out must fall with leakage, but moves by [format %.3g $shift] V"
-    }
+# rest shift of out with leakage: at rest T4 carries the leakage plus k times T3's current, so its
+# share of the tail is (leakage + k I_K)/((1 + k) I_K), and the pair needs v_pair ln(share/(k (1 - share)))
+proc model::rest_shift {ratio leakage discharge v_pair} {
     set tail [expr {(1 + $ratio) * $discharge}]
     set share [expr {($leakage + $ratio * $tail) / ((1 + $ratio) * $tail)}]
-    return [expr {$shift / log($share / ($ratio * (1 - $share)))}]
+    return [expr {$v_pair * log($share / ($ratio * (1 - $share)))}]
 }
 
-# one fixed-point step on a parameter whose figure grows as value^power
+# ratio k that gives the measured rest shift, by bisection; the shift falls as k grows
+proc model::pair_ratio {shift leakage discharge v_pair} {
+    set low 0.2
+    set high 20.0
+    if {$shift <= [rest_shift $high $leakage $discharge $v_pair]
+            || $shift >= [rest_shift $low $leakage $discharge $v_pair]} {
+        error "no ratio from $low to $high gives a rest shift of [format %.3g $shift] V"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[rest_shift $middle $leakage $discharge $v_pair] > $shift} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# one fixed-point step on a parameter whose figure grows as value^power, by a factor of two at most
 proc model::step {value target measured power} {
     if {$measured <= 0 || $target <= 0} {
         error "a calibration figure is not positive: target $target, model $measured"
     }
-    return [expr {$value * pow($target / $measured, 1.0 / $power)}]
+    set factor [expr {pow($target / $measured, 1.0 / $power)}]
+    return [expr {$value * min(2.0, max(0.5, $factor))}]
+}
+
+# the model compiled afresh into directory, so that a failed build can't leave an old library
+proc model::compile {root directory} {
+    set library [file join $directory cestot_afe.osdi]
+    file delete $library
+    catch {exec openvaf [file join $root model cestot_afe.va] -o $library 2>@1} message
+    if {![file exists $library]} {
+        puts "openvaf failed: $message"
+        exit 1
+    }
+    return $library
+}
+
+# model card from a dictionary of parameters
+proc model::card {parameters} {
+    set line ".model afe cestot_afe_model"
+    dict for {name value} $parameters {
+        append line "\n+ $name=[format %.6g $value]"
+    }
+    return $line
+}
+
+# runs of the model with the sensor of the benches, each a file name and the parameters it sets
+# (qhit, thit, ileak, and qsecond and tsecond for a second hit); returns the tables by file name
+proc model::simulate {root directory name card vdd hit_time stop runs} {
+    set deck [open [file join $directory $name.sp] w]
+    puts $deck "model: Verilog-A amplifier and discriminator
+.param vdd=$vdd
+.include [file join $root bench common.spice]
+.option num_threads=1
+.param thit=$hit_time qhit=0 ileak=0 qsecond=0 tsecond=1
+
+ihit_second 0 in dc 0 pulse(0 {qsecond*electron/10n} {tsecond} 0.1n 0.1n 9.9n 1)
+nafe in vgnd vfbk vth out disc vdd 0 afe
+$card
+
+.control
+pre_osdi cestot_afe.osdi
+set num_threads=1
+set wr_singlescale
+set wr_vecnames"
+    foreach run $runs {
+        lassign $run file settings
+        dict for {parameter value} $settings {
+            puts $deck "alterparam $parameter = $value"
+        }
+        puts $deck "reset\ntran 1n $stop\nlet vth = v(vth)\nwrdata $file.dat out disc vth"
+    }
+    puts $deck ".endc\n.end"
+    close $deck
+    ngspice::run $directory $name.sp
+    set tables {}
+    foreach run $runs {
+        set file [lindex $run 0]
+        dict set tables $file [waveform::read [file join $directory $file.dat]]
+    }
+    return $tables
 }
