@@ -1,6 +1,6 @@
 CORNER ?= tt
 LEAVES := csa_core bias_gen disc trim_dac injector
-BENCHES := gain stability noise baseline tot tot_code3 startup startup_code3 startup_mismatch trim power injector leak_step channel
+BENCHES := gain stability noise baseline tot tot_code3 startup startup_code3 startup_mismatch trim power injector leak_step channel bins
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
@@ -63,7 +63,7 @@ $(BENCHES): netlists logic $(CHANNEL_INPUTS)
 	signoff sim signoff/cestot.toml $@ --corner $(CORNER)
 
 corners: netlists logic $(CHANNEL_INPUTS)
-	for bench in $(BENCHES); do for corner in tt ss ff; do \
+	for bench in $(filter-out bins,$(BENCHES)); do for corner in tt ss ff; do \
 	    signoff sim signoff/cestot.toml $$bench --corner $$corner || exit 1; done; done
 
 # each block's shortest bench once at each crossing; a bench's corners run in turn

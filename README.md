@@ -91,13 +91,48 @@ or unbuilt row with its reason.
 | disc pulses over leakage ramps of 1 nA in 10 us | 0 | 0 | all | met |
 
 signoff labels these rows as schematic, because four blocks of each bench are still schematics.
-The Verilog-A model, the bin bench around it, the reset test and the flow of the logic are not built
-yet and stand on the pending list. The ToT INL at the ff_slow_passives crossing (3.17%) is in
+The reset test and the flow of the logic are not built yet and stand on the pending list, as does
+the model's agreement row. The bin bench, below, checks the logic around the Verilog-A model. The ToT INL at the ff_slow_passives crossing (3.17%) is in
 doc/crossings.rst and on the pending list.
 
 ![ToT against charge at tt, from the tot bench of the signoff run on commit d5cf8c9, extracted core](doc/tot_curve.png)
 
 ![Amplifier output and disc for the 15 ke- hit of the channel bench at tt, same run](doc/channel_hit.png)
+
+## Bin bench
+
+The bin bench, bench/bins.tcl, checks every count of the logic against hits of known ToT. It runs
+the Verilog-A model of the amplifier and discriminator at its default parameters, the plan's typical
+values, with the Verilated logic in ngspice through d_cosim. disc reaches the synchroniser through a
+kit buffer (sky130_fd_sc_hd__buf_1), as in the channel bench. The bench loads the thresholds
+T_i = 20 + 6i clocks, wakes the channel and feeds 18 hits.
+
+| hits | ToT in clocks | fate |
+|---|---|---|
+| one clock below, on and one above T_0, T_3, T_7, T_11 and T_15 | 19 to 111 | binned, except 19 (below T_0) |
+| one short hit | 15 | dropped below T_0 |
+| one hit of about 480 ke- | 1080 | saturates at 1023 in bin 15 and sets overflow |
+| one hit during which enable falls, 40 clocks after its start | 80 | cut, not binned |
+
+Runs of the model alone first move each hit's time and charge until its disc pulse rises and falls
+mid-way between two clock rises. The co-simulation then dumps the logic's digital inputs and outputs
+as they change. Each hit's expected count is the number of clock rises inside its disc pulse at the
+logic's input, up to 1023, and its expected bin follows from the thresholds. A disc edge within 2 ns
+of a clock rise, or an enable edge within 10 clocks of a disc edge, fails the bench, because its
+count could go either way. The bins are read out after the last hit, bin 0 first.
+
+| figure | meaning |
+|---|---|
+| failures | bins whose read count differs from the expected one, plus one for each wrong overflow level (low before the saturating hit, high before the readout, low after its first shift) |
+| hits_fed | disc pulses fed |
+| hits_binned | hits that must land in a bin |
+| hits_dropped | hits below T_0 |
+| hits_saturated | hits that reach 1023 clocks |
+| hits_cut | hits that enable cut |
+
+The bench runs once, at tt, as the bin_bench row asks. tests/faults/bin_edge.patch plants a bin
+select that compares by > in place of >=, so that a count equal to T_i lands in bin i-1, and the
+bench must fail on it.
 
 ## Layout of the amplifier core
 
@@ -162,8 +197,8 @@ off. A run that ends SIGNOFF OPEN has every failing item on the pending list, wi
 | `make` | builds the netlists and the logic, then runs the whole channel at typical: configure, wake, six hits, bins read out |
 | `make test` | builds everything from source, runs the script and logic tests, and `signoff run` on each configuration in signoff/ |
 | `make layout` | draws the amplifier core into build/layout/csa_core.gds |
-| `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, startup_mismatch, trim, power, injector, leak_step, channel) |
-| `make corners` | every bench at tt, ss and ff |
+| `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, startup_mismatch, trim, power, injector, leak_step, channel, bins) |
+| `make corners` | every bench but bins at tt, ss and ff |
 | `make crossings` | the shortest bench of each block at the three crossings outside CI, logged in build/crossings/ |
 
 The design is documented in doc/: the datasheet, the design review and the failures met.
