@@ -180,26 +180,30 @@ wrdata sequence.dat disc
     return $result
 }
 
+# hits.spice keeps the last sequence measured
 for {set round 1} {$round <= 8} {incr round} {
     set pulses [measure_sequence]
     set worst 0.0
-    set index 0
+    set rise_errors {}
+    set width_errors {}
     foreach pulse $pulses target $targets clocks $planned {
         lassign $pulse rise fall
         set rise_error [expr {$rise - $target}]
-        set width_error [expr {($fall - $rise) - $clocks * $period}]
-        set worst [expr {max($worst, abs($rise_error), abs($rise + $width_error - $target))}]
-        lset times $index [expr {[lindex $times $index] - $rise_error}]
-        set slope [expr {[lindex [aim [expr {$clocks + 0.5}]] 0] - [lindex [aim [expr {$clocks - 0.5}]] 0]}]
-        lset charges $index [expr {[lindex $charges $index] - $slope * $width_error / $period}]
-        incr index
+        set fall_error [expr {$fall - $target - $clocks * $period}]
+        set worst [expr {max($worst, abs($rise_error), abs($fall_error))}]
+        lappend rise_errors $rise_error
+        lappend width_errors [expr {$fall_error - $rise_error}]
     }
     puts "note: aim round $round, worst disc edge [format %.3g [expr {$worst * 1e9}]] ns from mid-period"
     if {$worst < 0.5e-9} {
         break
     }
+    set times [lmap time $times error $rise_errors {expr {$time - $error}}]
+    set charges [lmap charge $charges clocks $planned error $width_errors {
+        set slope [expr {[lindex [aim [expr {$clocks + 0.5}]] 0] - [lindex [aim [expr {$clocks - 0.5}]] 0]}]
+        expr {$charge - $slope * $error / $period}
+    }]
 }
-write_hits [file join $directory hits.spice] $times $charges
 
 # host: reset, thresholds, wake, sleep during the last hit, then the readout
 set stream [channel::config_stream $thresholds 0 0]

@@ -111,7 +111,7 @@ T_i = 20 + 6i clocks, wakes the channel and feeds 18 hits.
 |---|---|---|
 | one clock below, on and one above T_0, T_3, T_7, T_11 and T_15 | 19 to 111 | binned, except 19 (below T_0) |
 | one short hit | 15 | dropped below T_0 |
-| one hit of about 480 ke- | 1080 | saturates at 1023 in bin 15 and sets overflow |
+| one hit of about 510 ke- | 1080 | saturates at 1023 in bin 15 and sets overflow |
 | one hit during which enable falls, 40 clocks after its start | 80 | cut, not binned |
 
 Runs of the model alone first move each hit's time and charge until its disc pulse rises and falls
