@@ -10,7 +10,7 @@ set electron 1.602177e-19
 set period 10e-9
 set guard 2e-9
 
-# thresholds 6 clocks apart over the model's ToT of about 3 to 22 ke-
+# thresholds 6 clocks apart over the model's ToT of about 3 to 34 ke-
 set thresholds {}
 for {set i 0} {$i < 16} {incr i} {
     lappend thresholds [expr {20 + 6 * $i}]

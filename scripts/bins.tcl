@@ -294,7 +294,7 @@ proc bins::expected_bins {hits} {
     return $bins
 }
 
-# hits in each fate, with saturated as a fate of its own among the binned ones
+# hits in each fate, and those that reached the count limit
 proc bins::tally {hits} {
     variable count_limit
     set result [dict create fed [llength $hits] binned 0 dropped 0 cut 0 asleep 0 saturated 0]
