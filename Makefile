@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 CROSSINGS := ff_low_supply ss_fast_passives ff_slow_passives
 CROSSING_BENCHES := gain power startup tot injector
 
-.PHONY: all netlists logic layout layout-picture logic-test scripts-test datasheet plots test corners crossings $(BENCHES) clean
+.PHONY: all netlists logic layout layout-picture logic-test scripts-test datasheet plots startup-curve test corners crossings $(BENCHES) clean
 
 all: netlists logic $(CHANNEL_INPUTS)
 	signoff sim signoff/cestot.toml channel --corner tt
@@ -80,6 +80,10 @@ build/crossings/%.log: netlists logic $(CHANNEL_INPUTS)
 
 test: netlists logic layout $(CHANNEL_INPUTS) logic-test scripts-test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# every grid point from arming to 12 us at tt, where the signoff bench only bisects
+startup-curve: netlists layout
+	signoff sim bench/startup_curve.toml startup_sweep --corner tt
 
 datasheet:
 	tclsh scripts/datasheet.tcl build/signoff/cestot/spec/values.csv doc/datasheet.md

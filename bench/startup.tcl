@@ -9,6 +9,11 @@ if {$code ni {0 1 2 3}} {
     puts "the tail code must be 0 to 3, not $code"
     exit 1
 }
+set mode [expr {$argc > 1 ? [lindex $argv 1] : "search"}]
+if {$mode ni {search sweep}} {
+    puts "the mode must be search or sweep, not $mode"
+    exit 1
+}
 set enable 0.1e-6
 set armed [expr {$enable + $tot::arming_delay}]
 set tolerance 0.05
@@ -81,7 +86,18 @@ for {set step 0} {$step < 20} {incr step} {
         lappend delays $delay
     }
 }
-if {[catch {tot::search_ready $delays evaluate $settled $tolerance} result]} {
+# the sweep simulates every grid point for the start-up curve of the datasheet
+if {$mode eq "sweep"} {
+    set tots {}
+    set swept [dict create]
+    foreach delay $delays {
+        set value [evaluate $delay]
+        lappend tots $value
+        dict set swept $delay $value
+    }
+    tot::write_sweep [file join $directory sweep.txt] $delays $tots $settled
+    set result [dict create ready [tot::ready $delays $tots $settled $tolerance] tots $swept]
+} elseif {[catch {tot::search_ready $delays evaluate $settled $tolerance} result]} {
     puts $result
     exit 1
 }

@@ -240,3 +240,18 @@ proc tot::error_pct {value settled} {
     }
     return [expr {100.0 * abs($value - $settled) / $settled}]
 }
+
+# start-up sweep as rows of delay (us), ToT (us, or spoilt) and error against settled (%)
+proc tot::write_sweep {path delays tots settled} {
+    if {[llength $delays] == 0 || [llength $delays] != [llength $tots]} {
+        error "the sweep needs one ToT for each delay"
+    }
+    set channel [open $path w]
+    puts $channel "delay_us tot_us error_pct"
+    foreach delay $delays value $tots {
+        set shown [expr {$value eq "" ? "spoilt" : [format %.5g [expr {$value * 1e6}]]}]
+        puts $channel "[format %.4g [expr {$delay * 1e6}]] $shown [format %.4g [error_pct $value $settled]]"
+    }
+    close $channel
+    return $path
+}
