@@ -11,6 +11,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export TMPDIR := /tmp
 
+RUN ?= build/signoff/cestot
+PLOTS := tot_curve.png noise_spectrum.png startup_curve.png channel_hit.png
+STARTUP_SWEEP := build/signoff/startup_curve.sim.startup_sweep/spec/startup_sweep/tt/sweep.txt
+
 CROSSINGS := ff_low_supply ss_fast_passives ff_slow_passives
 CROSSING_BENCHES := gain power startup tot injector
 
@@ -81,17 +85,25 @@ build/crossings/%.log: netlists logic $(CHANNEL_INPUTS)
 test: netlists logic layout $(CHANNEL_INPUTS) logic-test scripts-test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# every grid point from arming to 12 us at tt, where the signoff bench only bisects
+# every grid point from arming to 12 us at tt, where the signoff bench only bisects; the table is
+# kept in doc/ with the commit it ran on, because the sweep takes about 6 core-minutes
 startup-curve: netlists layout
+	@mkdir -p build
+	echo "$$(git rev-parse --short HEAD) $$(git status --porcelain --untracked-files=no | grep -q . && echo modified || echo clean)" > build/startup_curve.commit
 	signoff sim bench/startup_curve.toml startup_sweep --corner tt
+	read commit tree < build/startup_curve.commit && \
+	{ echo "# signoff sim bench/startup_curve.toml startup_sweep --corner tt on commit $$commit, working tree $$tree"; \
+	  cat $(STARTUP_SWEEP); } > doc/startup_curve.txt
 
+# RUN is the folder of a whole signoff run; COMMIT and TREE name its commit where it is a copy
 datasheet:
-	tclsh scripts/datasheet.tcl build/signoff/cestot/spec/values.csv doc/datasheet.md
+	tclsh scripts/datasheet.tcl $(if $(COMMIT),-commit $(COMMIT)) $(if $(TREE),-tree $(TREE)) \
+	    -readme README.md $(RUN)/spec doc/datasheet.md
 
 plots:
 	@mkdir -p build/plots
-	tclsh scripts/plots.tcl build/signoff/cestot/spec build/plots
-	cp build/plots/tot_curve.png build/plots/channel_hit.png doc/
+	tclsh scripts/plots.tcl $(RUN)/spec build/plots doc/startup_curve.txt
+	cp $(PLOTS:%=build/plots/%) doc/
 
 clean:
 	rm -rf build

@@ -62,42 +62,43 @@ power-down, and a ToT in progress is dropped.
 
 ## Results
 
-The figures below come from `signoff run signoff/cestot.toml` on commit d5cf8c9, in which the
-amplifier core (csa_core) is the netlist extracted from its layout and the other blocks are the
-schematic netlists that xschem writes, with every analog block as transistors. Each is the worst of
-the three corners (tt 1.8 V 27 C, ss 1.7 V 0 C, ff 1.9 V 70 C) unless a corner is named. The
-datasheet holds every corner, and the pending list of the sign-off configuration names each unmet
-or unbuilt row with its reason.
+<!-- results from scripts/datasheet.tcl -->
+The figures below are the worst of each specification row in `signoff run signoff/cestot.toml` on commit d5cf8c9 (working tree clean, the run's 18 recorded inputs match the commit), simulated in ngspice with the kit's models. The source names the view that the row's bench simulates, and the extracted core is csa_core extracted from its layout beside the schematics of the other blocks. Rows that are unmet or not run stand on the pending list with their reasons. The cestot datasheet gives every corner, the project's own rows, those reasons and the plots.
 
-| figure | limit | result | corner | status |
-|---|---|---|---|---|
-| charge gain | 10 to 16 mV/ke- | 10.40 to 14.06 mV/ke- | ss, ff | met |
-| phase margin | at least 60 deg | 68.0 deg | ff | met |
-| ENC, worse of 0 and 1 nA | at most 180 e- rms | 196.5 e- rms (170.9 at ss, 178.8 at tt) | ff | unmet |
-| baseline shift, 0 to 1 nA at 70 C | at most 10 mV | 6.0 mV | ss | met |
-| ToT INL, 4 to 25 ke- | at most 3% | 2.84% (2.69% with tail code 3) | ss | met |
-| ToT at 25 ke- | 0.6 to 2 us | 1.09 us (0.75 with tail code 3) | all | met |
-| enable to a settled 15 ke- hit, 1 nA | at most 10 us, 9 us kept | 5.5 us, the first hit after the blanking, also with tail code 3 | all | met |
-| 15 ke- hit 9 us after enable against settled, 10 mismatch samples at tt and ss | at most 5% | 3.45% | tt | met |
-| threshold spread after trim, 30 samples | at most 150 e- rms | 62 e- rms (437 before trim) | tt | met |
-| analog active power | at most 25 uW | 24.6 uW | tt | met |
-| power-down current (goal) | at most 50 nA | 4.8 nA | ff | met |
-| injector charge against step times capacitance, 4 and 25 ke- | at most 3% | 0.25% | ss | met |
-| injector capacitance | 7.32 fF within 3% | 7.30 fF | tt | met |
-| hits in their expected bins, whole channel | 0 errors | 0 | tt | met |
-| hits counted once in charge order, whole channel | 0 errors | 0 | all | met |
-| out minus vth at rest, 0 and 70 C, 0 and 1 nA | at least 12.6 mV | 10.0 mV | ff, 70 C | unmet |
-| noise firing at rest, 1 nA, Rice estimate | at most 1 per second | 2777 per second (0.06 at tt) | ff | unmet |
-| disc pulses over leakage ramps of 1 nA in 10 us | 0 | 0 | all | met |
+| row | limit | worst | where | status | source |
+|---|---|---|---|---|---|
+| charge_gain | 10 to 16 mV/ke- | 10.4 | ss | met | extracted core |
+| stability | at least 60 deg | 67.98 | ff | met | extracted core |
+| enc | at most 180 e- rms | 196.5 | ff | unmet | extracted core |
+| enc_stretch | at most 120 e- rms, stretch | 196.5 | ff | missed, stretch | extracted core |
+| baseline_shift | at most 10 mV | 6.028 | ss 70 C | met | extracted core |
+| tot_inl | at most 3 % FS | 2.84 | ss | met | extracted core |
+| tot_25ke | 0.6 to 2 us | 1.086 | ff | met | extracted core |
+| startup | at most 10 us | 5.5 | tt | met | extracted core |
+| threshold_spread | at most 150 e- rms | 62.44 | tt, sigma of 30 | met | extracted core |
+| threshold_spread_untrimmed | no limit, stretch | 436.8 | tt, sigma of 30 | reported | extracted core |
+| analog_power | at most 25 uW | 24.56 | tt | met | extracted core |
+| powerdown_current | at most 50 nA, stretch | 4.778 | ff | met | extracted core |
+| main_function_tt | at most 0 | 0 | tt | met | extracted core |
+| main_function | at most 0 | 0 | tt | met | extracted core |
+| model_agreement | at most 5 % | not run | | not run | model |
+| bin_bench | at most 0 | not run | | not run | logic |
+| reset_test | at most 0 | not run | | not run | logic |
+| flow_violations | at most 0 | not run | | not run | logic |
+| flow_setup_slack | at least 0 ns | not run | | not run | logic |
+| flow_hold_slack | at least 0 ns | not run | | not run | logic |
 
-signoff labels these rows as schematic, because four blocks of each bench are still schematics.
-The Verilog-A model, the bin bench around it, the reset test and the flow of the logic are not built
-yet and stand on the pending list. The ToT INL at the ff_slow_passives crossing (3.17%) is in
-doc/crossings.rst and on the pending list.
+![ToT against charge at tt, ss and ff](doc/tot_curve.png)
 
-![ToT against charge at tt, from the tot bench of the signoff run on commit d5cf8c9, extracted core](doc/tot_curve.png)
+ToT against charge at tt, ss and ff, from the tot bench of `signoff run signoff/cestot.toml` on commit d5cf8c9, with csa_core extracted from its layout and the other blocks from their schematics.
 
-![Amplifier output and disc for the 15 ke- hit of the channel bench at tt, same run](doc/channel_hit.png)
+![Amplifier output and disc for a 15 ke- hit](doc/channel_hit.png)
+
+Amplifier output and disc for the 15 ke- hit of the channel bench at tt, from `signoff run signoff/cestot.toml` on commit d5cf8c9, with csa_core extracted from its layout and the other blocks from their schematics.
+<!-- end of results -->
+
+The ToT INL at the ff_slow_passives crossing (3.17%) is in the crossings document and on the
+pending list.
 
 ## Layout of the amplifier core
 
