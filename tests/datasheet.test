@@ -186,4 +186,12 @@ test inputs-missing "no report fails" -body {
     datasheet::changed_inputs [file join $cases no_such.json] HEAD
 } -returnCodes error -match glob -result {*no report*}
 
+test wrap-paragraph "words wrap at the width and tables stay whole" -body {
+    datasheet::wrap "one two three four\n\n| a | b c d e f |" 9
+} -result "one two\nthree\nfour\n\n| a | b c d e f |"
+
+test wrap-code "a code span is not broken" -body {
+    datasheet::wrap "run `make a b` now" 8
+} -result "run\n`make a b`\nnow"
+
 cleanupTests

@@ -63,7 +63,12 @@ power-down, and a ToT in progress is dropped.
 ## Results
 
 <!-- results from scripts/datasheet.tcl -->
-The figures below are the worst of each specification row in `signoff run signoff/cestot.toml` on commit d5cf8c9 (working tree clean, the run's 18 recorded inputs match the commit), simulated in ngspice with the kit's models. The source names the view that the row's bench simulates, and the extracted core is csa_core extracted from its layout beside the schematics of the other blocks. Rows that are unmet or not run stand on the pending list with their reasons. The cestot datasheet gives every corner, the project's own rows, those reasons and the plots.
+The figures below are the worst of each specification row in `signoff run signoff/cestot.toml` on
+commit d5cf8c9 (working tree clean, the run's 18 recorded inputs match the commit), simulated in
+ngspice with the kit's models. The source names the view that the row's bench simulates, and the
+extracted core is csa_core extracted from its layout beside the schematics of the other blocks. Rows
+that are unmet or not run stand on the pending list with their reasons. The cestot datasheet gives
+every corner, the project's own rows, those reasons and the plots.
 
 | row | limit | worst | where | status | source |
 |---|---|---|---|---|---|
@@ -90,11 +95,14 @@ The figures below are the worst of each specification row in `signoff run signof
 
 ![ToT against charge at tt, ss and ff](doc/tot_curve.png)
 
-ToT against charge at tt, ss and ff, from the tot bench of `signoff run signoff/cestot.toml` on commit d5cf8c9, with csa_core extracted from its layout and the other blocks from their schematics.
+ToT against charge at tt, ss and ff, from the tot bench of `signoff run signoff/cestot.toml` on
+commit d5cf8c9, with csa_core extracted from its layout and the other blocks from their schematics.
 
 ![Amplifier output and disc for a 15 ke- hit](doc/channel_hit.png)
 
-Amplifier output and disc for the 15 ke- hit of the channel bench at tt, from `signoff run signoff/cestot.toml` on commit d5cf8c9, with csa_core extracted from its layout and the other blocks from their schematics.
+Amplifier output and disc for the 15 ke- hit of the channel bench at tt, from
+`signoff run signoff/cestot.toml` on commit d5cf8c9, with csa_core extracted from its layout and the
+other blocks from their schematics.
 <!-- end of results -->
 
 The ToT INL at the ff_slow_passives crossing (3.17%) is in the crossings document and on the
@@ -165,6 +173,9 @@ off. A run that ends SIGNOFF OPEN has every failing item on the pending list, wi
 | `make layout` | draws the amplifier core into build/layout/csa_core.gds |
 | `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, startup_mismatch, trim, power, injector, leak_step, channel) |
 | `make corners` | every bench at tt, ss and ff |
+| `make startup-curve` | every hit time of the start-up grid at typical, about 6 core-minutes, kept as a table in doc/ |
+| `make plots RUN=folder` | the datasheet's plots from a whole signoff run (default build/signoff/cestot) |
+| `make datasheet RUN=folder` | the datasheet and the results above from the same run; COMMIT names the run's commit where the folder is a copy |
 | `make crossings` | the shortest bench of each block at the three crossings outside CI, logged in build/crossings/ |
 
 The design is documented in doc/: the datasheet, the design review and the failures met.

@@ -111,9 +111,10 @@ stops at 65535, and reset clears them all.
 ## Wake sequence
 
 enable passes a two-flop synchroniser, and the sequencer, the configuration register, the ToT
-counter and the readout gate see only its output. The counts below are clock edges after the
-first edge that samples enable high, and every time is late by up to one more clock period,
-because enable is asynchronous. The times are at 100 MHz.
+counter and the readout gate see only its output. The table counts clock edges from the first
+edge that samples enable high, which is edge 1. Each time is that many periods of the 100 MHz
+clock, the latest that the event can follow enable. Because enable is asynchronous to clk, an
+event may come up to one period earlier.
 
 @WAKE_TABLE@
 
