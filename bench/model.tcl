@@ -190,10 +190,25 @@ puts $channel "* written by bench/model.tcl from the transistors at $env(SIGNOFF
 close $channel
 
 puts "calibration_residual_pct = [format %.3g [expr {100 * $residual}]]"
-dict for {name value} $parameters {
-    puts "note: $name [format %.4g $value]"
+# parameters as figures, in the units of the datasheet
+foreach {name figure scale} {
+    cf_eff cf_eff_ff 1e15
+    tau_rise tau_rise_ns 1e9
+    rest_offset rest_offset_mv 1e3
+    i_dis i_dis_na 1e9
+    tail_ratio tail_ratio 1
+    v_pair v_pair_mv 1e3
+    tau_loop tau_loop_us 1e6
+    disc_offset disc_offset_mv 1e3
+    hysteresis hysteresis_mv 1e3
+    tau_disc_on tau_disc_on_ns 1e9
+    tau_disc_off tau_disc_off_ns 1e9
+} {
+    puts "$figure = [format %.4g [expr {[dict get $parameters $name] * $scale}]]"
 }
-puts "tot_15ke_transistors_us = [format %.4g [expr {$transistor_tot(15000) * 1e6}]]"
+foreach charge {4000 15000 25000} {
+    puts "tot_[expr {$charge / 1000}]ke_transistors_us = [format %.4g [expr {$transistor_tot($charge) * 1e6}]]"
+}
 puts "tot_15ke_us = [format %.4g [expr {$model_15ke * 1e6}]]"
 puts "tot_15ke_error_pct = [format %.3g [tot::error_pct $model_15ke $transistor_tot(15000)]]"
 puts "tot_4ke_us = [format %.4g [expr {[lindex $tots 0] * 1e6}]]"

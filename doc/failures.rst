@@ -433,3 +433,34 @@ named in the first column.
        pfet. At W 0.42 this left a notch beside every gate.
      - The bare diffusion takes the exact height of the generator's gate layer. The same run then
        passes DRC in both decks.
+
+Model
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - The first model gave its disc edge as a first-order lag of the comparator's decision. At
+       the 65 ns trailing delay of the transistors the disc output crawled for 500 ns instead of
+       switching, and with the lag moved onto the comparator's input ngspice stopped with a
+       timestep too small on the hit.
+     - A lag of the output makes a slow edge whose midpoint moves with the time constant, and a
+       lag written as a time constant times ddt of the input gives OpenVAF an implicit equation
+       that the hit's edge makes stiff.
+     - The decision lags through an internal node written as ddt plus the error over the time
+       constant, and a second node with a 1 ns time constant sharpens it into the disc edge. The
+       delay is then the time constant times ln 2 at both edges.
+   * - The model bench gave 4.88% at ss against the 5% limit (``signoff sim signoff/cestot.toml
+       model --corner ss``), 0.9% at tt and 0.1% at ff.
+     - The pair slope came from the rest shift with the ratio k fixed at 2, and the calibration
+       matched the ToT slope but not the ToT itself, which came out 38 ns short at every charge.
+     - The pair slope is fitted to the ToT at 25 ke- and the ratio k to the rest shift, so that
+       both ends of the ToT curve and the shift are matched. The same run gives 2.5% at ss.
+   * - The model bench with the tail base fault stopped with "the record ends before 6.09e-06 s"
+       instead of printing a ToT.
+     - The fault makes a 25 ke- ToT of 3 us, and the records ended at 4.5 us, before the recovery
+       point 1.5 us after the pulse.
+     - The transistor records end at 3, 4 and 6 us for 4, 15 and 25 ke-, the model's at 10 us,
+       and each calibration step moves a parameter by a factor of two at most. The fault then
+       gives a model ToT of 3.05 us at 25 ke- and 0.5% agreement at 15 ke-.
