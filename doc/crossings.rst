@@ -110,13 +110,57 @@ Final design
      - 0.03968
 
 The ToT INL misses its 3% limit at ff_slow_passives with 3.17% (2.56% with 1 nA), where the fast
-transistors at 70 C meet high capacitors. It is not mended and stands on the pending list. The
+transistors at 70 C meet high capacitors. Three attempts are recorded below, and the row stands on
+the pending list with its best figure. The
 charge gain there is 10.27 mV/ke-, 2.7% above its limit, because Cf is at its high corner. The
 analog power of 26.2 uW at ff_slow_passives is a figure only, since the specification holds power
 at typical. The injector's capacitance follows its MIM corner, and its charge error stays under
 0.1% at every crossing. The start-up figures were taken before the logic's blanking grew
 to 300 clocks after the park release, which puts the first counted hit at 5.5 us after enable or
 later on the 0.5 us grid of the bench.
+
+ToT INL at ff_slow_passives
+---------------------------
+
+The ToT curve there is concave: the 4 and 25 ke- points lie 36 and 18 ns below the fitted line and
+the middle lies above it. The model bench at that crossing (``signoff sim bench/crossings.toml
+model --corner ff_slow_passives``) agrees with the transistors within 0.9% at 15 ke- and gives an
+INL of 2.91% over the same eight points. With one parameter moved at a time, the model's INL falls
+to 1.60% with the pair slope v_pair at 0.7 times its fitted value and rises to 4.24% at 1.3 times,
+while twice the leakage loop's time constant (twice Cleak) gives 2.66% and 1.17 times the
+discharge current 2.77%. The curve is set by the last part of each pulse, where out comes within a
+few pair slopes of rest and the pair leaves its constant discharge, and a long hit reaches it
+with T1 weakened by the droop of Cleak. The threshold sits 16 mV below vfbk by the plan's bench
+reference, and the pair is already in weak inversion, so the slope near rest can't be made much
+steeper.
+
+.. list-table:: Attempts on the ToT INL at ff_slow_passives, worse of 0 and 1 nA
+   :header-rows: 1
+   :widths: 55 25 20
+
+   * - Attempt, run
+     - View
+     - ToT INL
+   * - None, the design as it stands (``signoff sim bench/crossings.toml tot --corner
+       ff_slow_passives --schematic`` on commit 1672b00)
+     - schematic
+     - 3.51%
+   * - 1: Cleak doubled to 0.6 pF, four MOS units (same command, scratch copy of 1672b00)
+     - schematic
+     - 3.35%
+   * - 2: Cleak doubled and the tail's base raised from six to seven units, I_K 14 nA (same
+       command, scratch copy)
+     - schematic
+     - 3.29%
+   * - 3: the tail at 18 nA, which is tail code 3 of the design as it stands
+       (``signoff sim bench/crossings.toml tot_code3 --corner ff_slow_passives`` on 1672b00)
+     - extracted core
+     - 2.89%
+
+Only a tail of 18 nA meets the limit. As the default it would put the highest code at 24 nA and
+its 25 ke- ToT near 0.60 us, on the 0.6 us limit of the tail code 3 row, so it needs a tail step
+of about 1 nA in place of 2 nA. That change of the tail range is not made, and the default
+setting keeps 3.17% at this crossing on the extracted core.
 
 First cut
 ---------

@@ -174,3 +174,12 @@ names the bench or test that now covers the case.
      - The MIM is 1.76 um square, 7.30 fF at tt in the model with its edge term.
      - injector bench at every corner: the 4 and 25 ke- test pulses against sensor hits of the same
        charge in the same deck, within 3% of the step times the capacitance measured there
+   * - 20
+     - At the ff_slow_passives crossing (fast transistors at 70 C, high capacitors) the ToT INL
+       came to 3.17% on the extracted core, against 3%.
+     - medium
+     - Not fixed. Cleak doubled and a 14 nA tail gained 0.2% on the schematic; the 18 nA tail of
+       code 3 meets the limit with 2.89%, but as the default it needs a finer tail step so that
+       code 3 keeps its ToT above 0.6 us. The row stands on the pending list with its attempts
+       (see the crossings document).
+     - `make crossings` (tot at the three crossings), and the model bench at the crossing
