@@ -1,0 +1,290 @@
+Verilog-A model
+===============
+
+model/cestot_afe.va describes the amplifier and the discriminator of the channel by the equations
+of the plan, in continuous time, for OpenVAF. It serves the records that are too long for the
+transistors (the full ToT curve and the pile-up study) and the bin bench of the logic. Its
+parameters are fitted at each corner to the transistors of the same corner by the model bench, so
+that a change in the circuit moves the model with it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Port
+     - Function
+   * - in
+     - amplifier input, held at vgnd; the current into it is the signal
+   * - vgnd
+     - reference of the input
+   * - vfbk
+     - output level at rest, as on the transistors
+   * - vth
+     - discriminator threshold
+   * - out
+     - amplifier output
+   * - disc
+     - discriminator output, vdd while out is below the threshold
+   * - vdd, vss
+     - supplies, which set the disc levels
+
+Equations
+---------
+
+The input is a virtual ground, i_sig = g_in (V(in) - V(vgnd)). The charge on the feedback
+capacitor, as the excursion x of the feedback node, follows
+
+    C_f dx/dt = i_sig + k s - I_K f(y),    I_K = (1 + k) I_dis
+
+where y is the output excursion, s the current of the leakage diode T2, and f the share of the
+Krummenacher tail that T4 takes:
+
+    f(y) = 1 / (1 + exp(-y / v_pair) / k)
+
+At rest f is k/(1 + k), T4 carries k times the current of T3, and T1 (k s) returns it. During a
+large hit f is 1 and the feedback node discharges at I_K - k s = I_dis, the constant current that
+makes the ToT linear in charge. T2 follows the current of T3 through Cleak,
+
+    tau_loop ds/dt = I_K (1 - f(y)) - s
+
+so that a hit, which turns T3 off, leaves T1 short for a few microseconds, which is the pile-up
+of the plan's design review. The output follows the feedback node with the amplifier's rise time,
+tau_rise dy/dt = x - y, and out = vfbk + rest_offset - y, clipped softly 0.75 V below vfbk.
+
+With leakage, the balance at rest moves f to (i_leak + k I_K)/((1 + k) I_K), and out falls by
+v_pair ln(f/(k (1 - f))), the shift per nA of the baseline bench.
+
+The discriminator decides at once with its hysteresis h,
+
+    drive = vth + disc_offset - out + h (d - 1/2)
+
+and its decision u follows the sigmoid of drive with the time constant tau_disc_on while it rises
+and tau_disc_off while it falls. A second node sharpens u into the disc edge d in 1 ns, so each
+edge comes ln 2 times its time constant after out crosses a trip point. The model uses no event,
+timer or delay function, which OpenVAF compiles but does not run correctly.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Parameter
+     - Unit
+     - Fitted to, on the transistors of the same corner
+   * - cf_eff
+     - F
+     - the slope of the peak excursion between 4 and 25 ke-
+   * - tau_rise
+     - s
+     - the 10 to 90% rise of out at 4 ke-
+   * - rest_offset
+     - V
+     - out minus vfbk at rest, from the operating point at 0 nA
+   * - i_dis
+     - A
+     - the ToT slope between 4 and 25 ke-
+   * - v_pair
+     - V
+     - the ToT at 25 ke-
+   * - tail_ratio
+     - 1
+     - the rest shift between 0 and 1 nA, given v_pair and i_dis
+   * - tau_loop
+     - s
+     - the overshoot of out 1.5 us after the 25 ke- pulse ends
+   * - disc_offset, hysteresis
+     - V
+     - the trip points of the discriminator alone, with its bias and trim, on a 2 mV/us ramp
+   * - tau_disc_on, tau_disc_off
+     - s
+     - the delays of the disc edges after out crosses the trip points, at 25 ke-
+
+The defaults in the source are the plan's typical values (I_dis 4 nA, k = 2, C_f 12.7 fF), which
+the bin bench uses.
+
+The model bench
+---------------
+
+bench/model.tcl is a command bench that lists the five leaves and simulates them through the
+header and netlist that signoff gives for the corner: the whole analog channel at rest at 0 and
+1 nA and with isolated hits of 4, 15 and 25 ke-, and the discriminator alone with bias_gen and
+trim_dac on a slow ramp. The 15 ke- hit is kept out of the fit. The bench compiles the model,
+sets each parameter from its figure, and then moves the six that interact (cf_eff, i_dis, v_pair,
+tau_rise, tau_loop and the two disc time constants) by fixed-point steps for 40 rounds, each step
+limited to a factor of two. It prints calibration_residual_pct, the largest remaining error of a
+fitted figure, and then the model's ToT at 15 ke- against the transistors' as
+tot_15ke_error_pct, the figure of the model_agreement row. The model's ToT at 4 and 25 ke- and its
+INL over 4 to 25 ke- in 3 ke- steps are figures of the model, and model_tot_25ke holds the ToT at
+25 ke- within the specification's range so that a fault in the circuit shows on the model. The
+parameters are written to model_parameters.spice in the run folder, from which the records below
+take them. The bench takes about 70 core-seconds a corner.
+
+.. list-table:: Model bench, ``make model-curve`` on commit c0d1edc (``signoff sim signoff/cestot.toml model`` at each corner, amplifier core extracted)
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Unit
+   * - ToT at 15 ke-, transistors
+     - 0.7586
+     - 0.7588
+     - 0.7589
+     - us
+   * - ToT at 15 ke-, model
+     - 0.7487
+     - 0.7778
+     - 0.7488
+     - us
+   * - model against transistors at 15 ke- (limit 5%)
+     - 1.30
+     - 2.50
+     - 1.33
+     - %
+   * - ToT at 4 ke-, transistors and model
+     - 0.3446, 0.3467
+     - 0.3205, 0.3194
+     - 0.3634, 0.3651
+     - us
+   * - ToT at 25 ke-, transistors and model
+     - 1.087, 1.088
+     - 1.089, 1.088
+     - 1.086, 1.087
+     - us
+   * - model INL, 4 to 25 ke- in 3 ke- steps
+     - 1.37
+     - 4.46
+     - 0.65
+     - % FS
+   * - calibration residual
+     - 1.08
+     - 0.32
+     - 1.07
+     - %
+   * - cf_eff
+     - 11.12
+     - 14.06
+     - 9.50
+     - fF
+   * - tau_rise
+     - 76.4
+     - 28.8
+     - 81.6
+     - ns
+   * - rest_offset
+     - 1.65
+     - 3.60
+     - -0.19
+     - mV
+   * - i_dis
+     - 3.704
+     - 4.290
+     - 3.704
+     - nA
+   * - tail_ratio
+     - 1.94
+     - 2.56
+     - 1.87
+     -
+   * - v_pair
+     - 37.2
+     - 53.9
+     - 39.6
+     - mV
+   * - tau_loop
+     - 6.94
+     - 16.0
+     - 6.50
+     - us
+   * - disc_offset, hysteresis
+     - -0.20, 4.29
+     - 0.43, 4.06
+     - -0.81, 4.58
+     - mV
+   * - tau_disc_on, tau_disc_off
+     - 43.2, 91.9
+     - 41.9, 94.4
+     - 44.5, 84.9
+     - ns
+
+The model bends more than the transistors at ss: its INL over the eight points is larger there,
+because the fitted pair slope that matches both ends of the curve also lengthens the middle. The
+ToT at 15 ke- stays within the limit at every corner.
+
+Records
+-------
+
+`make model-curve` runs the model bench at tt, ss and ff and then the model alone from 4 to 25 ke-
+in 0.5 ke- steps at each corner (doc/tot_curve_model.png). `make pileup` runs two equal hits
+0.5 to 20 us apart at 4, 15 and 25 ke- on the tt parameters and gives the ToT error of the second
+hit against the same hit alone (doc/pileup.png). A second hit that arrives while disc is still
+high from the first merges with it and has no ToT of its own.
+
+.. list-table:: Model records, ``make model-curve pileup`` on commit c0d1edc
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Record
+     - tt
+     - ss
+     - ff
+   * - ToT at 4 ke- and 25 ke-
+     - 0.347, 1.088 us
+     - 0.319, 1.088 us
+     - 0.365, 1.087 us
+   * - INL over 43 points, 4 to 25 ke-
+     - 1.85%
+     - 5.64%
+     - 0.92%
+
+.. list-table:: Pile-up at tt, ToT error of the second of two equal hits
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Spacing
+     - 4 ke-
+     - 15 ke-
+     - 25 ke-
+   * - 0.5 us
+     - -7.45%
+     - merged
+     - merged
+   * - 1 us
+     - -7.20%
+     - -13.70%
+     - merged
+   * - 2 us
+     - -4.64%
+     - -8.67%
+     - -12.77%
+   * - 3 us
+     - -3.08%
+     - -5.71%
+     - -8.53%
+   * - 5 us
+     - -1.29%
+     - -2.49%
+     - -3.67%
+   * - 10 us
+     - -0.26%
+     - -0.26%
+     - -0.41%
+   * - 20 us
+     - 0.00%
+     - 0.00%
+     - -0.01%
+
+The second hit is always short, because the first one left T1 weak and out above its rest. At
+the 20 us spacing of the channel bench the error is below 0.01%. The record keeps every spacing of
+the run (0.5, 1, 1.5, 2, 3, 4, 5, 7, 10, 15 and 20 us) in build/records/pileup.dat.
+
+.. image:: tot_curve_model.png
+
+.. image:: pileup.png
