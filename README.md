@@ -108,6 +108,24 @@ other blocks from their schematics.
 The ToT INL at the ff_slow_passives crossing (3.17%) is in the crossings document and on the
 pending list.
 
+## Model
+
+model/cestot_afe.va is a Verilog-A model of the amplifier and the discriminator, compiled by
+OpenVAF, whose equations are those of the plan (the model document has them). The model bench,
+bench/model.tcl, fits its parameters at each corner to the transistors of the same corner in the
+same run: the rest level and its shift over 1 nA, isolated hits of 4 and 25 ke- on the whole
+analog channel, and the discriminator's trip points on a slow ramp. It then compares the model
+with the transistors on a 15 ke- hit that the fit does not use. `make model-curve pileup` on
+commit c0d1edc gave 1.30, 2.50 and 1.33% at tt, ss and ff against the 5% limit (amplifier core
+extracted), and a ToT at 25 ke- of 1.088, 1.088 and 1.087 us on the model. The model's records
+are the ToT curve in 0.5 ke- steps at the three corners and a pile-up study, in which a second hit
+5 us after a first one of the same 25 ke- is 3.7% short at tt.
+
+tests/faults/tail_base_units.patch draws the base of the Krummenacher tail in bias_gen as a copy
+of the krum1 step, with two units in place of six. In a scratch copy the model bench then fits a
+25 ke- ToT of 3.05 us, against the 0.6 to 2 us of the model_tot_25ke row, and still agrees with
+the transistors within 0.5% at 15 ke-.
+
 ## Bin bench
 
 The bin bench, bench/bins.tcl, checks every count of the logic against hits of known ToT. It runs
