@@ -668,9 +668,15 @@ proc datasheet::plots {configuration run_text startup} {
     append text "The drawn amplifier core from \`make layout-picture\`, north up, with the routing channel\
         across the middle."
     if {[file exists [file join $root doc pileup.png]]} {
-        append text "\n\n![Pile-up from the model\](pileup.png)\n\nPile-up from the model bench."
+        append text "\n\n!\[Pile-up on the model\](pileup.png)\n\nToT error of the second of two equal hits\
+            against their spacing, on the model with the parameters that the model bench fits at tt (\`make\
+            pileup\`). The model document gives the table and the run."
     } else {
         append text "\n\nThe pile-up plot of the model (pileup.png) is not drawn yet."
+    }
+    if {[file exists [file join $root doc tot_curve_model.png]]} {
+        append text "\n\n!\[ToT against charge on the model\](tot_curve_model.png)\n\nToT against charge on\
+            the model in 0.5 ke- steps at tt, ss and ff with no leakage (\`make model-curve\`)."
     }
     return $text
 }
