@@ -1,6 +1,7 @@
 CORNER ?= tt
 LEAVES := csa_core bias_gen disc trim_dac injector
-BENCHES := gain stability noise baseline tot tot_code3 startup startup_code3 startup_mismatch trim power injector leak_step channel
+LOGIC_BENCHES := reset flow
+BENCHES := gain stability noise baseline tot tot_code3 startup startup_code3 startup_mismatch trim power injector leak_step channel $(LOGIC_BENCHES)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
@@ -59,11 +60,15 @@ $(CHANNEL_INPUTS) &: scripts/channel_inputs.tcl scripts/channel.tcl
 scripts-test:
 	tclsh tests/all.tcl
 
-$(BENCHES): netlists logic $(CHANNEL_INPUTS)
+$(filter-out $(LOGIC_BENCHES),$(BENCHES)): netlists logic $(CHANNEL_INPUTS)
 	signoff sim signoff/cestot.toml $@ --corner $(CORNER)
 
+$(LOGIC_BENCHES):
+	signoff sim signoff/cestot.toml $@ --corner tt
+
+# the logic's benches have no corner of the channel, so they run once
 corners: netlists logic $(CHANNEL_INPUTS)
-	for bench in $(BENCHES); do for corner in tt ss ff; do \
+	for bench in $(filter-out $(LOGIC_BENCHES),$(BENCHES)); do for corner in tt ss ff; do \
 	    signoff sim signoff/cestot.toml $$bench --corner $$corner || exit 1; done; done
 
 # each block's shortest bench once at each crossing; a bench's corners run in turn

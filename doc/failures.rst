@@ -433,3 +433,33 @@ named in the first column.
        pfet. At W 0.42 this left a notch beside every gate.
      - The bare diffusion takes the exact height of the generator's gate layer. The same run then
        passes DRC in both decks.
+
+Logic
+-----
+
+The figures of this section come from runs of the flow with the settings of the flow bench, on two
+cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The flow on the logic of commit f10cfcf gave a setup slack of -4.28 ns at the slow corner
+       after detailed placement, on 256 endpoints, and the repair after clock tree synthesis
+       stalled near -3.8 ns.
+     - One cycle held the 16 threshold comparators on tot_count, the choice of the highest bin
+       reached, the 16-bit word select among the bins and the increment, 14.3 ns in all at ss,
+       1.60 V and 100 C.
+     - The bin select is registered on every clock. tot_count stops one clock before hit_valid
+       rises, so the registered select belongs to the finished count and the readout test passes
+       unchanged.
+   * - With the select registered, the slack was -0.46 ns after detailed placement and -0.84 ns
+       during the repair after global routing.
+     - The platform's adder map built the 16-bit increment as a ripple of half adders, 4.4 ns at
+       the slow corner.
+     - The adder map is switched off in the flow's settings, so that abc builds the increment. The
+       next run gave +0.79 ns of setup slack at the slow corner and +0.11 ns of hold slack at the
+       fast one after the final extraction.

@@ -43,6 +43,8 @@ module cestot_logic (
   logic [9:0]   tot_count;
   logic         hit_valid;
 
+  logic         bin_found;
+  logic [3:0]   bin_found_index;
   logic         bin_hit;
   logic [3:0]   bin_index;
   logic [255:0] bin_bits;
@@ -161,13 +163,26 @@ module cestot_logic (
 
   // bin select
   always_comb begin
-    bin_hit   = 1'b0;
-    bin_index = '0;
+    bin_found       = 1'b0;
+    bin_found_index = '0;
     for (int i = 0; i < 16; i++) begin
       if (tot_count >= threshold[i]) begin
-        bin_hit   = 1'b1;
-        bin_index = 4'(i);
+        bin_found       = 1'b1;
+        bin_found_index = 4'(i);
       end
+    end
+  end
+
+  // The select is registered on every clock to keep the comparators and the bin increment in
+  // separate cycles. tot_count stops one clock before hit_valid rises, so the registered select
+  // already belongs to the finished count when hit_valid bins it.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      bin_hit   <= 1'b0;
+      bin_index <= '0;
+    end else begin
+      bin_hit   <= bin_found;
+      bin_index <= bin_found_index;
     end
   end
 

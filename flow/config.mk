@@ -1,0 +1,29 @@
+# the project's root, found from this file's place
+PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
+HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = cestot_logic
+export DESIGN_NICKNAME = cestot_logic
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/cestot_logic.sv
+export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# both libraries lie outside the channel's 1.7 to 1.9 V and 0 to 70 C, on the safe side
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# The bin increment is 16 bits wide, and the platform's adder map makes it a ripple of half
+# adders that takes 4.4 ns at the slow corner. Without the map abc builds it with lookahead.
+export ADDER_MAP_FILE :=
+
+# floorplan and repair
+export CORE_UTILIZATION = 40
+export TNS_END_PERCENT = 100
+export HOLD_SLACK_MARGIN = 0.1
+
+export OR_SEED = 1
+
+export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/corner_slack.tcl

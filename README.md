@@ -150,11 +150,44 @@ The channel's figures with the extracted core are in the results above.
 
 ![The drawn amplifier core from make layout-picture, north up, the routing channel across the middle](doc/csa_core_layout.png)
 
+## Logic benches
+
+The reset test builds the logic in Icarus Verilog with the test bench tests/logic/reset_tb.sv. It
+holds rst_n low for four clocks from power-up and high for 64 more, with every other input low, and
+reads each output bit at every rising clock edge after the first one of reset. The bench prints
+unknown_outputs, the number of output bits that were X or Z at any of those edges. It fails without
+a figure when the simulation stops before its end, or when the bits that the test bench reads do not
+add up to the outputs declared in the module's header. The script tests run it on a copy of the
+logic whose overflow register has no reset, which must leave one bit unknown.
+
+The flow bench runs the stock OpenROAD flow scripts on sky130hd, from synthesis of rtl/cestot_logic.sv
+with the Slang front end to the final report, in a folder of its own under the bench's run folder.
+flow/config.mk holds the design's settings and flow/constraint.sdc its constraints: the 100 MHz clock
+with 0.1 ns of uncertainty, a 5% derate early and late, and the port delays below. The slow corner is
+ss at 1.60 V and 100 C and the fast one ff at 1.95 V and -40 C, both beyond the channel's 1.7 to
+1.9 V and 0 to 70 C. At the end of the flow, flow/corner_slack.tcl writes the worst setup and hold
+slack of each corner. The bench prints route_violations, the detailed-route violations plus the nets
+with antenna violations from the flow's route metrics, and setup_slack_ns and hold_slack_ns, each the
+worse of the two corners, which must agree with the flow's own final metrics. A missing or unreadable
+report fails the bench. The flow takes NUM_CORES from the environment, and every core without it.
+
+| pins | delay outside the block | reason |
+|---|---|---|
+| rst_n, cfg_shift, cfg_din, rd_shift | 1 to 4 ns in | launched by the host's flops on the same clock |
+| rd_dout, overflow | 0 to 4 ns out | sampled by the host's flops on the same clock |
+| enable, disc | 0 to 5 ns in, no hold check | asynchronous, each into a two-flop synchroniser |
+| pd, boost, park, trim, krum | 0 to 5 ns out | bias and switch settings of the analog blocks, which sample nothing |
+
+The flow brought one change to the logic. The bin select that the 16 threshold comparators give is
+registered on every clock, so that the comparators and the 16-bit bin increment take a cycle each.
+The count stops one clock before it is binned, so the ports see no change. The platform's adder map
+is switched off, because it built the bin increment as a ripple of half adders.
+
 ## Use
 
 The project needs the SKY130 kit under `PDK_ROOT`, ngspice 45 with XSPICE, xschem, Verilator,
-Icarus Verilog, Yosys, Tcl 8.6 with tcllib, and `signoff`, the sign-off command that judges the
-benches against the specification. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
+Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, GNU patch, Tcl 8.6
+with tcllib, and `signoff`, the sign-off command that judges the benches against the specification. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
 off. A run that ends SIGNOFF OPEN has every failing item on the pending list, with its reason.
 
 | command | what it does |
@@ -163,6 +196,7 @@ off. A run that ends SIGNOFF OPEN has every failing item on the pending list, wi
 | `make test` | builds everything from source, runs the script and logic tests, and `signoff run` on each configuration in signoff/ |
 | `make layout` | draws the amplifier core into build/layout/csa_core.gds |
 | `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, startup_mismatch, trim, power, injector, leak_step, channel) |
+| `make reset`, `make flow` | the logic's reset test and its flow, once each |
 | `make corners` | every bench at tt, ss and ff |
 | `make crossings` | the shortest bench of each block at the three crossings outside CI, logged in build/crossings/ |
 
