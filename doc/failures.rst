@@ -447,12 +447,11 @@ cores.
    * - Failure
      - Cause
      - Fix
-   * - The flow on the logic of commit f10cfcf gave a setup slack of -4.28 ns at the slow corner
-       after detailed placement, on 256 endpoints, and the repair after clock tree synthesis
+   * - The flow on the logic of commit f10cfcf gave a setup slack of -4.28 ns at ss, 1.60 V and
+       100 C after detailed placement, on 256 endpoints, and the repair after clock tree synthesis
        stalled near -3.8 ns.
      - One cycle held the 16 threshold comparators on tot_count, the choice of the highest bin
-       reached, the 16-bit word select among the bins and the increment, 14.3 ns in all at ss,
-       1.60 V and 100 C.
+       reached, the 16-bit word select among the bins and the increment, 14.3 ns in all.
      - The bin select is registered on every clock. tot_count stops one clock before hit_valid
        rises, so the registered select belongs to the finished count and the readout test passes
        unchanged.
@@ -461,5 +460,12 @@ cores.
      - The platform's adder map built the 16-bit increment as a ripple of half adders, 4.4 ns at
        the slow corner.
      - The adder map is switched off in the flow's settings, so that abc builds the increment. The
-       next run gave +0.79 ns of setup slack at the slow corner and +0.11 ns of hold slack at the
-       fast one after the final extraction.
+       flow bench on commit 00d9921 then gave +0.79 ns of setup slack and +0.11 ns of hold slack.
+   * - The routed block of that run, timed with the ss library at 1.60 V and -40 C, gave -1.28 ns
+       of setup slack, while the flow's slow corner at 100 C gave +0.79 ns.
+     - Below 1.7 V the cells are slower cold than hot, and the kit has no library at the
+       specification's 1.7 V and 0 C. On the critical path the binary bin index reached the 256
+       bin bits through 2.2 ns of buffers and two levels of 4-input multiplexers (3.1 ns).
+     - The slow corner is the ss library at 1.60 V and -40 C, and the select is registered one-hot,
+       so each of its 16 lines drives one word. The flow bench gives +0.97 ns of setup slack at
+       the slow corner, and the same block timed at ss, 1.60 V and 100 C gives +2.05 ns.

@@ -10,9 +10,10 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/cestot_logic.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# both libraries lie outside the channel's 1.7 to 1.9 V and 0 to 70 C, on the safe side
+# The kit has no library at 1.7 V and 0 C, so each corner lies beyond the channel's range. Below
+# 1.7 V the cells are slower cold than hot, so the slow corner is the cold one.
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # The bin increment is 16 bits wide, and the platform's adder map makes it a ripple of half

@@ -45,11 +45,10 @@ module cestot_logic (
 
   logic         bin_found;
   logic [3:0]   bin_found_index;
-  logic         bin_hit;
-  logic [3:0]   bin_index;
+  logic [15:0]  bin_select;
   logic [255:0] bin_bits;
-  logic [7:0]   bin_base;
   logic [15:0]  bin_selected;
+  logic [15:0]  bin_next;
   logic         read_accept;
 
   // configuration fields
@@ -173,23 +172,27 @@ module cestot_logic (
     end
   end
 
-  // The select is registered on every clock to keep the comparators and the bin increment in
-  // separate cycles. tot_count stops one clock before hit_valid rises, so the registered select
-  // already belongs to the finished count when hit_valid bins it.
+  // The select is registered one-hot on every clock, so that the comparators and the bin
+  // increment take a cycle each and no binary index fans out to all 256 bits. tot_count stops one
+  // clock before hit_valid rises, so the registered select belongs to the finished count.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      bin_hit   <= 1'b0;
-      bin_index <= '0;
-    end else begin
-      bin_hit   <= bin_found;
-      bin_index <= bin_found_index;
-    end
+    if (!rst_n)
+      bin_select <= '0;
+    else
+      bin_select <= bin_found ? 16'(1) << bin_found_index : '0;
   end
 
   assign read_accept = rd_shift && !enable_sync && !tot_active && !hit_valid;
   assign rd_dout = bin_bits[255];
-  assign bin_base = 8'd255 - {bin_index, 4'd0};
-  assign bin_selected = bin_bits[bin_base -: 16];
+
+  // selected word and its increment
+  always_comb begin
+    bin_selected = '0;
+    for (int i = 0; i < 16; i++)
+      if (bin_select[i])
+        bin_selected = bin_selected | bin_bits[255-16*i -: 16];
+  end
+  assign bin_next = bin_selected + 16'd1;
 
   // bins and readout
   // bin 0 sits in the top word, so one left shift of the whole vector
@@ -199,8 +202,10 @@ module cestot_logic (
       bin_bits <= '0;
     end else if (read_accept) begin
       bin_bits <= bin_bits << 1;
-    end else if (hit_valid && bin_hit && bin_selected != 16'hffff) begin
-      bin_bits[bin_base -: 16] <= bin_selected + 16'd1;
+    end else if (hit_valid && bin_selected != 16'hffff) begin
+      for (int i = 0; i < 16; i++)
+        if (bin_select[i])
+          bin_bits[255-16*i -: 16] <= bin_next;
     end
   end
 
