@@ -91,8 +91,8 @@ or unbuilt row with its reason.
 | disc pulses over leakage ramps of 1 nA in 10 us | 0 | 0 | all | met |
 
 signoff labels these rows as schematic, because four blocks of each bench are still schematics.
-The Verilog-A model, the bin bench around it, the reset test and the flow of the logic are not built
-yet and stand on the pending list. The ToT INL at the ff_slow_passives crossing (3.17%) is in
+The Verilog-A model and the bin bench around it are not built yet and stand on the pending list. The
+logic's reset test and flow have figures of their own below. The ToT INL at the ff_slow_passives crossing (3.17%) is in
 doc/crossings.rst and on the pending list.
 
 ![ToT against charge at tt, from the tot bench of the signoff run on commit d5cf8c9, extracted core](doc/tot_curve.png)
@@ -164,8 +164,9 @@ The flow bench runs the stock OpenROAD flow scripts on sky130hd, from synthesis 
 with the Slang front end to the final report, in a folder of its own under the bench's run folder.
 flow/config.mk holds the design's settings and flow/constraint.sdc its constraints: the 100 MHz clock
 with 0.1 ns of uncertainty, a 5% derate early and late, and the port delays below. The slow corner is
-ss at 1.60 V and 100 C and the fast one ff at 1.95 V and -40 C, both beyond the channel's 1.7 to
-1.9 V and 0 to 70 C. At the end of the flow, flow/corner_slack.tcl writes the worst setup and hold
+ss at 1.60 V and -40 C and the fast one ff at 1.95 V and -40 C, both beyond the channel's 1.7 to
+1.9 V and 0 to 70 C, since the kit has no library at 1.7 V and 0 C. Below 1.7 V the cells are
+slower cold than hot. At the end of the flow, flow/corner_slack.tcl writes the worst setup and hold
 slack of each corner. The bench prints route_violations, the detailed-route violations plus the nets
 with antenna violations from the flow's route metrics, and setup_slack_ns and hold_slack_ns, each the
 worse of the two corners, which must agree with the flow's own final metrics. A missing or unreadable
@@ -178,10 +179,24 @@ report fails the bench. The flow takes NUM_CORES from the environment, and every
 | enable, disc | 0 to 5 ns in, no hold check | asynchronous, each into a two-flop synchroniser |
 | pd, boost, park, trim, krum | 0 to 5 ns out | bias and switch settings of the analog blocks, which sample nothing |
 
-The flow brought one change to the logic. The bin select that the 16 threshold comparators give is
-registered on every clock, so that the comparators and the 16-bit bin increment take a cycle each.
-The count stops one clock before it is binned, so the ports see no change. The platform's adder map
-is switched off, because it built the bin increment as a ripple of half adders.
+The figures below come from `signoff sim signoff/cestot.toml reset --corner tt` and `signoff sim
+signoff/cestot.toml flow --corner tt` on commit 7e69322. The flow's slack is from its own extraction
+of the routed block. The flow took 606 s on two cores. The same routed block, timed afterwards with
+the kit's other libraries between 1.60 and 1.95 V, has its least setup slack at the flow's slow
+corner and its least hold slack at the fast one.
+
+| figure | limit | result |
+|---|---|---|
+| output bits unknown after the first clock of reset | 0 | 0 of 11 |
+| detailed-route and antenna violations | 0 | 0 |
+| setup slack, worse of slow and fast | at least 0 | 0.974 ns, slow (3.902 ns fast) |
+| hold slack, worse of slow and fast | at least 0 | 0.092 ns, fast (0.295 ns slow) |
+
+The flow brought one change to the logic. The bin that the 16 threshold comparators select is
+registered one-hot on every clock, so that the comparators and the 16-bit bin increment take a
+cycle each and each select line drives a single word. The count stops one clock before it is
+binned, so the ports see no change. The platform's adder map is switched off, because it built the
+bin increment as a ripple of half adders.
 
 ## Use
 
