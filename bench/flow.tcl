@@ -5,11 +5,14 @@ set work [file join $env(SIGNOFF_DIR) orfs]
 set reports [file join $work reports sky130hd cestot_logic base]
 set logs [file join $work logs sky130hd cestot_logic base]
 
-# CI gives the flow every core; NUM_CORES=2 keeps it to two beside other runs
+# NUM_CORES=2 keeps the flow to two cores beside other runs. Without it the flow takes four cores
+# at most: signoff sets OMP_NUM_THREADS to 1, which plain nproc follows, and one thread takes 14
+# minutes, while on a loaded machine eight threads spent 411 s of processor time in global
+# placement against 16 s for two.
 if {[info exists env(NUM_CORES)]} {
     set cores $env(NUM_CORES)
 } else {
-    set cores [exec nproc]
+    set cores [expr {min(4, [exec nproc --all])}]
 }
 
 # each run starts from nothing, so that no stale report can stand in for a missing one

@@ -170,7 +170,8 @@ slower cold than hot. At the end of the flow, flow/corner_slack.tcl writes the w
 slack of each corner. The bench prints route_violations, the detailed-route violations plus the nets
 with antenna violations from the flow's route metrics, and setup_slack_ns and hold_slack_ns, each the
 worse of the two corners, which must agree with the flow's own final metrics. A missing or unreadable
-report fails the bench. The flow takes NUM_CORES from the environment, and every core without it.
+report fails the bench. The flow takes NUM_CORES from the environment, and at most four cores
+without it.
 
 | pins | delay outside the block | reason |
 |---|---|---|
@@ -181,9 +182,10 @@ report fails the bench. The flow takes NUM_CORES from the environment, and every
 
 The figures below come from `signoff sim signoff/cestot.toml reset --corner tt` and `signoff sim
 signoff/cestot.toml flow --corner tt` on commit 7e69322. The flow's slack is from its own extraction
-of the routed block. The flow took 606 s on two cores. The same routed block, timed afterwards with
-the kit's other libraries between 1.60 and 1.95 V, has its least setup slack at the flow's slow
-corner and its least hold slack at the fast one.
+of the routed block. The flow took 358 s on four cores, 606 s on two and 855 s on one, about 14
+processor-minutes each time, and its figures did not move with the number of cores. The same routed
+block, timed afterwards with the kit's other libraries between 1.60 and 1.95 V, has its least setup
+slack at the flow's slow corner and its least hold slack at the fast one.
 
 | figure | limit | result |
 |---|---|---|
