@@ -182,7 +182,7 @@ without it.
 
 The figures below come from `signoff sim signoff/cestot.toml reset --corner tt` and `signoff sim
 signoff/cestot.toml flow --corner tt` on commit 7e69322. The flow's slack is from its own extraction
-of the routed block. The flow took 358 s on four cores, 606 s on two and 855 s on one, about 14
+of the routed block. The flow took 358 s on four cores, 606 s on two and 855 s on one, 14 to 16
 processor-minutes each time, and its figures did not move with the number of cores. The same routed
 block, timed afterwards with the kit's other libraries between 1.60 and 1.95 V, has its least setup
 slack at the flow's slow corner and its least hold slack at the fast one.
