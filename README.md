@@ -215,11 +215,61 @@ The channel's figures with the extracted core are in the results above.
 
 ![The drawn amplifier core from make layout-picture, north up, the routing channel across the middle](doc/csa_core_layout.png)
 
+## Logic benches
+
+The reset test builds the logic in Icarus Verilog with the test bench tests/logic/reset_tb.sv. It
+holds rst_n low for four clocks from power-up and high for 64 more, with every other input low, and
+reads each output bit at every rising clock edge after the first one of reset. The bench prints
+unknown_outputs, the number of output bits that were X or Z at any of those edges. It fails without
+a figure when the simulation stops before its end, or when the bits that the test bench reads do not
+add up to the outputs declared in the module's header. The script tests run it on a copy of the
+logic whose overflow register has no reset, which must leave one bit unknown.
+
+The flow bench runs the stock OpenROAD flow scripts on sky130hd, from synthesis of rtl/cestot_logic.sv
+with the Slang front end to the final report, in a folder of its own under the bench's run folder.
+flow/config.mk holds the design's settings and flow/constraint.sdc its constraints: the 100 MHz clock
+with 0.1 ns of uncertainty, a 5% derate early and late, and the port delays below. The slow corner is
+ss at 1.60 V and -40 C and the fast one ff at 1.95 V and -40 C, both beyond the channel's 1.7 to
+1.9 V and 0 to 70 C, since the kit has no library at 1.7 V and 0 C. Below 1.7 V the cells are
+slower cold than hot. At the end of the flow, flow/corner_slack.tcl writes the worst setup and hold
+slack of each corner. The bench prints route_violations, the detailed-route violations plus the nets
+with antenna violations from the flow's route metrics, and setup_slack_ns and hold_slack_ns, each the
+worse of the two corners, which must agree with the flow's own final metrics. A missing or unreadable
+report fails the bench. The flow takes NUM_CORES from the environment, and at most four cores
+without it.
+
+| pins | delay outside the block | reason |
+|---|---|---|
+| rst_n, cfg_shift, cfg_din, rd_shift | 1 to 4 ns in | launched by the host's flops on the same clock |
+| rd_dout, overflow | 0 to 4 ns out | sampled by the host's flops on the same clock |
+| enable, disc | 0 to 5 ns in, no hold check | asynchronous, each into a two-flop synchroniser |
+| pd, boost, park, trim, krum | 0 to 5 ns out | bias and switch settings of the analog blocks, which sample nothing |
+
+The figures below come from `signoff sim signoff/cestot.toml reset --corner tt` and `signoff sim
+signoff/cestot.toml flow --corner tt` on commit 7e69322. The flow's slack is from its own extraction
+of the routed block. The flow took 358 s on four cores, 606 s on two and 855 s on one, 14 to 16
+processor-minutes each time, and its figures did not move with the number of cores. The same routed
+block, timed afterwards with the kit's other libraries between 1.60 and 1.95 V, has its least setup
+slack at the flow's slow corner and its least hold slack at the fast one.
+
+| figure | limit | result |
+|---|---|---|
+| output bits unknown after the first clock of reset | 0 | 0 of 11 |
+| detailed-route and antenna violations | 0 | 0 |
+| setup slack, worse of slow and fast | at least 0 | 0.974 ns, slow (3.902 ns fast) |
+| hold slack, worse of slow and fast | at least 0 | 0.092 ns, fast (0.295 ns slow) |
+
+The flow brought one change to the logic. The bin that the 16 threshold comparators select is
+registered one-hot on every clock, so that the comparators and the 16-bit bin increment take a
+cycle each and each select line drives a single word. The count stops one clock before it is
+binned, so the ports see no change. The platform's adder map is switched off, because it built the
+bin increment as a ripple of half adders.
+
 ## Use
 
 The project needs the SKY130 kit under `PDK_ROOT`, ngspice 45 with XSPICE, xschem, Verilator,
-Icarus Verilog, Yosys, Tcl 8.6 with tcllib, and `signoff`, the sign-off command that judges the
-benches against the specification. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
+Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, GNU patch, Tcl 8.6
+with tcllib, and `signoff`, the sign-off command that judges the benches against the specification. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
 off. A run that ends SIGNOFF OPEN has every failing item on the pending list, with its reason.
 
 | command | what it does |
@@ -227,8 +277,9 @@ off. A run that ends SIGNOFF OPEN has every failing item on the pending list, wi
 | `make` | builds the netlists and the logic, then runs the whole channel at typical: configure, wake, six hits, bins read out |
 | `make test` | builds everything from source, runs the script and logic tests, and `signoff run` on each configuration in signoff/ |
 | `make layout` | draws the amplifier core into build/layout/csa_core.gds |
-| `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, startup_mismatch, trim, model, power, injector, leak_step, channel, bins) |
-| `make corners` | every bench but bins at tt, ss and ff |
+| `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, startup_mismatch, trim, model, power, injector, leak_step, channel) |
+| `make bins`, `make reset`, `make flow` | the logic benches, once each |
+| `make corners` | every bench but the logic benches at tt, ss and ff |
 | `make model-curve` | the model's ToT curve in 0.5 ke- steps at tt, ss and ff, from parameters that the model bench fits at each corner |
 | `make pileup` | two hits 0.5 to 20 us apart on the model at tt, ToT error of the second hit |
 | `make startup-curve` | every hit time of the start-up grid at typical, about 6 core-minutes, kept as a table in doc/ |
