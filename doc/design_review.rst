@@ -69,8 +69,9 @@ names the bench or test that now covers the case.
      - Each hit moves lk by about 1.4 mV and shortens the following ToTs by 5% after 5 us. The
        channel bench's expected bins assumed isolated hits.
      - medium
-     - Channel hits are 20 us apart.
-     - channel bench
+     - Channel hits are 20 us apart. On the model fitted at tt a second 25 ke- hit is 3.7% short
+       5 us after the first and 0.01% short 20 us after it (`make pileup` on commit c0d1edc).
+     - channel bench; the model's pile-up record in the model document
    * - 8
      - At ss a 21 mV threshold is 1.9 ke-, so a 4 ke- hit does not fully switch the pair and the INL
        reached 2.6% before any discriminator walk.
