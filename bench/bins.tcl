@@ -1,5 +1,4 @@
-source [file join [file dirname [info script]] .. scripts ngspice.tcl]
-source [file join [file dirname [info script]] .. scripts waveform.tcl]
+source [file join [file dirname [info script]] .. scripts model.tcl]
 source [file join [file dirname [info script]] .. scripts bins.tcl]
 
 set root [pwd]
@@ -45,14 +44,8 @@ if {![file exists $library]
     exit 1
 }
 
-# the model at its default parameters, compiled afresh
-set model [file join $directory cestot_afe.osdi]
-file delete $model
-catch {exec openvaf [file join $root model cestot_afe.va] -o $model 2>@1} message
-if {![file exists $model]} {
-    puts "openvaf failed: $message"
-    exit 1
-}
+# the model at its default parameters
+model::compile $root $directory
 
 proc write_hits {path times charges} {
     global electron
