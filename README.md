@@ -64,7 +64,7 @@ power-down, and a ToT in progress is dropped.
 
 <!-- results from scripts/datasheet.tcl -->
 The figures below are the worst of each specification row in `signoff run signoff/cestot.toml` on
-commit d5cf8c9 (working tree clean, the run's 18 recorded inputs match the commit), simulated in
+commit 3f6e19e (working tree clean, the run's 21 recorded inputs match the commit), simulated in
 ngspice with the kit's models. The source names the view that the row's bench simulates, and the
 extracted core is csa_core extracted from its layout beside the schematics of the other blocks. Rows
 that are unmet or not run stand on the pending list with their reasons. The cestot datasheet gives
@@ -86,22 +86,22 @@ every corner, the project's own rows, those reasons and the plots.
 | powerdown_current | at most 50 nA, stretch | 4.778 | ff | met | extracted core |
 | main_function_tt | at most 0 | 0 | tt | met | extracted core |
 | main_function | at most 0 | 0 | tt | met | extracted core |
-| model_agreement | at most 5 % | not run | | not run | model |
-| bin_bench | at most 0 | not run | | not run | logic |
-| reset_test | at most 0 | not run | | not run | logic |
-| flow_violations | at most 0 | not run | | not run | logic |
-| flow_setup_slack | at least 0 ns | not run | | not run | logic |
-| flow_hold_slack | at least 0 ns | not run | | not run | logic |
+| model_agreement | at most 5 % | 2.5 | ss | met | model |
+| bin_bench | at most 0 | 0 | tt | met | logic |
+| reset_test | at most 0 | 0 | tt | met | logic |
+| flow_violations | at most 0 | 0 | tt | met | logic |
+| flow_setup_slack | at least 0 ns | 0.9741 | tt | met | logic |
+| flow_hold_slack | at least 0 ns | 0.0924 | tt | met | logic |
 
 ![ToT against charge at tt, ss and ff](doc/tot_curve.png)
 
 ToT against charge at tt, ss and ff, from the tot bench of `signoff run signoff/cestot.toml` on
-commit d5cf8c9, with csa_core extracted from its layout and the other blocks from their schematics.
+commit 3f6e19e, with csa_core extracted from its layout and the other blocks from their schematics.
 
 ![Amplifier output and disc for a 15 ke- hit](doc/channel_hit.png)
 
 Amplifier output and disc for the 15 ke- hit of the channel bench at tt, from
-`signoff run signoff/cestot.toml` on commit d5cf8c9, with csa_core extracted from its layout and the
+`signoff run signoff/cestot.toml` on commit 3f6e19e, with csa_core extracted from its layout and the
 other blocks from their schematics.
 <!-- end of results -->
 
