@@ -108,8 +108,8 @@ proc figures {tables} {
     set large [dict get $tables 25000]
     lassign [model::peak $small $hit_time] rest_small excursion_small
     lassign [model::peak $large $hit_time] rest_large excursion_large
-    set tot_small [dict get [tot::measure $small $hit_time $level] tot]
-    set tot_large [dict get [tot::measure $large $hit_time $level] tot]
+    set tot_small [dict get [model::pulse $small $hit_time $level] tot]
+    set tot_large [dict get [model::pulse $large $hit_time $level] tot]
     lassign [model::edge_delays $large $hit_time $level $lower $upper] leading trailing
     return [dict create \
         gain [expr {($excursion_large - $excursion_small) / 21000.0}] \
@@ -183,7 +183,7 @@ foreach charge $curve_charges {
     lappend points $charge
     lappend tots [dict get $pulse tot]
 }
-set model_15ke [dict get [tot::measure [dict get $tables 15000] $hit_time $level] tot]
+set model_15ke [dict get [model::pulse [dict get $tables 15000] $hit_time $level] tot]
 
 set channel [open [file join $directory model_parameters.spice] w]
 puts $channel "* written by bench/model.tcl from the transistors at $env(SIGNOFF_CORNER)\n* vdd $vdd\n[model::card $parameters]"

@@ -15,6 +15,15 @@ proc model::peak {table hit_time} {
     return [list $rest [expr {$rest - $lowest}]]
 }
 
+# the disc pulse of a hit, as tot::measure gives it, failing where there is none
+proc model::pulse {table hit_time level} {
+    set pulse [tot::measure $table $hit_time $level]
+    if {$pulse eq ""} {
+        error "no disc pulse after the hit at $hit_time s"
+    }
+    return $pulse
+}
+
 # 10 to 90% of the excursion on the leading edge
 proc model::rise_time {table hit_time} {
     lassign [peak $table $hit_time] rest excursion
@@ -61,10 +70,7 @@ proc model::edge_delays {table hit_time level lower upper} {
     set times [dict get $table time]
     set out [dict get $table out]
     set vth [waveform::at $times [dict get $table vth] $hit_time]
-    set pulse [tot::measure $table $hit_time $level]
-    if {$pulse eq ""} {
-        error "no disc pulse after the hit at $hit_time s"
-    }
+    set pulse [pulse $table $hit_time $level]
     set leading {}
     foreach crossing [waveform::crossings $times $out [expr {$vth + $lower}] fall] {
         if {$crossing > $hit_time && $crossing <= [dict get $pulse rise]} {
@@ -85,10 +91,7 @@ proc model::edge_delays {table hit_time level lower upper} {
 
 # out minus rest a given time after the disc pulse ends
 proc model::recovery {table hit_time level rest after} {
-    set pulse [tot::measure $table $hit_time $level]
-    if {$pulse eq ""} {
-        error "no disc pulse after the hit at $hit_time s"
-    }
+    set pulse [pulse $table $hit_time $level]
     set times [dict get $table time]
     set when [expr {[dict get $pulse fall] + $after}]
     if {$when > [lindex $times end]} {
@@ -156,6 +159,7 @@ proc model::card {parameters} {
 
 # runs of the model with the sensor of the benches, each a file name and the parameters it sets
 # (qhit, thit, ileak, and qsecond and tsecond for a second hit); returns the tables by file name
+# An alterparam holds into the runs after it, so a run inherits every parameter that it leaves out.
 proc model::simulate {root directory name card vdd hit_time stop runs} {
     set deck [open [file join $directory $name.sp] w]
     puts $deck "model: Verilog-A amplifier and discriminator

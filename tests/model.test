@@ -66,6 +66,17 @@ test trips-extra-edge "a glitch on the ramp gives two rising edges and fails" -b
     model::trips [waveform::read [write_table [makeFile {} ramp.dat] {time inp vth disc} [ramp_rows 1]]] 0.9
 } -returnCodes error -match glob -result {*not one each*}
 
+test pulse-known "the disc pulse of the hit runs from 1.019 us to 2.99 us" -body {
+    set table [waveform::read [write_table [makeFile {} hit.dat] {time out disc vth} [hit_rows]]]
+    set pulse [model::pulse $table 1e-6 0.9]
+    expr {abs([dict get $pulse rise] - 1.019e-6) < 1.5e-9 && abs([dict get $pulse fall] - 2.99e-6) < 1.5e-9}
+} -result 1
+
+test pulse-missing "a hit with no disc pulse fails" -body {
+    set rows [lmap row [hit_rows] {lreplace $row 2 2 0.0}]
+    model::pulse [waveform::read [write_table [makeFile {} quiet.dat] {time out disc vth} $rows]] 1e-6 0.9
+} -returnCodes error -match glob -result {*no disc pulse*}
+
 test edge-delays-known "disc rises 10 ns and falls 40 ns after out passes the trip points" -body {
     set table [waveform::read [write_table [makeFile {} hit.dat] {time out disc vth} [hit_rows]]]
     lassign [model::edge_delays $table 1e-6 0.9 -0.002 0.001] leading trailing
