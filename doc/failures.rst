@@ -467,6 +467,14 @@ Model
      - The transistor records end at 3, 4 and 6 us for 4, 15 and 25 ke-, the model's at 10 us,
        and each calibration step moves a parameter by a factor of two at most. The fault then
        gives a model ToT of 3.05 us at 25 ke- and 0.5% agreement at 15 ke-.
+   * - At the ff_slow_passives crossing the ToT INL stayed at 3.17% on the extracted core
+       (``make crossings`` on commit ff93066), against 3%.
+     - The model bench at that crossing shows the curve set by the end of each pulse, where out
+       comes within a few pair slopes of rest and the pair leaves its constant discharge, and a
+       long hit reaches that point with T1 weakened by the droop of Cleak.
+     - Not mended. On the schematic, where the design gives 3.51%, Cleak doubled gave 3.35% and
+       3.29% with a 14 nA tail as well. An 18 nA tail gives 2.89% on the extracted core, but as
+       the default it needs a finer tail step. The crossings document holds the runs.
 
 Logic
 -----
