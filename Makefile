@@ -10,6 +10,9 @@ LOGIC := build/logic/cestot_logic_cosim.so
 CHANNEL_INPUTS := build/channel/stimulus.txt build/channel/hits.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# every simulation of the channel runs the extracted core, so it needs the layout
+SIMULATION_INPUTS := netlists logic layout $(CHANNEL_INPUTS)
+
 export TMPDIR := /tmp
 
 RUN ?= build/signoff/cestot
@@ -24,7 +27,7 @@ MODEL_PARAMETERS := $(MODEL_CORNERS:%=build/records/model_%.spice)
 
 .PHONY: all netlists logic layout layout-picture logic-test scripts-test datasheet plots startup-curve test corners crossings model-curve pileup $(BENCHES) clean
 
-all: netlists logic $(CHANNEL_INPUTS)
+all: $(SIMULATION_INPUTS)
 	signoff sim signoff/cestot.toml channel --corner tt
 	@grep -h '^note: bins' build/signoff/cestot.sim.channel/spec/channel/tt/post.log
 
@@ -67,14 +70,14 @@ $(CHANNEL_INPUTS) &: scripts/channel_inputs.tcl scripts/channel.tcl
 scripts-test:
 	tclsh tests/all.tcl
 
-$(filter-out $(LOGIC_BENCHES),$(BENCHES)): netlists logic $(CHANNEL_INPUTS)
+$(filter-out $(LOGIC_BENCHES),$(BENCHES)): $(SIMULATION_INPUTS)
 	signoff sim signoff/cestot.toml $@ --corner $(CORNER)
 
 $(LOGIC_BENCHES): logic
 	signoff sim signoff/cestot.toml $@ --corner tt
 
 # the logic's benches have no corner of the channel, so they run once
-corners: netlists logic $(CHANNEL_INPUTS)
+corners: $(SIMULATION_INPUTS)
 	for bench in $(filter-out $(LOGIC_BENCHES),$(BENCHES)); do for corner in tt ss ff; do \
 	    signoff sim signoff/cestot.toml $$bench --corner $$corner || exit 1; done; done
 
@@ -83,18 +86,18 @@ corners: netlists logic $(CHANNEL_INPUTS)
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
 	@grep -h -v '^Not a sign-off' $^
 
-build/crossings/%.log: netlists logic $(CHANNEL_INPUTS)
+build/crossings/%.log: $(SIMULATION_INPUTS)
 	@mkdir -p $(@D)
 	@rm -f $@
 	for corner in $(CROSSINGS); do \
 	    signoff sim bench/crossings.toml $* --corner $$corner >> $@.part 2>&1 || status=1; done; \
 	mv $@.part $@; exit $${status:-0}
 
-test: netlists logic layout $(CHANNEL_INPUTS) logic-test scripts-test
+test: $(SIMULATION_INPUTS) logic-test scripts-test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # model parameters from the model bench, one corner after another because the bench keeps one folder
-$(MODEL_PARAMETERS) &: netlists
+$(MODEL_PARAMETERS) &: netlists layout
 	@mkdir -p build/records
 	for corner in $(MODEL_CORNERS); do \
 	    signoff sim signoff/cestot.toml model --corner $$corner || exit 1; \
