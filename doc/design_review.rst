@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reviewers who were given only the
-specification and the plan. They worked concrete cases by hand and on small behavioural models,
-without circuit simulation. A second reading of the plan added cases 11 to 13. Cases 14 and
+The plan of the channel was reviewed before design work against the specification and the plan
+alone. Concrete cases were worked through it by reading and on small behavioural models, without
+circuit simulation. A second reading of the plan added cases 11 to 13. Cases 14 and
 later were found on the first circuits, by reading their netlists and running short decks. Each case below
 held for the plan as written and was fixed in the plan or in the first circuits. The last column
 names the bench or test that now covers the case.
