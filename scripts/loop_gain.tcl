@@ -22,10 +22,17 @@ meas ac phase_at_start find phase at=$start
 meas ac loop_gain_start find magnitude at=$start"
 }
 
-# phase margin from the phase at crossover, the continuous phase measured from where the loop
-# gain starts, which is taken as positive real
+# phase margin from the phase at crossover, measured from where the loop gain starts, which is
+# taken as positive real. Broken at the input gate, the leakage loop of the amplifier is open and
+# its integrator adds a pair of right-half-plane poles near 2 kHz, which turn the continuous phase
+# up by 180 deg while the gain is still above 10^4, so a phase that leads the start at the
+# crossover is taken one turn back. A lag is never wrapped, so that a loop that lags more than a
+# turn still fails.
 proc loop_gain::margin {phase_at_crossover phase_at_start} {
     set lag [expr {$phase_at_crossover - 360.0 * round($phase_at_start / 360.0)}]
+    if {$lag > 0} {
+        set lag [expr {$lag - 360.0 * ceil($lag / 360.0)}]
+    }
     return [expr {180.0 + $lag}]
 }
 

@@ -3,7 +3,7 @@
 .subckt cestot_afe in tp vtp_lo vtp_hi vgnd vfbk vth iref pd boost park
 + trim3 trim2 trim1 trim0 krum1 krum0 disc vdd vss
 
-xamp in out vgnd vfbk lk vpre park vbn_tail vbp_src vbp_casc vbn_casc vbn_krum vdd vss csa_core
+xamp in out vgnd vfbk lk vpre park vbn_tail vbp_src vbp_casc vbn_casc vbn_krum vdd vss disc csa_core
 
 xbias iref pd boost park krum1 krum0 vbn_tail vbp_src vbp_casc vbn_casc vbn_krum vpre
 + vbn_disc vbn_dac vdd vss bias_gen

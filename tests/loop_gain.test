@@ -43,6 +43,12 @@ test margin-wrap "the margin does not depend on which turn the phase starts on" 
     list [loop_gain::margin -108 0.5] [loop_gain::margin 252 359.5] [loop_gain::margin -468 -360]
 } -result {72.0 72.0 72.0}
 
+test margin-lead "a phase that right-half-plane poles turned up past the start is taken one turn
+    back, while a lag of 200 deg or of more than a turn still gives a negative margin" -body {
+    list [format %.1f [loop_gain::margin 253.5 0.09]] [format %.1f [loop_gain::margin 160 0]] \
+        [format %.1f [loop_gain::margin -200 0]] [format %.1f [loop_gain::margin -400 0]]
+} -result {73.5 -20.0 -20.0 -220.0}
+
 test figures-missing "a log without the crossover fails" -body {
     loop_gain::figures "phase_at_crossover = -100\nphase_at_start = 0\nloop_gain_start = 10"
 } -returnCodes error -match glob -result {*crossover_hz*}

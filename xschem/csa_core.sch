@@ -18,6 +18,7 @@ C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=vbn_casc}
 C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=vbn_krum}
 C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -400 520 0 0 {name=p14 lab=vss}
+C {devices/iopin.sym} -400 560 0 0 {name=p15 lab=disc}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=10 L=0.25 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=fold_in}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
@@ -87,23 +88,21 @@ T {same as M9} 460 205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 160 0 0 {name=C1 model=cap_mim_m3_1 W=2.21 L=2.21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 130 0 1 {name=l45 lab=in}
 C {devices/lab_pin.sym} 780 190 0 1 {name=l46 lab=out}
-T {Cf 11.11 fF} 720 205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 160 0 0 {name=C2 model=cap_mim_m3_1 W=5.9 L=5.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 130 0 1 {name=l47 lab=out}
 C {devices/lab_pin.sym} 1040 190 0 1 {name=l48 lab=vss}
-T {load, keeps the crossover near 5 MHz at the higher pair current} 980 205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 160 0 0 {name=M11 W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 160 0 0 {name=M11[1:0] W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l49 lab=lk}
 C {devices/lab_pin.sym} 1280 160 0 0 {name=l50 lab=out}
 C {devices/lab_pin.sym} 1320 190 0 1 {name=l51 lab=krum_tail}
 C {devices/lab_pin.sym} 1320 160 0 1 {name=l52 lab=vss}
-T {T3, one unit, long so the pair tail sits low} 1240 205 0 0 0.2 0.2 {}
+T {T3, two units, long so the pair tail sits low} 1240 205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=M12[1:0] W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 130 0 1 {name=l53 lab=in}
 C {devices/lab_pin.sym} 1540 160 0 0 {name=l54 lab=vfbk}
 C {devices/lab_pin.sym} 1580 190 0 1 {name=l55 lab=krum_tail}
 C {devices/lab_pin.sym} 1580 160 0 1 {name=l56 lab=vss}
-T {T4, two units against one of T3, so the pair rests balanced with out at vfbk} 1500 205 0 0 0.2 0.2 {}
+T {T4, two units as T3, since the leakage loop holds the pair at I_K/2 each} 1500 205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M14_0 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l300 lab=krum_tail}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l301 lab=vbn_krum}
@@ -152,158 +151,108 @@ C {devices/lab_pin.sym} 1540 1280 0 0 {name=l329 lab=vbn_krum}
 C {devices/lab_pin.sym} 1580 1310 0 1 {name=l330 lab=vss}
 C {devices/lab_pin.sym} 1580 1280 0 1 {name=l331 lab=vss}
 T {I_K tail, unit 8 of 8} 1500 1325 0 0 0.2 0.2 {}
-T {Eight short units in series in place of one device: the lower units degenerate the drain unit up to about 1 MHz, which cuts the tail noise that reaches in by about a third. The bias diode uses the same stack.} 200 1200 0 0 0.2 0.2 {}
-T {Narrow long units put T1 and T2 in moderate inversion, for less T1 noise and a precharge error that moves the T1 current less, and keep the inner nodes of the stacks small. T1 keeps half the depth of T2.} 200 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 320 0 0 {name=M20 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 350 0 1 {name=l65 lab=t2_1}
+C {devices/lab_pin.sym} 540 350 0 1 {name=l65 lab=t1_1}
 C {devices/lab_pin.sym} 500 320 0 0 {name=l66 lab=lk}
 C {devices/lab_pin.sym} 540 290 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 540 320 0 1 {name=l68 lab=vdd}
-T {T2, unit 1 of 16 in series, replica unit} 460 365 0 0 0.2 0.2 {}
+T {T1, unit 1 of 16 in series} 460 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 320 0 0 {name=M21 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 350 0 1 {name=l69 lab=t2_2}
+C {devices/lab_pin.sym} 800 350 0 1 {name=l69 lab=t1_2}
 C {devices/lab_pin.sym} 760 320 0 0 {name=l70 lab=lk}
-C {devices/lab_pin.sym} 800 290 0 1 {name=l71 lab=t2_1}
+C {devices/lab_pin.sym} 800 290 0 1 {name=l71 lab=t1_1}
 C {devices/lab_pin.sym} 800 320 0 1 {name=l72 lab=vdd}
-T {T2, unit 2 of 16 in series, replica unit} 720 365 0 0 0.2 0.2 {}
+T {T1, unit 2 of 16 in series} 720 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 320 0 0 {name=M22 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 350 0 1 {name=l73 lab=t2_3}
+C {devices/lab_pin.sym} 1060 350 0 1 {name=l73 lab=t1_3}
 C {devices/lab_pin.sym} 1020 320 0 0 {name=l74 lab=lk}
-C {devices/lab_pin.sym} 1060 290 0 1 {name=l75 lab=t2_2}
+C {devices/lab_pin.sym} 1060 290 0 1 {name=l75 lab=t1_2}
 C {devices/lab_pin.sym} 1060 320 0 1 {name=l76 lab=vdd}
-T {T2, unit 3 of 16 in series, replica unit} 980 365 0 0 0.2 0.2 {}
+T {T1, unit 3 of 16 in series} 980 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 320 0 0 {name=M23 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 350 0 1 {name=l77 lab=t2_4}
+C {devices/lab_pin.sym} 1320 350 0 1 {name=l77 lab=t1_4}
 C {devices/lab_pin.sym} 1280 320 0 0 {name=l78 lab=lk}
-C {devices/lab_pin.sym} 1320 290 0 1 {name=l79 lab=t2_3}
+C {devices/lab_pin.sym} 1320 290 0 1 {name=l79 lab=t1_3}
 C {devices/lab_pin.sym} 1320 320 0 1 {name=l80 lab=vdd}
-T {T2, unit 4 of 16 in series, replica unit} 1240 365 0 0 0.2 0.2 {}
+T {T1, unit 4 of 16 in series} 1240 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 320 0 0 {name=M24 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 350 0 1 {name=l81 lab=t2_5}
+C {devices/lab_pin.sym} 1580 350 0 1 {name=l81 lab=t1_5}
 C {devices/lab_pin.sym} 1540 320 0 0 {name=l82 lab=lk}
-C {devices/lab_pin.sym} 1580 290 0 1 {name=l83 lab=t2_4}
+C {devices/lab_pin.sym} 1580 290 0 1 {name=l83 lab=t1_4}
 C {devices/lab_pin.sym} 1580 320 0 1 {name=l84 lab=vdd}
-T {T2, unit 5 of 16 in series, replica unit} 1500 365 0 0 0.2 0.2 {}
+T {T1, unit 5 of 16 in series} 1500 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 320 0 0 {name=M25 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 350 0 1 {name=l85 lab=t2_6}
+C {devices/lab_pin.sym} 1840 350 0 1 {name=l85 lab=t1_6}
 C {devices/lab_pin.sym} 1800 320 0 0 {name=l86 lab=lk}
-C {devices/lab_pin.sym} 1840 290 0 1 {name=l87 lab=t2_5}
+C {devices/lab_pin.sym} 1840 290 0 1 {name=l87 lab=t1_5}
 C {devices/lab_pin.sym} 1840 320 0 1 {name=l88 lab=vdd}
-T {T2, unit 6 of 16 in series, replica unit} 1760 365 0 0 0.2 0.2 {}
+T {T1, unit 6 of 16 in series} 1760 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M26 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 510 0 1 {name=l89 lab=t2_7}
+C {devices/lab_pin.sym} 20 510 0 1 {name=l89 lab=t1_7}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l90 lab=lk}
-C {devices/lab_pin.sym} 20 450 0 1 {name=l91 lab=t2_6}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l91 lab=t1_6}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l92 lab=vdd}
-T {T2, unit 7 of 16 in series, replica unit} -60 525 0 0 0.2 0.2 {}
+T {T1, unit 7 of 16 in series} -60 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 480 0 0 {name=M27 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 510 0 1 {name=l93 lab=t2_8}
+C {devices/lab_pin.sym} 280 510 0 1 {name=l93 lab=t1_8}
 C {devices/lab_pin.sym} 240 480 0 0 {name=l94 lab=lk}
-C {devices/lab_pin.sym} 280 450 0 1 {name=l95 lab=t2_7}
+C {devices/lab_pin.sym} 280 450 0 1 {name=l95 lab=t1_7}
 C {devices/lab_pin.sym} 280 480 0 1 {name=l96 lab=vdd}
-T {T2, unit 8 of 16 in series, replica unit} 200 525 0 0 0.2 0.2 {}
+T {T1, unit 8 of 16 in series} 200 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 480 0 0 {name=M28 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 510 0 1 {name=l97 lab=t2_9}
+C {devices/lab_pin.sym} 540 510 0 1 {name=l97 lab=t1_9}
 C {devices/lab_pin.sym} 500 480 0 0 {name=l98 lab=lk}
-C {devices/lab_pin.sym} 540 450 0 1 {name=l99 lab=t2_8}
+C {devices/lab_pin.sym} 540 450 0 1 {name=l99 lab=t1_8}
 C {devices/lab_pin.sym} 540 480 0 1 {name=l100 lab=vdd}
-T {T2, unit 9 of 16 in series, replica unit} 460 525 0 0 0.2 0.2 {}
+T {T1, unit 9 of 16 in series} 460 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 480 0 0 {name=M29 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 510 0 1 {name=l101 lab=t2_10}
+C {devices/lab_pin.sym} 800 510 0 1 {name=l101 lab=t1_10}
 C {devices/lab_pin.sym} 760 480 0 0 {name=l102 lab=lk}
-C {devices/lab_pin.sym} 800 450 0 1 {name=l103 lab=t2_9}
+C {devices/lab_pin.sym} 800 450 0 1 {name=l103 lab=t1_9}
 C {devices/lab_pin.sym} 800 480 0 1 {name=l104 lab=vdd}
-T {T2, unit 10 of 16 in series, replica unit} 720 525 0 0 0.2 0.2 {}
+T {T1, unit 10 of 16 in series} 720 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 480 0 0 {name=M30 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 510 0 1 {name=l105 lab=t2_11}
+C {devices/lab_pin.sym} 1060 510 0 1 {name=l105 lab=t1_11}
 C {devices/lab_pin.sym} 1020 480 0 0 {name=l106 lab=lk}
-C {devices/lab_pin.sym} 1060 450 0 1 {name=l107 lab=t2_10}
+C {devices/lab_pin.sym} 1060 450 0 1 {name=l107 lab=t1_10}
 C {devices/lab_pin.sym} 1060 480 0 1 {name=l108 lab=vdd}
-T {T2, unit 11 of 16 in series, replica unit} 980 525 0 0 0.2 0.2 {}
+T {T1, unit 11 of 16 in series} 980 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 480 0 0 {name=M31 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 510 0 1 {name=l109 lab=t2_12}
+C {devices/lab_pin.sym} 1320 510 0 1 {name=l109 lab=t1_12}
 C {devices/lab_pin.sym} 1280 480 0 0 {name=l110 lab=lk}
-C {devices/lab_pin.sym} 1320 450 0 1 {name=l111 lab=t2_11}
+C {devices/lab_pin.sym} 1320 450 0 1 {name=l111 lab=t1_11}
 C {devices/lab_pin.sym} 1320 480 0 1 {name=l112 lab=vdd}
-T {T2, unit 12 of 16 in series, replica unit} 1240 525 0 0 0.2 0.2 {}
+T {T1, unit 12 of 16 in series} 1240 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 480 0 0 {name=M32 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 510 0 1 {name=l113 lab=t2_13}
+C {devices/lab_pin.sym} 1580 510 0 1 {name=l113 lab=t1_13}
 C {devices/lab_pin.sym} 1540 480 0 0 {name=l114 lab=lk}
-C {devices/lab_pin.sym} 1580 450 0 1 {name=l115 lab=t2_12}
+C {devices/lab_pin.sym} 1580 450 0 1 {name=l115 lab=t1_12}
 C {devices/lab_pin.sym} 1580 480 0 1 {name=l116 lab=vdd}
-T {T2, unit 13 of 16 in series, replica unit} 1500 525 0 0 0.2 0.2 {}
+T {T1, unit 13 of 16 in series} 1500 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 480 0 0 {name=M33 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 510 0 1 {name=l117 lab=t2_14}
+C {devices/lab_pin.sym} 1840 510 0 1 {name=l117 lab=t1_14}
 C {devices/lab_pin.sym} 1800 480 0 0 {name=l118 lab=lk}
-C {devices/lab_pin.sym} 1840 450 0 1 {name=l119 lab=t2_13}
+C {devices/lab_pin.sym} 1840 450 0 1 {name=l119 lab=t1_13}
 C {devices/lab_pin.sym} 1840 480 0 1 {name=l120 lab=vdd}
-T {T2, unit 14 of 16 in series, replica unit} 1760 525 0 0 0.2 0.2 {}
+T {T1, unit 14 of 16 in series} 1760 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=M34 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 670 0 1 {name=l121 lab=t2_15}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l121 lab=t1_15}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l122 lab=lk}
-C {devices/lab_pin.sym} 20 610 0 1 {name=l123 lab=t2_14}
+C {devices/lab_pin.sym} 20 610 0 1 {name=l123 lab=t1_14}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l124 lab=vdd}
-T {T2, unit 15 of 16 in series, replica unit} -60 685 0 0 0.2 0.2 {}
+T {T1, unit 15 of 16 in series} -60 685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 640 0 0 {name=M35 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 670 0 1 {name=l125 lab=lk}
+C {devices/lab_pin.sym} 280 670 0 1 {name=l125 lab=in}
 C {devices/lab_pin.sym} 240 640 0 0 {name=l126 lab=lk}
-C {devices/lab_pin.sym} 280 610 0 1 {name=l127 lab=t2_15}
+C {devices/lab_pin.sym} 280 610 0 1 {name=l127 lab=t1_15}
 C {devices/lab_pin.sym} 280 640 0 1 {name=l128 lab=vdd}
-T {T2, unit 16 of 16 in series, replica unit} 200 685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 640 0 0 {name=M40 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 670 0 1 {name=l129 lab=t1_1}
-C {devices/lab_pin.sym} 500 640 0 0 {name=l130 lab=lk}
-C {devices/lab_pin.sym} 540 610 0 1 {name=l131 lab=vdd}
-C {devices/lab_pin.sym} 540 640 0 1 {name=l132 lab=vdd}
-T {T1, unit 1 of 8 in series, twice T2} 460 685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 640 0 0 {name=M41 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 670 0 1 {name=l133 lab=t1_2}
-C {devices/lab_pin.sym} 760 640 0 0 {name=l134 lab=lk}
-C {devices/lab_pin.sym} 800 610 0 1 {name=l135 lab=t1_1}
-C {devices/lab_pin.sym} 800 640 0 1 {name=l136 lab=vdd}
-T {T1, unit 2 of 8 in series, twice T2} 720 685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 640 0 0 {name=M42 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 670 0 1 {name=l137 lab=t1_3}
-C {devices/lab_pin.sym} 1020 640 0 0 {name=l138 lab=lk}
-C {devices/lab_pin.sym} 1060 610 0 1 {name=l139 lab=t1_2}
-C {devices/lab_pin.sym} 1060 640 0 1 {name=l140 lab=vdd}
-T {T1, unit 3 of 8 in series, twice T2} 980 685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 640 0 0 {name=M43 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 670 0 1 {name=l141 lab=t1_4}
-C {devices/lab_pin.sym} 1280 640 0 0 {name=l142 lab=lk}
-C {devices/lab_pin.sym} 1320 610 0 1 {name=l143 lab=t1_3}
-C {devices/lab_pin.sym} 1320 640 0 1 {name=l144 lab=vdd}
-T {T1, unit 4 of 8 in series, twice T2} 1240 685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 640 0 0 {name=M44 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 670 0 1 {name=l145 lab=t1_5}
-C {devices/lab_pin.sym} 1540 640 0 0 {name=l146 lab=lk}
-C {devices/lab_pin.sym} 1580 610 0 1 {name=l147 lab=t1_4}
-C {devices/lab_pin.sym} 1580 640 0 1 {name=l148 lab=vdd}
-T {T1, unit 5 of 8 in series, twice T2} 1500 685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 640 0 0 {name=M45 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 670 0 1 {name=l149 lab=t1_6}
-C {devices/lab_pin.sym} 1800 640 0 0 {name=l150 lab=lk}
-C {devices/lab_pin.sym} 1840 610 0 1 {name=l151 lab=t1_5}
-C {devices/lab_pin.sym} 1840 640 0 1 {name=l152 lab=vdd}
-T {T1, unit 6 of 8 in series, twice T2} 1760 685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M46 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l153 lab=t1_7}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l154 lab=lk}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l155 lab=t1_6}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l156 lab=vdd}
-T {T1, unit 7 of 8 in series, twice T2} -60 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 800 0 0 {name=M47 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 830 0 1 {name=l157 lab=in}
-C {devices/lab_pin.sym} 240 800 0 0 {name=l158 lab=lk}
-C {devices/lab_pin.sym} 280 770 0 1 {name=l159 lab=t1_7}
-C {devices/lab_pin.sym} 280 800 0 1 {name=l160 lab=vdd}
-T {T1, unit 8 of 8 in series, twice T2} 200 845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=M50[1:0] W=10 L=1.8 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {T1, unit 16 of 16 in series} 200 685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=M50 W=10 L=1.8 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 770 0 1 {name=l161 lab=vss}
 C {devices/lab_pin.sym} 500 800 0 0 {name=l162 lab=lk}
 C {devices/lab_pin.sym} 540 830 0 1 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 540 800 0 1 {name=l164 lab=vss}
-T {Cleak 0.3 pF, for T2 in moderate inversion at a third of its weak-inversion gm; less lets the release transient of a sample with OTA offset pull lk too far} 460 845 0 0 0.2 0.2 {}
+T {Cleak 0.15 pF, a loop time constant near 2.5 us with T1, fast enough to follow a leakage ramp of 1 nA in 10 us} 460 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 800 0 0 {name=M51 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 770 0 1 {name=l165 lab=park_n}
 C {devices/lab_pin.sym} 760 800 0 0 {name=l166 lab=park}
@@ -358,3 +307,120 @@ C {devices/lab_pin.sym} 760 960 0 0 {name=l198 lab=park_n}
 C {devices/lab_pin.sym} 800 930 0 1 {name=l199 lab=vpre}
 C {devices/lab_pin.sym} 800 960 0 1 {name=l200 lab=vdd}
 T {lk switch, long pmos for low off leakage at ff} 720 1005 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=M60 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1410 0 1 {name=l332 lab=ref_gate}
+C {devices/lab_pin.sym} -20 1440 0 0 {name=l333 lab=vbn_krum}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l334 lab=ref_1}
+C {devices/lab_pin.sym} 20 1440 0 1 {name=l335 lab=vss}
+T {loop reference, unit 1 of 8, a copy of the I_K tail} -60 1485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1440 0 0 {name=M61 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1410 0 1 {name=l336 lab=ref_1}
+C {devices/lab_pin.sym} 240 1440 0 0 {name=l337 lab=vbn_krum}
+C {devices/lab_pin.sym} 280 1470 0 1 {name=l338 lab=ref_2}
+C {devices/lab_pin.sym} 280 1440 0 1 {name=l339 lab=vss}
+T {loop reference, unit 2 of 8, a copy of the I_K tail} 200 1485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1440 0 0 {name=M62 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1410 0 1 {name=l340 lab=ref_2}
+C {devices/lab_pin.sym} 500 1440 0 0 {name=l341 lab=vbn_krum}
+C {devices/lab_pin.sym} 540 1470 0 1 {name=l342 lab=ref_3}
+C {devices/lab_pin.sym} 540 1440 0 1 {name=l343 lab=vss}
+T {loop reference, unit 3 of 8, a copy of the I_K tail} 460 1485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1440 0 0 {name=M63 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1410 0 1 {name=l344 lab=ref_3}
+C {devices/lab_pin.sym} 760 1440 0 0 {name=l345 lab=vbn_krum}
+C {devices/lab_pin.sym} 800 1470 0 1 {name=l346 lab=ref_4}
+C {devices/lab_pin.sym} 800 1440 0 1 {name=l347 lab=vss}
+T {loop reference, unit 4 of 8, a copy of the I_K tail} 720 1485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1440 0 0 {name=M64 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1410 0 1 {name=l348 lab=ref_4}
+C {devices/lab_pin.sym} 1020 1440 0 0 {name=l349 lab=vbn_krum}
+C {devices/lab_pin.sym} 1060 1470 0 1 {name=l350 lab=ref_5}
+C {devices/lab_pin.sym} 1060 1440 0 1 {name=l351 lab=vss}
+T {loop reference, unit 5 of 8, a copy of the I_K tail} 980 1485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1440 0 0 {name=M65 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1410 0 1 {name=l352 lab=ref_5}
+C {devices/lab_pin.sym} 1280 1440 0 0 {name=l353 lab=vbn_krum}
+C {devices/lab_pin.sym} 1320 1470 0 1 {name=l354 lab=ref_6}
+C {devices/lab_pin.sym} 1320 1440 0 1 {name=l355 lab=vss}
+T {loop reference, unit 6 of 8, a copy of the I_K tail} 1240 1485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1440 0 0 {name=M66 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1410 0 1 {name=l356 lab=ref_6}
+C {devices/lab_pin.sym} 1540 1440 0 0 {name=l357 lab=vbn_krum}
+C {devices/lab_pin.sym} 1580 1470 0 1 {name=l358 lab=ref_7}
+C {devices/lab_pin.sym} 1580 1440 0 1 {name=l359 lab=vss}
+T {loop reference, unit 7 of 8, a copy of the I_K tail} 1500 1485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 1440 0 0 {name=M67 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1410 0 1 {name=l360 lab=ref_7}
+C {devices/lab_pin.sym} 1800 1440 0 0 {name=l361 lab=vbn_krum}
+C {devices/lab_pin.sym} 1840 1470 0 1 {name=l362 lab=vss}
+C {devices/lab_pin.sym} 1840 1440 0 1 {name=l363 lab=vss}
+T {loop reference, unit 8 of 8, a copy of the I_K tail} 1760 1485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M68[1:0] W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l364 lab=ref_gate}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l365 lab=ref_gate}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l366 lab=vdd}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l367 lab=vdd}
+T {reference diode, two units against M69 for I_K/2} -60 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1600 0 0 {name=M69 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1630 0 1 {name=l368 lab=lk}
+C {devices/lab_pin.sym} 240 1600 0 0 {name=l369 lab=ref_gate}
+C {devices/lab_pin.sym} 280 1570 0 1 {name=l370 lab=ref_source}
+C {devices/lab_pin.sym} 280 1600 0 1 {name=l371 lab=vdd}
+T {I_K/2 into lk, long to match M68 at 4 nA} 200 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1600 0 0 {name=M70 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1570 0 1 {name=l372 lab=timer}
+C {devices/lab_pin.sym} 500 1600 0 0 {name=l373 lab=vbn_krum}
+C {devices/lab_pin.sym} 540 1630 0 1 {name=l374 lab=vss}
+C {devices/lab_pin.sym} 540 1600 0 1 {name=l375 lab=vss}
+T {timer discharge, near I_K as one long unit of the tail stack} 460 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1600 0 0 {name=M71 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1570 0 1 {name=l376 lab=hold_n}
+C {devices/lab_pin.sym} 760 1600 0 0 {name=l377 lab=disc}
+C {devices/lab_pin.sym} 800 1630 0 1 {name=l378 lab=nand_low}
+C {devices/lab_pin.sym} 800 1600 0 1 {name=l379 lab=vss}
+T {hold gate} 720 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1600 0 0 {name=M72 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1570 0 1 {name=l380 lab=nand_low}
+C {devices/lab_pin.sym} 1020 1600 0 0 {name=l381 lab=timer}
+C {devices/lab_pin.sym} 1060 1630 0 1 {name=l382 lab=vss}
+C {devices/lab_pin.sym} 1060 1600 0 1 {name=l383 lab=vss}
+T {hold gate} 980 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=M73 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1630 0 1 {name=l384 lab=hold_n}
+C {devices/lab_pin.sym} 1280 1600 0 0 {name=l385 lab=disc}
+C {devices/lab_pin.sym} 1320 1570 0 1 {name=l386 lab=vdd}
+C {devices/lab_pin.sym} 1320 1600 0 1 {name=l387 lab=vdd}
+T {hold gate} 1240 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1600 0 0 {name=M74 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1630 0 1 {name=l388 lab=hold_n}
+C {devices/lab_pin.sym} 1540 1600 0 0 {name=l389 lab=timer}
+C {devices/lab_pin.sym} 1580 1570 0 1 {name=l390 lab=vdd}
+C {devices/lab_pin.sym} 1580 1600 0 1 {name=l391 lab=vdd}
+T {hold gate} 1500 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 1600 0 0 {name=M75 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1570 0 1 {name=l392 lab=hold}
+C {devices/lab_pin.sym} 1800 1600 0 0 {name=l393 lab=hold_n}
+C {devices/lab_pin.sym} 1840 1630 0 1 {name=l394 lab=vss}
+C {devices/lab_pin.sym} 1840 1600 0 1 {name=l395 lab=vss}
+T {hold inverter} 1760 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=M76 W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1790 0 1 {name=l396 lab=hold}
+C {devices/lab_pin.sym} -20 1760 0 0 {name=l397 lab=hold_n}
+C {devices/lab_pin.sym} 20 1730 0 1 {name=l398 lab=vdd}
+C {devices/lab_pin.sym} 20 1760 0 1 {name=l399 lab=vdd}
+T {hold inverter} -60 1805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1760 0 0 {name=M77 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1790 0 1 {name=l400 lab=ref_source}
+C {devices/lab_pin.sym} 240 1760 0 0 {name=l401 lab=hold}
+C {devices/lab_pin.sym} 280 1730 0 1 {name=l402 lab=vdd}
+C {devices/lab_pin.sym} 280 1760 0 1 {name=l403 lab=vdd}
+T {opens the source of M69 during a hit, so that the reference stops while its drain stays on lk} 200 1805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1760 0 0 {name=C3 model=cap_mim_m3_1 W=3.8 L=3.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1730 0 1 {name=l404 lab=disc}
+C {devices/lab_pin.sym} 520 1790 0 1 {name=l405 lab=timer}
+T {timer coupling, 29 fF, lifts the timer on the rising edge of disc so that the hold lasts about 3 us and is off at DC} 460 1805 0 0 0.2 0.2 {}
+T {Cf 11.11 fF} 720 205 0 0 0.2 0.2 {}
+T {load, keeps the crossover near 5 MHz at the higher pair current} 980 205 0 0 0.2 0.2 {}
+T {Eight short units in series in place of one device: the lower units degenerate the drain unit up to about 1 MHz, which cuts the tail noise that reaches in by about a third. The bias diode uses the same stack.} 200 1200 0 0 0.2 0.2 {}
+T {T1 is sixteen narrow long units in series, in moderate inversion, so that a precharge error of lk moves its current little. The loop integrates the difference between T3 and the reference on Cleak, so the pair rests balanced at every leakage and the discharge stays at I_K/2.} 200 320 0 0 0.2 0.2 {}
+T {The hold opens the source of the reference output M69 while disc is high, so that lk does not drift while T3 is off during a hit. The rising edge of disc starts the hold through C3, and M70 ends it about 3 us later, so that a disc held high by a wrong lk cannot freeze the loop. At DC the timer sits at vss and the hold is off, which keeps the operating point unique.} 200 1380 0 0 0.2 0.2 {}
