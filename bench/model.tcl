@@ -7,13 +7,16 @@ set level [expr {$vdd / 2.0}]
 set electron 1.602177e-19
 set hit_time 1e-6
 set leakage 1e-9
-set tail_ratio 2
 set calibration_charges {4000 25000}
 set curve_charges {4000 7000 10000 13000 16000 19000 22000 25000}
-set recovery_after 1.5e-6
+
+# a small step of leakage, whose return the leakage loop times
+set step_current 0.2e-9
+set step_time 1e-6
+set step_stop 21e-6
 
 # hits on the transistors and the end of each record, long enough for a ToT three times the
-# design's and the recovery after the largest
+# design's
 set transistor_runs {4000 3e-6 15000 4e-6 25000 6e-6}
 set model_stop 10e-6
 
@@ -26,10 +29,11 @@ puts $deck "model: amplifier and discriminator on transistors
 .include [file join $root bench awake.spice]
 .include [file join $root spice cestot_afe.spice]
 .option num_threads=1 sparse
-.param thit=$hit_time qhit=0 ileak=0
+.param thit=$hit_time qhit=0 ileak=0 istep=0
 
 xafe in tp vtp_lo vtp_hi vgnd vfbk vth iref pd boost park
 + trim3 trim2 trim1 trim0 krum1 krum0 disc vdd 0 cestot_afe
+ileak_step 0 in dc 0 pulse(0 {istep} $step_time 10n 10n 1 1)
 
 .control
 set num_threads=1
@@ -43,6 +47,13 @@ reset
 op
 echo rest_1 \$&v(xafe.out)
 alterparam ileak = 0
+alterparam istep = $step_current
+reset
+save v(xafe.out)
+tran 5n $step_stop
+let out = v(xafe.out)
+wrdata transistors_step.dat out
+alterparam istep = 0
 [join [lmap {charge stop} $transistor_runs {
     format "alterparam qhit = %d\nreset\nsave v(xafe.out) v(disc) v(vth)\ntran 1n %g\nlet out = v(xafe.out)\nlet vth = v(vth)\nwrdata transistors_%d.dat out disc vth" $charge $stop $charge
 }] \n]
@@ -91,6 +102,7 @@ foreach name {rest_0 rest_1 vfbk_level} {
 ngspice::run $directory disc.sp
 lassign [model::trips [waveform::read [file join $directory disc.dat]] $level] lower upper
 
+set transistors(step) [waveform::read [file join $directory transistors_step.dat]]
 foreach charge {4000 15000 25000} {
     set transistors($charge) [waveform::read [file join $directory transistors_$charge.dat]]
     set pulse [tot::measure $transistors($charge) $hit_time $level]
@@ -103,7 +115,7 @@ foreach charge {4000 15000 25000} {
 
 # figures that the model must reproduce
 proc figures {tables} {
-    global hit_time level lower upper recovery_after
+    global hit_time level lower upper step_time
     set small [dict get $tables 4000]
     set large [dict get $tables 25000]
     lassign [model::peak $small $hit_time] rest_small excursion_small
@@ -115,19 +127,29 @@ proc figures {tables} {
         gain [expr {($excursion_large - $excursion_small) / 21000.0}] \
         tot_slope [expr {($tot_large - $tot_small) / 21000.0}] \
         tot_large $tot_large \
-        rise [model::rise_time $small $hit_time] \
+        rise [model::rise_time $large $hit_time] \
         leading $leading trailing $trailing \
-        recovery [model::recovery $large $hit_time $level $rest_large $recovery_after]]
+        loop_half [model::loop_half_time [dict get $tables step] $step_time]]
 }
-set target [figures [dict create 4000 $transistors(4000) 25000 $transistors(25000)]]
+set target [figures [dict create 4000 $transistors(4000) 25000 $transistors(25000) step $transistors(step)]]
 
 model::compile $root $directory
 
-proc run_model {name charges} {
-    global directory vdd root hit_time parameters model_stop
-    set runs [lmap charge $charges {list ${name}_$charge [dict create qhit $charge]}]
-    set tables [model::simulate $root $directory $name [model::card $parameters] $vdd $hit_time $model_stop $runs]
-    return [dict create {*}[concat {*}[lmap charge $charges {list $charge [dict get $tables ${name}_$charge]}]]]
+# hits of the given charges and, on request, the leakage step, in one run of the model
+proc run_model {name charges {step 0}} {
+    global directory vdd root hit_time parameters model_stop step_current step_time step_stop
+    set runs [lmap charge $charges {list ${name}_$charge [dict create qhit $charge istep 0]}]
+    set stop $model_stop
+    if {$step} {
+        lappend runs [list ${name}_step [dict create qhit 0 istep $step_current tstep $step_time]]
+        set stop [expr {max($stop, $step_stop)}]
+    }
+    set tables [model::simulate $root $directory $name [model::card $parameters] $vdd $hit_time $stop $runs]
+    set result [dict create {*}[concat {*}[lmap charge $charges {list $charge [dict get $tables ${name}_$charge]}]]]
+    if {$step} {
+        dict set result step [dict get $tables ${name}_step]
+    }
+    return $result
 }
 
 # first guesses from the transistors' figures
@@ -137,9 +159,8 @@ set parameters [dict create \
     tau_rise [expr {[dict get $target rise] / 2.2}] \
     rest_offset [expr {$rest_0 - $vfbk_level}] \
     i_dis $discharge \
-    tail_ratio $tail_ratio \
     v_pair 40e-3 \
-    tau_loop 10e-6 \
+    tau_loop 2.5e-6 \
     disc_offset [expr {($lower + $upper) / 2}] \
     hysteresis [expr {$upper - $lower}] \
     tau_disc_on [expr {[dict get $target leading] / log(2)}] \
@@ -152,12 +173,12 @@ set steps {
     i_dis tot_slope -1
     v_pair tot_large 1
     tau_rise rise 1
-    tau_loop recovery -2
+    tau_loop loop_half 1
     tau_disc_on leading 1
     tau_disc_off trailing 1
 }
 for {set round 1} {$round <= 40} {incr round} {
-    set fitted [figures [run_model calibration $calibration_charges]]
+    set fitted [figures [run_model calibration $calibration_charges 1]]
     set residual 0.0
     foreach {name figure power} $steps {
         set error [expr {abs([dict get $fitted $figure] / [dict get $target $figure] - 1)}]
@@ -165,8 +186,6 @@ for {set round 1} {$round <= 40} {incr round} {
         dict set parameters $name [model::step [dict get $parameters $name] \
             [dict get $target $figure] [dict get $fitted $figure] $power]
     }
-    dict set parameters tail_ratio [model::pair_ratio [expr {$rest_0 - $rest_1}] $leakage \
-        [dict get $parameters i_dis] [dict get $parameters v_pair]]
     puts "note: calibration round $round, worst figure [format %.3g [expr {100 * $residual}]]% off"
 }
 
@@ -189,6 +208,7 @@ set channel [open [file join $directory model_parameters.spice] w]
 puts $channel "* written by bench/model.tcl from the transistors at $env(SIGNOFF_CORNER)\n* vdd $vdd\n[model::card $parameters]"
 close $channel
 
+puts "rest_shift_transistors_mv = [format %.3g [expr {($rest_0 - $rest_1) * 1e3}]]"
 puts "calibration_residual_pct = [format %.3g [expr {100 * $residual}]]"
 # parameters as figures, in the units of the datasheet
 foreach {name figure scale} {
@@ -196,7 +216,6 @@ foreach {name figure scale} {
     tau_rise tau_rise_ns 1e9
     rest_offset rest_offset_mv 1e3
     i_dis i_dis_na 1e9
-    tail_ratio tail_ratio 1
     v_pair v_pair_mv 1e3
     tau_loop tau_loop_us 1e6
     disc_offset disc_offset_mv 1e3

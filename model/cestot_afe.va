@@ -5,23 +5,24 @@ module cestot_afe_model(in, vgnd, vfbk, vth, out, disc, vdd, vss);
     inout in, vgnd, vfbk, vth, out, disc, vdd, vss;
     electrical in, vgnd, vfbk, vth, out, disc, vdd, vss;
 
-    // feedback node excursion x, amplifier output excursion y, T2 current s,
-    // comparator decision u and disc state d, both from 0 to 1
-    electrical x, y, s, u, d;
+    // feedback node excursion x, amplifier output excursion y, T1 current s in nA, comparator
+    // decision u, disc state d and hold timer w, the last three from 0 to 1
+    electrical x, y, s, u, d, w;
 
     // amplifier
     parameter real cf_eff = 12.7e-15 from (0:inf);        // F, electron charge over the charge gain
     parameter real tau_rise = 32e-9 from (0:inf);         // s, output follows the feedback node
     parameter real g_in = 1e-3 from (0:inf);              // S, virtual ground at in
-    parameter real rest_offset = 0.0;                     // V, out minus vfbk at rest without leakage
+    parameter real rest_offset = 0.0;                     // V, out minus vfbk at rest
     parameter real swing = 0.75 from (0:inf);             // V, largest fall of out, down to 0.35 V
     parameter real v_clip = 20e-3 from (0:inf);           // V, knee of the output clip
 
-    // krummenacher pair
-    parameter real i_dis = 4e-9 from (0:inf);             // A, discharge current, I_K/(1 + k)
-    parameter real tail_ratio = 2 from (0:inf);           // k = T4:T3 = T1:T2
+    // krummenacher pair and leakage loop
+    parameter real i_dis = 4e-9 from (0:inf);             // A, discharge current, the reference I_K/2
     parameter real v_pair = 40e-3 from (0:inf);           // V, pair slope, n UT
-    parameter real tau_loop = 10e-6 from (0:inf);         // s, T2 current follows T3 through Cleak
+    parameter real tau_loop = 2.5e-6 from (0:inf);        // s, Cleak over the T1 transconductance
+    parameter real t_hold = 3e-6 from (0:inf);            // s, longest hold after a rising disc edge
+    parameter real t_rearm = 10e-9 from (0:inf);          // s, the hold timer's recovery after disc falls
 
     // discriminator
     parameter real disc_offset = 0.0;                     // V, trip point minus vth, middle of the hysteresis
@@ -31,7 +32,7 @@ module cestot_afe_model(in, vgnd, vfbk, vth, out, disc, vdd, vss);
     parameter real tau_edge = 1e-9 from (0:inf);          // s, disc output edge
     parameter real v_sharp = 0.1e-3 from (0:inf);         // V, comparator input that switches disc
 
-    real i_sig, i_tail, share, i_three, drive, target, tau_disc, current_unit, time_unit;
+    real i_sig, i_tail, share, i_three, hold, drive, target, tau_disc, current_unit, time_unit;
 
     analog begin
         current_unit = 1e-9;
@@ -41,16 +42,24 @@ module cestot_afe_model(in, vgnd, vfbk, vth, out, disc, vdd, vss);
         i_sig = g_in * V(in, vgnd);
         I(in, vss) <+ i_sig;
 
-        // pair: T4 takes share of the tail, k/(1 + k) at rest
-        i_tail = (1 + tail_ratio) * i_dis;
-        share = 1 / (1 + exp(-V(y) / v_pair) / tail_ratio);
+        // balanced pair: T4 takes share of the tail, one half at rest
+        i_tail = 2 * i_dis;
+        share = 1 / (1 + exp(-V(y) / v_pair));
         i_three = i_tail * (1 - share);
 
-        // charge on the feedback capacitor: the hit adds, T1 (k s) adds, T4 removes
-        I(x) <+ ddt(cf_eff * V(x)) - i_sig - tail_ratio * V(s) * current_unit + i_tail * share;
+        // charge on the feedback capacitor: the hit adds, T1 adds, T4 removes
+        I(x) <+ ddt(cf_eff * V(x)) - i_sig - V(s) * current_unit + i_tail * share;
 
-        // T2 follows T3, held in volts per nA
-        I(s) <+ ddt(tau_loop * V(s)) + V(s) - i_three / current_unit;
+        // the rising edge of disc lifts the timer by one, which runs down to the hold's end at
+        // one half in t_hold and comes back at once when disc falls; it rests near 0.1, where
+        // the fall and the recovery balance. The reference leaves lk while disc is high and the
+        // timer runs.
+        I(w) <+ time_unit * (ddt(V(w)) - ddt(V(d)) + 0.6 * tanh(V(w) / 0.02) / t_hold
+            - 0.02 * ln(1 + exp(-V(w) / 0.02)) / t_rearm);
+        hold = V(d) * 0.5 * (1 + tanh((V(w) - 0.5) / 0.05));
+
+        // lk integrates T3 against the reference, and T1 follows lk
+        I(s) <+ ddt(tau_loop * V(s)) - (i_three - i_dis * (1 - hold)) / current_unit;
 
         // output
         I(y) <+ ddt(tau_rise * V(y)) + V(y) - V(x);

@@ -89,42 +89,30 @@ proc model::edge_delays {table hit_time level lower upper} {
     return [list $leading $trailing]
 }
 
-# out minus rest a given time after the disc pulse ends
-proc model::recovery {table hit_time level rest after} {
-    set pulse [pulse $table $hit_time $level]
+# time for out to come half way back from its deepest point after a step of leakage into in,
+# which the pair takes at once and the leakage loop then returns
+proc model::loop_half_time {table step_time} {
     set times [dict get $table time]
-    set when [expr {[dict get $pulse fall] + $after}]
-    if {$when > [lindex $times end]} {
-        error "the record ends before [format %.3g $when] s"
+    set out [dict get $table out]
+    set rest [waveform::at $times $out $step_time]
+    set lowest [waveform::extreme $times $out $step_time [lindex $times end] min]
+    set depth [expr {$rest - $lowest}]
+    if {$depth < 0.1e-3} {
+        error "out moves [format %.3g [expr {$depth * 1e3}]] mV after the leakage step, too little to time"
     }
-    return [expr {[waveform::at $times [dict get $table out] $when] - $rest}]
-}
-
-# rest shift of out with leakage: at rest T4 carries the leakage plus k times T3's current, so its
-# share of the tail is (leakage + k I_K)/((1 + k) I_K), and the pair needs v_pair ln(share/(k (1 - share)))
-proc model::rest_shift {ratio leakage discharge v_pair} {
-    set tail [expr {(1 + $ratio) * $discharge}]
-    set share [expr {($leakage + $ratio * $tail) / ((1 + $ratio) * $tail)}]
-    return [expr {$v_pair * log($share / ($ratio * (1 - $share)))}]
-}
-
-# ratio k that gives the measured rest shift, by bisection; the shift falls as k grows
-proc model::pair_ratio {shift leakage discharge v_pair} {
-    set low 0.2
-    set high 20.0
-    if {$shift <= [rest_shift $high $leakage $discharge $v_pair]
-            || $shift >= [rest_shift $low $leakage $discharge $v_pair]} {
-        error "no ratio from $low to $high gives a rest shift of [format %.3g $shift] V"
-    }
-    for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {sqrt($low * $high)}]
-        if {[rest_shift $middle $leakage $discharge $v_pair] > $shift} {
-            set low $middle
-        } else {
-            set high $middle
+    set deepest {}
+    foreach time $times value $out {
+        if {$time >= $step_time && $value == $lowest} {
+            set deepest $time
+            break
         }
     }
-    return [expr {sqrt($low * $high)}]
+    foreach crossing [waveform::crossings $times $out [expr {$rest - $depth / 2.0}] rise] {
+        if {$crossing > $deepest} {
+            return [expr {$crossing - $deepest}]
+        }
+    }
+    error "out is not half way back by the end of the record"
 }
 
 # one fixed-point step on a parameter whose figure grows as value^power, by a factor of two at most
@@ -166,9 +154,10 @@ proc model::simulate {root directory name card vdd hit_time stop runs} {
 .param vdd=$vdd
 .include [file join $root bench common.spice]
 .option num_threads=1
-.param thit=$hit_time qhit=0 ileak=0 qsecond=0 tsecond=1
+.param thit=$hit_time qhit=0 ileak=0 qsecond=0 tsecond=1 istep=0 tstep=1
 
 ihit_second 0 in dc 0 pulse(0 {qsecond*electron/10n} {tsecond} 0.1n 0.1n 9.9n 1)
+ileak_step 0 in dc 0 pulse(0 {istep} {tstep} 10n 10n 1 1)
 nafe in vgnd vfbk vth out disc vdd 0 afe
 $card
 

@@ -88,32 +88,40 @@ test edge-delays-wrong-trips "trip points outside the swing fail" -body {
     model::edge_delays $table 1e-6 0.9 -0.002 0.05
 } -returnCodes error -match glob -result {*both trip points*}
 
-test recovery-known "1 us after disc falls out sits 5 mV above its rest, on the overshoot" -body {
-    set table [waveform::read [write_table [makeFile {} hit.dat] {time out disc vth} [hit_rows]]]
-    format %.2f [expr {[model::recovery $table 1e-6 0.9 1.1 1e-6] * 1e3}]
-} -result 5.00
+# out 4 mV down 100 ns after a leakage step at 1 us, then back with a time constant of tau
+proc step_rows {tau} {
+    set rows {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        set time [expr {$i * 10e-9}]
+        if {$time < 1e-6} {
+            set out 1.1
+        } elseif {$time < 1.1e-6} {
+            set out [expr {1.1 - 0.004 * ($time - 1e-6) / 0.1e-6}]
+        } else {
+            set out [expr {1.1 - 0.004 * exp(-($time - 1.1e-6) / $tau)}]
+        }
+        lappend rows [list $time $out]
+    }
+    return $rows
+}
 
-test recovery-past-end "a recovery time past the record fails" -body {
-    set table [waveform::read [write_table [makeFile {} hit.dat] {time out disc vth} [hit_rows]]]
-    model::recovery $table 1e-6 0.9 1.1 4e-6
-} -returnCodes error -match glob -result {*record ends*}
+test loop-half-known "a return with a time constant of 2 us is half way back 1.39 us after the
+    deepest point, and one of 4 us after twice that" -body {
+    set fast [waveform::read [write_table [makeFile {} fast.dat] {time out} [step_rows 2e-6]]]
+    set slow [waveform::read [write_table [makeFile {} slow.dat] {time out} [step_rows 4e-6]]]
+    list [format %.2f [expr {[model::loop_half_time $fast 1e-6] * 1e6}]] \
+        [format %.2f [expr {[model::loop_half_time $slow 1e-6] * 1e6}]]
+} -result {1.39 2.77}
 
-test rest-shift-balanced "with no leakage the pair rests balanced" -body {
-    expr {abs([model::rest_shift 2 0 4e-9 0.04]) < 1e-9}
-} -result 1
+test loop-half-flat "out that does not move after the step fails" -body {
+    set rows [lmap row [step_rows 2e-6] {list [lindex $row 0] 1.1}]
+    model::loop_half_time [waveform::read [write_table [makeFile {} flat.dat] {time out} $rows]] 1e-6
+} -returnCodes error -match glob -result {*too little to time*}
 
-test rest-shift-known "1 nA on a 12 nA tail with k = 2 moves the pair by v_pair ln(25/22)" -body {
-    format %.4f [expr {[model::rest_shift 2 1e-9 4e-9 0.04] / 0.04}]
-} -result [format %.4f [expr {log(25.0 / 22.0)}]]
-
-test pair-ratio-inverse "the ratio found from a shift is the ratio that made it" -body {
-    set shift [model::rest_shift 2.5 1e-9 4e-9 0.04]
-    format %.4f [model::pair_ratio $shift 1e-9 4e-9 0.04]
-} -result 2.5000
-
-test pair-ratio-out-of-range "a shift of the wrong sign has no ratio" -body {
-    model::pair_ratio -0.005 1e-9 4e-9 0.04
-} -returnCodes error -match glob -result {*no ratio*}
+test loop-half-short "a record that ends before out is half way back fails" -body {
+    set table [waveform::read [write_table [makeFile {} short.dat] {time out} [step_rows 40e-6]]]
+    model::loop_half_time $table 1e-6
+} -returnCodes error -match glob -result {*not half way back*}
 
 test step-grows "a figure at half its target doubles a parameter that it follows" -body {
     model::step 2.0 4.0 2.0 1
