@@ -38,7 +38,15 @@ if {[llength $inl] != 2} {
 set spectrum [waveform::read [file join $directory spectrum.dat]]
 set noise_rms [enc::integrate [dict get $spectrum frequency] [dict get $spectrum density]]
 
+# ToT of a 15 ke- hit on each leakage's curve, and its change with 1 nA
+set tot_15ke {}
+foreach leakage [lsort -real [dict keys $charges]] {
+    lappend tot_15ke [tot::at_charge [dict get $charges $leakage] [dict get $tots $leakage] 15000]
+}
+lassign $tot_15ke without with
+
 puts "inl_pct = [format %.4g [tot::worst {*}$inl]]"
+puts "tot_15ke_leakage_pct = [format %.3g [tot::error_pct $with $without]]"
 puts "tot_25ke_us = [format %.4g [expr {$tot_25ke * 1e6}]]"
 puts "disc_delay_4ke_ns = [format %.4g [expr {$delay(4000) * 1e9}]]"
 puts "disc_delay_25ke_ns = [format %.4g [expr {$delay(25000) * 1e9}]]"

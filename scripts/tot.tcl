@@ -255,3 +255,20 @@ proc tot::write_sweep {path delays tots settled} {
     close $channel
     return $path
 }
+
+# ToT at a charge between two measured charges, on the straight line through its neighbours
+proc tot::at_charge {charges tots charge} {
+    if {[llength $charges] < 2 || [llength $charges] != [llength $tots]} {
+        error "an interpolation needs two charges or more, each with a ToT"
+    }
+    foreach low [lrange $charges 0 end-1] high [lrange $charges 1 end] \
+            low_tot [lrange $tots 0 end-1] high_tot [lrange $tots 1 end] {
+        if {$high <= $low} {
+            error "charges must rise: $high after $low"
+        }
+        if {$charge >= $low && $charge <= $high} {
+            return [expr {$low_tot + ($high_tot - $low_tot) * ($charge - $low) / double($high - $low)}]
+        }
+    }
+    error "$charge e- lies outside the measured charges"
+}

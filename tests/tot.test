@@ -254,4 +254,19 @@ test read-level-garbled "a level that is no number fails" -body {
     tot::read_level $text lk_release
 } -returnCodes error -match glob -result {*no lk_release*}
 
+
+test at-charge "15 ke- lies two thirds of the way from 13 ke- to 16 ke-, and 4.5 ke- half way from
+    4 ke- to 5 ke-" -body {
+    list [format %.4f [expr {1e6 * [tot::at_charge {10000 13000 16000} {0.7e-6 1.0e-6 1.3e-6} 15000]}]] \
+        [format %.4f [expr {1e6 * [tot::at_charge {4000 5000} {0.3e-6 0.4e-6} 4500]}]]
+} -result {1.2000 0.3500}
+
+test at-charge-outside "a charge beyond the curve fails" -body {
+    tot::at_charge {4000 25000} {0.3e-6 1.2e-6} 30000
+} -returnCodes error -match glob -result {*outside*}
+
+test at-charge-unsorted "charges that do not rise fail" -body {
+    tot::at_charge {16000 13000} {1.3e-6 1.0e-6} 15000
+} -returnCodes error -match glob -result {*must rise*}
+
 cleanupTests
