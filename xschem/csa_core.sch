@@ -367,60 +367,66 @@ C {devices/lab_pin.sym} 240 1600 0 0 {name=l369 lab=ref_gate}
 C {devices/lab_pin.sym} 280 1570 0 1 {name=l370 lab=ref_source}
 C {devices/lab_pin.sym} 280 1600 0 1 {name=l371 lab=vdd}
 T {I_K/2 into lk, long to match M68 at 4 nA} 200 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1600 0 0 {name=M70 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1600 0 0 {name=M70 W=0.42 L=16 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1570 0 1 {name=l372 lab=timer}
 C {devices/lab_pin.sym} 500 1600 0 0 {name=l373 lab=vbn_krum}
-C {devices/lab_pin.sym} 540 1630 0 1 {name=l374 lab=vss}
+C {devices/lab_pin.sym} 540 1630 0 1 {name=l374 lab=timer_low}
 C {devices/lab_pin.sym} 540 1600 0 1 {name=l375 lab=vss}
-T {timer discharge, near I_K as one long unit of the tail stack} 460 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1600 0 0 {name=M71 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1570 0 1 {name=l376 lab=hold_n}
-C {devices/lab_pin.sym} 760 1600 0 0 {name=l377 lab=disc}
-C {devices/lab_pin.sym} 800 1630 0 1 {name=l378 lab=nand_low}
+T {timer discharge, two units of L 16 in series for near I_K/4, since no longer unit has a model} 460 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1600 0 0 {name=M78 W=0.42 L=16 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1570 0 1 {name=l376 lab=timer_low}
+C {devices/lab_pin.sym} 760 1600 0 0 {name=l377 lab=vbn_krum}
+C {devices/lab_pin.sym} 800 1630 0 1 {name=l378 lab=vss}
 C {devices/lab_pin.sym} 800 1600 0 1 {name=l379 lab=vss}
-T {hold gate} 720 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1600 0 0 {name=M72 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1570 0 1 {name=l380 lab=nand_low}
-C {devices/lab_pin.sym} 1020 1600 0 0 {name=l381 lab=timer}
-C {devices/lab_pin.sym} 1060 1630 0 1 {name=l382 lab=vss}
+T {timer discharge, lower unit} 720 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1600 0 0 {name=M71 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1570 0 1 {name=l380 lab=hold_n}
+C {devices/lab_pin.sym} 1020 1600 0 0 {name=l381 lab=disc}
+C {devices/lab_pin.sym} 1060 1630 0 1 {name=l382 lab=nand_low}
 C {devices/lab_pin.sym} 1060 1600 0 1 {name=l383 lab=vss}
 T {hold gate} 980 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=M73 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1630 0 1 {name=l384 lab=hold_n}
-C {devices/lab_pin.sym} 1280 1600 0 0 {name=l385 lab=disc}
-C {devices/lab_pin.sym} 1320 1570 0 1 {name=l386 lab=vdd}
-C {devices/lab_pin.sym} 1320 1600 0 1 {name=l387 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1600 0 0 {name=M72 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1570 0 1 {name=l384 lab=nand_low}
+C {devices/lab_pin.sym} 1280 1600 0 0 {name=l385 lab=timer}
+C {devices/lab_pin.sym} 1320 1630 0 1 {name=l386 lab=vss}
+C {devices/lab_pin.sym} 1320 1600 0 1 {name=l387 lab=vss}
 T {hold gate} 1240 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1600 0 0 {name=M74 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1600 0 0 {name=M73 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1630 0 1 {name=l388 lab=hold_n}
-C {devices/lab_pin.sym} 1540 1600 0 0 {name=l389 lab=timer}
+C {devices/lab_pin.sym} 1540 1600 0 0 {name=l389 lab=disc}
 C {devices/lab_pin.sym} 1580 1570 0 1 {name=l390 lab=vdd}
 C {devices/lab_pin.sym} 1580 1600 0 1 {name=l391 lab=vdd}
 T {hold gate} 1500 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 1600 0 0 {name=M75 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 1570 0 1 {name=l392 lab=hold}
-C {devices/lab_pin.sym} 1800 1600 0 0 {name=l393 lab=hold_n}
-C {devices/lab_pin.sym} 1840 1630 0 1 {name=l394 lab=vss}
-C {devices/lab_pin.sym} 1840 1600 0 1 {name=l395 lab=vss}
-T {hold inverter} 1760 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=M76 W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1790 0 1 {name=l396 lab=hold}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 1600 0 0 {name=M74 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1630 0 1 {name=l392 lab=hold_n}
+C {devices/lab_pin.sym} 1800 1600 0 0 {name=l393 lab=timer}
+C {devices/lab_pin.sym} 1840 1570 0 1 {name=l394 lab=vdd}
+C {devices/lab_pin.sym} 1840 1600 0 1 {name=l395 lab=vdd}
+T {hold gate} 1760 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=M75 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1730 0 1 {name=l396 lab=hold}
 C {devices/lab_pin.sym} -20 1760 0 0 {name=l397 lab=hold_n}
-C {devices/lab_pin.sym} 20 1730 0 1 {name=l398 lab=vdd}
-C {devices/lab_pin.sym} 20 1760 0 1 {name=l399 lab=vdd}
+C {devices/lab_pin.sym} 20 1790 0 1 {name=l398 lab=vss}
+C {devices/lab_pin.sym} 20 1760 0 1 {name=l399 lab=vss}
 T {hold inverter} -60 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1760 0 0 {name=M77 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1790 0 1 {name=l400 lab=ref_source}
-C {devices/lab_pin.sym} 240 1760 0 0 {name=l401 lab=hold}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1760 0 0 {name=M76 W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1790 0 1 {name=l400 lab=hold}
+C {devices/lab_pin.sym} 240 1760 0 0 {name=l401 lab=hold_n}
 C {devices/lab_pin.sym} 280 1730 0 1 {name=l402 lab=vdd}
 C {devices/lab_pin.sym} 280 1760 0 1 {name=l403 lab=vdd}
-T {opens the source of M69 during a hit, so that the reference stops while its drain stays on lk} 200 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1760 0 0 {name=C3 model=cap_mim_m3_1 W=3.8 L=3.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1730 0 1 {name=l404 lab=disc}
-C {devices/lab_pin.sym} 520 1790 0 1 {name=l405 lab=timer}
-T {timer coupling, 29 fF, lifts the timer on the rising edge of disc so that the hold lasts about 3 us and is off at DC} 460 1805 0 0 0.2 0.2 {}
+T {hold inverter} 200 1805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1760 0 0 {name=M77 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1790 0 1 {name=l404 lab=ref_source}
+C {devices/lab_pin.sym} 500 1760 0 0 {name=l405 lab=hold}
+C {devices/lab_pin.sym} 540 1730 0 1 {name=l406 lab=vdd}
+C {devices/lab_pin.sym} 540 1760 0 1 {name=l407 lab=vdd}
+T {opens the source of M69 during a hit, so that the reference stops while its drain stays on lk} 460 1805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1760 0 0 {name=C3 model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1730 0 1 {name=l408 lab=disc}
+C {devices/lab_pin.sym} 780 1790 0 1 {name=l409 lab=timer}
+T {timer coupling, 58 fF, lifts the timer on the rising edge of disc so that the hold lasts about 12 us and is off at DC} 720 1805 0 0 0.2 0.2 {}
 T {Cf 11.11 fF} 720 205 0 0 0.2 0.2 {}
 T {load, keeps the crossover near 5 MHz at the higher pair current} 980 205 0 0 0.2 0.2 {}
 T {Eight short units in series in place of one device: the lower units degenerate the drain unit up to about 1 MHz, which cuts the tail noise that reaches in by about a third. The bias diode uses the same stack.} 200 1200 0 0 0.2 0.2 {}
 T {T1 is sixteen narrow long units in series, in moderate inversion, so that a precharge error of lk moves its current little. The loop integrates the difference between T3 and the reference on Cleak, so the pair rests balanced at every leakage and the discharge stays at I_K/2.} 200 320 0 0 0.2 0.2 {}
-T {The hold opens the source of the reference output M69 while disc is high, so that lk does not drift while T3 is off during a hit. The rising edge of disc starts the hold through C3, and M70 ends it about 3 us later, so that a disc held high by a wrong lk cannot freeze the loop. At DC the timer sits at vss and the hold is off, which keeps the operating point unique.} 200 1380 0 0 0.2 0.2 {}
+T {The hold opens the source of the reference output M69 while disc is high, so that lk does not drift while T3 is off during a hit. The rising edge of disc starts the hold through C3, and M70 ends it about 12 us later, beyond the ToT of the largest hit that the counter resolves, so that a disc held high by a wrong lk cannot freeze the loop. At DC the timer sits at vss and the hold is off, which keeps the operating point unique.} 200 1380 0 0 0.2 0.2 {}
