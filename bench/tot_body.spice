@@ -3,7 +3,7 @@
 .include awake.spice
 .include ../spice/cestot_afe.spice
 .option num_threads=1 sparse
-.param thit=1u qhit=0 ileak=0 hit_ac=1
+.param thit=0.5u qhit=0 ileak=0 hit_ac=1
 
 xafe in tp vtp_lo vtp_hi vgnd vfbk vth iref pd boost park
 + trim3 trim2 trim1 trim0 krum1 krum0 disc vdd 0 cestot_afe
@@ -27,11 +27,11 @@ foreach leak 0 1e-9
     while q le 25000
         alterparam qhit = $&q
         reset
-        tran 1n 4u
+        tran 1n 2.5u
         let out = v(xafe.out)
         let vth = v(vth)
         wrdata tot_{$leak}_{$&q}.dat out disc vth
-        echo $&q $leak 1e-6 tot_{$leak}_{$&q}.dat >> manifest.txt
+        echo $&q $leak 0.5e-6 tot_{$leak}_{$&q}.dat >> manifest.txt
         let q = q + 3000
     end
 end

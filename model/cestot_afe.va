@@ -6,29 +6,30 @@ module cestot_afe_model(in, vgnd, vfbk, vth, out, disc, vdd, vss);
     electrical in, vgnd, vfbk, vth, out, disc, vdd, vss;
 
     // feedback node excursion x, amplifier output excursion y, T1 current s in nA, comparator
-    // decision u, disc state d and hold timer w, the last three from 0 to 1
-    electrical x, y, s, u, d, w;
+    // decision u, disc state d, hold timer w and hold h, the last four from 0 to 1
+    electrical x, y, s, u, d, w, h;
 
     // amplifier
-    parameter real cf_eff = 12.7e-15 from (0:inf);        // F, electron charge over the charge gain
-    parameter real tau_rise = 32e-9 from (0:inf);         // s, output follows the feedback node
+    parameter real cf_eff = 11.8e-15 from (0:inf);        // F, electron charge over the charge gain
+    parameter real tau_rise = 22e-9 from (0:inf);         // s, output follows the feedback node
     parameter real g_in = 1e-3 from (0:inf);              // S, virtual ground at in
-    parameter real rest_offset = 0.0;                     // V, out minus vfbk at rest
+    parameter real rest_offset = 1.6e-3;                  // V, out minus vfbk at rest
     parameter real swing = 0.75 from (0:inf);             // V, largest fall of out, down to 0.35 V
     parameter real v_clip = 20e-3 from (0:inf);           // V, knee of the output clip
 
     // krummenacher pair and leakage loop
-    parameter real i_dis = 4e-9 from (0:inf);             // A, discharge current, the reference I_K/2
-    parameter real v_pair = 40e-3 from (0:inf);           // V, pair slope, n UT
-    parameter real tau_loop = 2.5e-6 from (0:inf);        // s, Cleak over the T1 transconductance
-    parameter real t_hold = 3e-6 from (0:inf);            // s, longest hold after a rising disc edge
-    parameter real t_rearm = 10e-9 from (0:inf);          // s, the hold timer's recovery after disc falls
+    parameter real i_dis = 4.3e-9 from (0:inf);           // A, discharge current, the reference I_K/2
+    parameter real v_pair = 39e-3 from (0:inf);           // V, pair slope, n UT
+    parameter real tau_loop = 4e-6 from (0:inf);          // s, Cleak over the T1 transconductance
+    parameter real loop_gain = 100 from (0:inf);          // dc gain of the loop, from the conductances on lk
+    parameter real t_hold = 12e-6 from (0:inf);           // s, longest hold after a rising disc edge
+    parameter real t_rearm = 100e-9 from (0:inf);         // s, the hold timer's recovery after disc falls
 
     // discriminator
-    parameter real disc_offset = 0.0;                     // V, trip point minus vth, middle of the hysteresis
-    parameter real hysteresis = 2e-3 from [0:inf);        // V, between the two trip points
-    parameter real tau_disc_on = 30e-9 from (0:inf);      // s, delay of the rising edge over ln 2
-    parameter real tau_disc_off = 30e-9 from (0:inf);     // s, delay of the falling edge over ln 2
+    parameter real disc_offset = -0.2e-3;                 // V, trip point minus vth, middle of the hysteresis
+    parameter real hysteresis = 4.3e-3 from [0:inf);      // V, between the two trip points
+    parameter real tau_disc_on = 42e-9 from (0:inf);      // s, delay of the rising edge over ln 2
+    parameter real tau_disc_off = 97e-9 from (0:inf);     // s, delay of the falling edge over ln 2
     parameter real tau_edge = 1e-9 from (0:inf);          // s, disc output edge
     parameter real v_sharp = 0.1e-3 from (0:inf);         // V, comparator input that switches disc
 
@@ -56,10 +57,18 @@ module cestot_afe_model(in, vgnd, vfbk, vth, out, disc, vdd, vss);
         // timer runs.
         I(w) <+ time_unit * (ddt(V(w)) - ddt(V(d)) + 0.6 * tanh(V(w) / 0.02) / t_hold
             - 0.02 * ln(1 + exp(-V(w) / 0.02)) / t_rearm);
-        hold = V(d) * 0.5 * (1 + tanh((V(w) - 0.5) / 0.05));
+        // the hold follows its gate with the disc edge's time constant; taken straight from d it
+        // stalled the time step at the largest hits
+        I(h) <+ ddt(tau_edge * V(h)) + V(h) - V(d) * 0.5 * (1 + tanh((V(w) - 0.5) / 0.05));
+        hold = V(h);
 
-        // lk integrates T3 against the reference, and T1 follows lk
-        I(s) <+ ddt(tau_loop * V(s)) - (i_three - i_dis * (1 - hold)) / current_unit;
+        // lk integrates T3 against the reference, and T1 follows lk; the loop's finite dc gain
+        // leaves 0.2 mV of rest shift per nA at 100, and without it the time step stalled at the
+        // largest hits. The hold freezes lk. On the transistors only the reference stops and T3
+        // still pulls lk in the tail of a hit, but the reference's charge before the hold starts
+        // and after it ends outweighs that, and taken alone it latched the model on small hits.
+        I(s) <+ ddt(tau_loop * V(s)) + (V(s) - i_dis / current_unit) / loop_gain
+            - (1 - hold) * (i_three - i_dis) / current_unit;
 
         // output
         I(y) <+ ddt(tau_rise * V(y)) + V(y) - V(x);
