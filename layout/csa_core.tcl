@@ -19,7 +19,7 @@ set inner_rows {in}
 # nets that leave a group once for each cluster of its strips, switches on lk that keep one
 # contact per strip, and groups whose ring leaves on the gate side
 set split_nets {lk}
-set sparse_groups {xm57 xm58 xm59 xm77}
+set sparse_groups {xm57 xm58 xm59}
 set gate_side_rings {stack xm53 xm54}
 
 proc internal {x} {
@@ -398,30 +398,29 @@ set gates {vss}
 set centre [expr {([llength $krum_order] - 1) / 2.0}]
 set index 0
 foreach unit $krum_order {
-    set drain [expr {$unit eq "t3" ? "lk" : "in"}]
+    set drain [expr {$unit eq "t3" ? "vdd" : "in"}]
     lappend strips {*}[expr {$index > $centre ? [list krum_tail $drain] : [list $drain krum_tail]}]
     lappend gates [expr {$unit eq "t3" ? "out" : "vfbk"}]
     incr index
 }
 lappend strips vss vss
 lappend gates vss
-mos_group krum nfet_01v8 $krum_w $krum_l $strips $gates vss n 1 {krum_tail vss lk in}
+mos_group krum nfet_01v8 $krum_w $krum_l $strips $gates vss n 1 {krum_tail vss vdd in}
 
-# Krummenacher tail and the reference stack of the leakage loop, one row on a shared vss strip
+# Krummenacher tail, one stack
 set krum_tail_w 0.42
 set krum_tail_l 1
 set krum_tail_units 8
-set inner [lrepeat [expr {$krum_tail_units - 1}] ""]
-set strips [concat krum_tail $inner vss $inner ref_gate]
+set strips [concat krum_tail [lrepeat [expr {$krum_tail_units - 1}] ""] vss]
 mos_group krum_tail nfet_01v8 $krum_tail_w $krum_tail_l $strips \
-    [lrepeat [expr {2 * $krum_tail_units}] vbn_krum] vss s
+    [lrepeat $krum_tail_units vbn_krum] vss s
 
-# reference mirror, the two diodes XM68 and XM69 beside them on its own source
-set reference_w 0.42
-set reference_l 4
-mos_group reference pfet_01v8 $reference_w $reference_l {ref_gate vdd ref_gate} \
-    [lrepeat 2 ref_gate] vdd n
-mos_group xm69 pfet_01v8 $reference_w $reference_l {lk ref_source} {ref_gate} vdd n
+# holder of the leakage loop: out against vfbk into lk, and its input switches
+mos_group holder_tail nfet_01v8 0.42 8 {holder_tail vss} {vbn_krum} vss n
+mos_group holder_pair nfet_01v8 1 2 {lk holder_tail holder_mirror} {holder_in vfbk} vss n
+mos_group holder_load pfet_01v8 0.42 2 {lk vdd holder_mirror} {holder_mirror holder_mirror} vdd n
+mos_group holder_out nfet_01v8_lvt 0.42 0.5 {holder_in out} {hold_n} vss n
+mos_group holder_vfbk nfet_01v8_lvt 0.42 0.5 {holder_in vfbk} {hold} vss n
 
 # T1, one stack from vdd to in
 set stack_w 0.42
@@ -437,15 +436,19 @@ set cleak_units 1
 mos_group cleak nfet_01v8 $cleak_w $cleak_l [lrepeat [expr {$cleak_units + 1}] vss] \
     [lrepeat $cleak_units lk] vss n
 
-# hold timer, NAND and inverter
+# hold timer, its release after park, NAND and inverter
 mos_group timer nfet_01v8 0.42 16 {timer "" vss} {vbn_krum vbn_krum} vss n
+mos_group timer_reset nfet_01v8 0.42 0.5 {timer vss} {allow_n} vss n
+mos_group allow_charge pfet_01v8 0.42 2 {allow vdd} {holder_mirror} vdd n
+mos_group allow_cap nfet_01v8 2 2 {vss vss} {allow} vss n
+mos_group allow_reset nfet_01v8 0.42 0.5 {allow vss} {park} vss n
+mos_group allow_low nfet_01v8 0.42 1 {allow_n vss} {allow} vss n
+mos_group allow_high pfet_01v8 0.42 1 {allow_n vdd} {allow} vdd n
 mos_group nand_low nfet_01v8 0.42 0.5 {hold_n "" vss} {disc timer} vss n
 mos_group nand_high pfet_01v8 0.42 0.5 {vdd hold_n vdd} {disc timer} vdd n
 mos_group xm75 nfet_01v8 0.42 0.5 {hold vss} {hold_n} vss n
 mos_group xm76 pfet_01v8 0.84 0.5 {hold vdd} {hold_n} vdd n
 
-# hold switch on the source of XM69
-mos_group xm77 pfet_01v8 0.42 0.5 {ref_source vdd} {hold} vdd n
 
 # park switches and their inverter
 mos_group xm51 nfet_01v8 0.42 0.5 {park_n vss} {park} vss n
@@ -467,8 +470,9 @@ mim_group c3 5.4 5.4 disc timer n
 # in a tier leaves that many um free before the next group, and row@other faces the row other
 # across their shared gate bar.
 set tiers {
-    n {{20 xm8 mirror xm7 xm6 xm15 cload xm55 xm56 timer xm77 xm69 reference xm76 xm75 nand_high
-        nand_low c3} {fold0 fold1@fold0}}
+    n {{20 xm8 mirror xm7 xm6 xm15 cload xm55 xm56 holder_out holder_vfbk holder_pair holder_load
+        holder_tail allow_charge allow_cap allow_reset allow_low allow_high timer_reset timer xm76
+        xm75 nand_high nand_low c3} {fold0 fold1@fold0}}
     s {{stack xm54 pair cf xm53 krum xm58 xm59 xm57 cleak xm51 xm52}
         {tail0 tail1@tail0 8 krum_tail}}
 }
@@ -478,9 +482,9 @@ set ports {in out vgnd vfbk lk vpre park vbn_tail vbp_src vbp_casc vbn_casc vbn_
 # leaves a gap. A net with no row joins its bars on one m3 column. park and park_n lie between
 # supplies north of lk, and the digital nets share rows only with nets that end well west of
 # them.
-set rows {{vgnd vpre} vss lk vdd park_n park vss {fold_in vfbk vbn_krum ref_gate} vdd fold_ref tail
-    vss {vbn_casc timer} {out_low hold_n} {vbp_casc hold} {mirror disc} {mirror_low ref_source} {}
-    out}
+set rows {{vgnd vpre} vss lk vdd park_n park vss {fold_in vbn_krum} vdd fold_ref tail
+    vss {vbn_casc timer} {out_low hold_n} {vbp_casc hold} {mirror disc} {mirror_low allow} {holder_tail allow_n}
+    {holder_in} holder_mirror vfbk out}
 set supplies {vdd vss}
 set channel [expr {[llength $rows] * $track_pitch + 0.6}]
 

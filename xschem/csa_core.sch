@@ -92,11 +92,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 160 0 0 {name=C2 model=cap_mim_m3_1 W=5.9
 C {devices/lab_pin.sym} 1040 130 0 1 {name=l47 lab=out}
 C {devices/lab_pin.sym} 1040 190 0 1 {name=l48 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 160 0 0 {name=M11[1:0] W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 130 0 1 {name=l49 lab=lk}
+C {devices/lab_pin.sym} 1320 130 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 1280 160 0 0 {name=l50 lab=out}
 C {devices/lab_pin.sym} 1320 190 0 1 {name=l51 lab=krum_tail}
 C {devices/lab_pin.sym} 1320 160 0 1 {name=l52 lab=vss}
-T {T3, two units, long so the pair tail sits low} 1240 205 0 0 0.2 0.2 {}
+T {T3, two units, long so the pair tail sits low, drain on vdd} 1240 205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=M12[1:0] W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 130 0 1 {name=l53 lab=in}
 C {devices/lab_pin.sym} 1540 160 0 0 {name=l54 lab=vfbk}
@@ -307,126 +307,138 @@ C {devices/lab_pin.sym} 760 960 0 0 {name=l198 lab=park_n}
 C {devices/lab_pin.sym} 800 930 0 1 {name=l199 lab=vpre}
 C {devices/lab_pin.sym} 800 960 0 1 {name=l200 lab=vdd}
 T {lk switch, long pmos for low off leakage at ff} 720 1005 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=M60 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1410 0 1 {name=l332 lab=ref_gate}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=M60 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1410 0 1 {name=l332 lab=holder_tail}
 C {devices/lab_pin.sym} -20 1440 0 0 {name=l333 lab=vbn_krum}
-C {devices/lab_pin.sym} 20 1470 0 1 {name=l334 lab=ref_1}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l334 lab=vss}
 C {devices/lab_pin.sym} 20 1440 0 1 {name=l335 lab=vss}
-T {loop reference, unit 1 of 8, a copy of the I_K tail} -60 1485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1440 0 0 {name=M61 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1410 0 1 {name=l336 lab=ref_1}
-C {devices/lab_pin.sym} 240 1440 0 0 {name=l337 lab=vbn_krum}
-C {devices/lab_pin.sym} 280 1470 0 1 {name=l338 lab=ref_2}
+T {holder tail, near 20 nA from one long unit on the tail line, which keeps the loop below the poles of the T1 stack} -60 1485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1440 0 0 {name=M61 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1410 0 1 {name=l336 lab=lk}
+C {devices/lab_pin.sym} 240 1440 0 0 {name=l337 lab=holder_in}
+C {devices/lab_pin.sym} 280 1470 0 1 {name=l338 lab=holder_tail}
 C {devices/lab_pin.sym} 280 1440 0 1 {name=l339 lab=vss}
-T {loop reference, unit 2 of 8, a copy of the I_K tail} 200 1485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1440 0 0 {name=M62 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1410 0 1 {name=l340 lab=ref_2}
-C {devices/lab_pin.sym} 500 1440 0 0 {name=l341 lab=vbn_krum}
-C {devices/lab_pin.sym} 540 1470 0 1 {name=l342 lab=ref_3}
+T {holder input on out, wide for its offset, which sets the rest level} 200 1485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1440 0 0 {name=M62 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1410 0 1 {name=l340 lab=holder_mirror}
+C {devices/lab_pin.sym} 500 1440 0 0 {name=l341 lab=vfbk}
+C {devices/lab_pin.sym} 540 1470 0 1 {name=l342 lab=holder_tail}
 C {devices/lab_pin.sym} 540 1440 0 1 {name=l343 lab=vss}
-T {loop reference, unit 3 of 8, a copy of the I_K tail} 460 1485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1440 0 0 {name=M63 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1410 0 1 {name=l344 lab=ref_3}
-C {devices/lab_pin.sym} 760 1440 0 0 {name=l345 lab=vbn_krum}
-C {devices/lab_pin.sym} 800 1470 0 1 {name=l346 lab=ref_4}
-C {devices/lab_pin.sym} 800 1440 0 1 {name=l347 lab=vss}
-T {loop reference, unit 4 of 8, a copy of the I_K tail} 720 1485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1440 0 0 {name=M64 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1410 0 1 {name=l348 lab=ref_4}
-C {devices/lab_pin.sym} 1020 1440 0 0 {name=l349 lab=vbn_krum}
-C {devices/lab_pin.sym} 1060 1470 0 1 {name=l350 lab=ref_5}
-C {devices/lab_pin.sym} 1060 1440 0 1 {name=l351 lab=vss}
-T {loop reference, unit 5 of 8, a copy of the I_K tail} 980 1485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1440 0 0 {name=M65 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1410 0 1 {name=l352 lab=ref_5}
-C {devices/lab_pin.sym} 1280 1440 0 0 {name=l353 lab=vbn_krum}
-C {devices/lab_pin.sym} 1320 1470 0 1 {name=l354 lab=ref_6}
+T {holder input on vfbk, as M61} 460 1485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1440 0 0 {name=M63 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1470 0 1 {name=l344 lab=holder_mirror}
+C {devices/lab_pin.sym} 760 1440 0 0 {name=l345 lab=holder_mirror}
+C {devices/lab_pin.sym} 800 1410 0 1 {name=l346 lab=vdd}
+C {devices/lab_pin.sym} 800 1440 0 1 {name=l347 lab=vdd}
+T {holder mirror diode, short so that it settles within the wake} 720 1485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1440 0 0 {name=M64 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1470 0 1 {name=l348 lab=lk}
+C {devices/lab_pin.sym} 1020 1440 0 0 {name=l349 lab=holder_mirror}
+C {devices/lab_pin.sym} 1060 1410 0 1 {name=l350 lab=vdd}
+C {devices/lab_pin.sym} 1060 1440 0 1 {name=l351 lab=vdd}
+T {holder mirror output into lk, as M63} 980 1485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1440 0 0 {name=M65 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1410 0 1 {name=l352 lab=holder_in}
+C {devices/lab_pin.sym} 1280 1440 0 0 {name=l353 lab=hold_n}
+C {devices/lab_pin.sym} 1320 1470 0 1 {name=l354 lab=out}
 C {devices/lab_pin.sym} 1320 1440 0 1 {name=l355 lab=vss}
-T {loop reference, unit 6 of 8, a copy of the I_K tail} 1240 1485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 1440 0 0 {name=M66 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 1410 0 1 {name=l356 lab=ref_6}
-C {devices/lab_pin.sym} 1540 1440 0 0 {name=l357 lab=vbn_krum}
-C {devices/lab_pin.sym} 1580 1470 0 1 {name=l358 lab=ref_7}
+T {holder input on out between hits, low vt since out sits at 1.1 V} 1240 1485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1440 0 0 {name=M66 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1410 0 1 {name=l356 lab=holder_in}
+C {devices/lab_pin.sym} 1540 1440 0 0 {name=l357 lab=hold}
+C {devices/lab_pin.sym} 1580 1470 0 1 {name=l358 lab=vfbk}
 C {devices/lab_pin.sym} 1580 1440 0 1 {name=l359 lab=vss}
-T {loop reference, unit 7 of 8, a copy of the I_K tail} 1500 1485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 1440 0 0 {name=M67 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 1410 0 1 {name=l360 lab=ref_7}
+T {holder input on vfbk during a hit, so that the holder gives no current} 1500 1485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 1440 0 0 {name=M70 W=0.42 L=16 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1410 0 1 {name=l360 lab=timer}
 C {devices/lab_pin.sym} 1800 1440 0 0 {name=l361 lab=vbn_krum}
-C {devices/lab_pin.sym} 1840 1470 0 1 {name=l362 lab=vss}
+C {devices/lab_pin.sym} 1840 1470 0 1 {name=l362 lab=timer_low}
 C {devices/lab_pin.sym} 1840 1440 0 1 {name=l363 lab=vss}
-T {loop reference, unit 8 of 8, a copy of the I_K tail} 1760 1485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M68[1:0] W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l364 lab=ref_gate}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l365 lab=ref_gate}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l366 lab=vdd}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l367 lab=vdd}
-T {reference diode, two units against M69 for I_K/2} -60 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1600 0 0 {name=M69 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1630 0 1 {name=l368 lab=lk}
-C {devices/lab_pin.sym} 240 1600 0 0 {name=l369 lab=ref_gate}
-C {devices/lab_pin.sym} 280 1570 0 1 {name=l370 lab=ref_source}
+T {timer discharge, two units of L 16 in series for near I_K/4, since no longer unit has a model} 1760 1485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M77 W=0.42 L=16 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l364 lab=timer_low}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l365 lab=vbn_krum}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l366 lab=vss}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l367 lab=vss}
+T {timer discharge, lower unit} -60 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1600 0 0 {name=M67 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1630 0 1 {name=l368 lab=allow}
+C {devices/lab_pin.sym} 240 1600 0 0 {name=l369 lab=holder_mirror}
+C {devices/lab_pin.sym} 280 1570 0 1 {name=l370 lab=vdd}
 C {devices/lab_pin.sym} 280 1600 0 1 {name=l371 lab=vdd}
-T {I_K/2 into lk, long to match M68 at 4 nA} 200 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1600 0 0 {name=M70 W=0.42 L=16 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1570 0 1 {name=l372 lab=timer}
-C {devices/lab_pin.sym} 500 1600 0 0 {name=l373 lab=vbn_krum}
-C {devices/lab_pin.sym} 540 1630 0 1 {name=l374 lab=timer_low}
+T {allow charge, one unit of the holder mirror} 200 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1600 0 0 {name=M68 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1570 0 1 {name=l372 lab=vss}
+C {devices/lab_pin.sym} 500 1600 0 0 {name=l373 lab=allow}
+C {devices/lab_pin.sym} 540 1630 0 1 {name=l374 lab=vss}
 C {devices/lab_pin.sym} 540 1600 0 1 {name=l375 lab=vss}
-T {timer discharge, two units of L 16 in series for near I_K/4, since no longer unit has a model} 460 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1600 0 0 {name=M78 W=0.42 L=16 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1570 0 1 {name=l376 lab=timer_low}
-C {devices/lab_pin.sym} 760 1600 0 0 {name=l377 lab=vbn_krum}
+T {allow capacitor, 35 fF, which M67 charges to the hold gate in about 1.5 us after park falls} 460 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1600 0 0 {name=M69 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1570 0 1 {name=l376 lab=allow}
+C {devices/lab_pin.sym} 760 1600 0 0 {name=l377 lab=park}
 C {devices/lab_pin.sym} 800 1630 0 1 {name=l378 lab=vss}
 C {devices/lab_pin.sym} 800 1600 0 1 {name=l379 lab=vss}
-T {timer discharge, lower unit} 720 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1600 0 0 {name=M71 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1570 0 1 {name=l380 lab=hold_n}
-C {devices/lab_pin.sym} 1020 1600 0 0 {name=l381 lab=disc}
-C {devices/lab_pin.sym} 1060 1630 0 1 {name=l382 lab=nand_low}
+T {allow reset while parked} 720 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1600 0 0 {name=M78 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1570 0 1 {name=l380 lab=allow_n}
+C {devices/lab_pin.sym} 1020 1600 0 0 {name=l381 lab=allow}
+C {devices/lab_pin.sym} 1060 1630 0 1 {name=l382 lab=vss}
 C {devices/lab_pin.sym} 1060 1600 0 1 {name=l383 lab=vss}
-T {hold gate} 980 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1600 0 0 {name=M72 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1570 0 1 {name=l384 lab=nand_low}
-C {devices/lab_pin.sym} 1280 1600 0 0 {name=l385 lab=timer}
-C {devices/lab_pin.sym} 1320 1630 0 1 {name=l386 lab=vss}
-C {devices/lab_pin.sym} 1320 1600 0 1 {name=l387 lab=vss}
-T {hold gate} 1240 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1600 0 0 {name=M73 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 1630 0 1 {name=l388 lab=hold_n}
-C {devices/lab_pin.sym} 1540 1600 0 0 {name=l389 lab=disc}
-C {devices/lab_pin.sym} 1580 1570 0 1 {name=l390 lab=vdd}
-C {devices/lab_pin.sym} 1580 1600 0 1 {name=l391 lab=vdd}
-T {hold gate} 1500 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 1600 0 0 {name=M74 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 1630 0 1 {name=l392 lab=hold_n}
-C {devices/lab_pin.sym} 1800 1600 0 0 {name=l393 lab=timer}
-C {devices/lab_pin.sym} 1840 1570 0 1 {name=l394 lab=vdd}
-C {devices/lab_pin.sym} 1840 1600 0 1 {name=l395 lab=vdd}
+T {allow inverter, long so the slow ramp draws little current} 980 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=M79 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1630 0 1 {name=l384 lab=allow_n}
+C {devices/lab_pin.sym} 1280 1600 0 0 {name=l385 lab=allow}
+C {devices/lab_pin.sym} 1320 1570 0 1 {name=l386 lab=vdd}
+C {devices/lab_pin.sym} 1320 1600 0 1 {name=l387 lab=vdd}
+T {allow inverter} 1240 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1600 0 0 {name=M80 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1570 0 1 {name=l388 lab=timer}
+C {devices/lab_pin.sym} 1540 1600 0 0 {name=l389 lab=allow_n}
+C {devices/lab_pin.sym} 1580 1630 0 1 {name=l390 lab=vss}
+C {devices/lab_pin.sym} 1580 1600 0 1 {name=l391 lab=vss}
+T {holds the timer at vss until the allow node is up} 1500 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 1600 0 0 {name=M71 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1570 0 1 {name=l392 lab=hold_n}
+C {devices/lab_pin.sym} 1800 1600 0 0 {name=l393 lab=disc}
+C {devices/lab_pin.sym} 1840 1630 0 1 {name=l394 lab=nand_low}
+C {devices/lab_pin.sym} 1840 1600 0 1 {name=l395 lab=vss}
 T {hold gate} 1760 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=M75 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1730 0 1 {name=l396 lab=hold}
-C {devices/lab_pin.sym} -20 1760 0 0 {name=l397 lab=hold_n}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=M72 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1730 0 1 {name=l396 lab=nand_low}
+C {devices/lab_pin.sym} -20 1760 0 0 {name=l397 lab=timer}
 C {devices/lab_pin.sym} 20 1790 0 1 {name=l398 lab=vss}
 C {devices/lab_pin.sym} 20 1760 0 1 {name=l399 lab=vss}
-T {hold inverter} -60 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1760 0 0 {name=M76 W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1790 0 1 {name=l400 lab=hold}
-C {devices/lab_pin.sym} 240 1760 0 0 {name=l401 lab=hold_n}
+T {hold gate} -60 1805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1760 0 0 {name=M73 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1790 0 1 {name=l400 lab=hold_n}
+C {devices/lab_pin.sym} 240 1760 0 0 {name=l401 lab=disc}
 C {devices/lab_pin.sym} 280 1730 0 1 {name=l402 lab=vdd}
 C {devices/lab_pin.sym} 280 1760 0 1 {name=l403 lab=vdd}
-T {hold inverter} 200 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1760 0 0 {name=M77 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1790 0 1 {name=l404 lab=ref_source}
-C {devices/lab_pin.sym} 500 1760 0 0 {name=l405 lab=hold}
+T {hold gate} 200 1805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1760 0 0 {name=M74 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1790 0 1 {name=l404 lab=hold_n}
+C {devices/lab_pin.sym} 500 1760 0 0 {name=l405 lab=timer}
 C {devices/lab_pin.sym} 540 1730 0 1 {name=l406 lab=vdd}
 C {devices/lab_pin.sym} 540 1760 0 1 {name=l407 lab=vdd}
-T {opens the source of M69 during a hit, so that the reference stops while its drain stays on lk} 460 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1760 0 0 {name=C3 model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 780 1730 0 1 {name=l408 lab=disc}
-C {devices/lab_pin.sym} 780 1790 0 1 {name=l409 lab=timer}
-T {timer coupling, 58 fF, lifts the timer on the rising edge of disc so that the hold lasts about 12 us and is off at DC} 720 1805 0 0 0.2 0.2 {}
+T {hold gate} 460 1805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1760 0 0 {name=M75 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1730 0 1 {name=l408 lab=hold}
+C {devices/lab_pin.sym} 760 1760 0 0 {name=l409 lab=hold_n}
+C {devices/lab_pin.sym} 800 1790 0 1 {name=l410 lab=vss}
+C {devices/lab_pin.sym} 800 1760 0 1 {name=l411 lab=vss}
+T {hold inverter} 720 1805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1760 0 0 {name=M76 W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1790 0 1 {name=l412 lab=hold}
+C {devices/lab_pin.sym} 1020 1760 0 0 {name=l413 lab=hold_n}
+C {devices/lab_pin.sym} 1060 1730 0 1 {name=l414 lab=vdd}
+C {devices/lab_pin.sym} 1060 1760 0 1 {name=l415 lab=vdd}
+T {hold inverter} 980 1805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1760 0 0 {name=C3 model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1730 0 1 {name=l416 lab=disc}
+C {devices/lab_pin.sym} 1300 1790 0 1 {name=l417 lab=timer}
+T {timer coupling, 58 fF, lifts the timer on the rising edge of disc so that the hold lasts about 12 us and is off at DC} 1240 1805 0 0 0.2 0.2 {}
 T {Cf 11.11 fF} 720 205 0 0 0.2 0.2 {}
 T {load, keeps the crossover near 5 MHz at the higher pair current} 980 205 0 0 0.2 0.2 {}
 T {Eight short units in series in place of one device: the lower units degenerate the drain unit up to about 1 MHz, which cuts the tail noise that reaches in by about a third. The bias diode uses the same stack.} 200 1200 0 0 0.2 0.2 {}
-T {T1 is sixteen narrow long units in series, in moderate inversion, so that a precharge error of lk moves its current little. The loop integrates the difference between T3 and the reference on Cleak, so the pair rests balanced at every leakage and the discharge stays at I_K/2.} 200 320 0 0 0.2 0.2 {}
-T {The hold opens the source of the reference output M69 while disc is high, so that lk does not drift while T3 is off during a hit. The rising edge of disc starts the hold through C3, and M70 ends it about 12 us later, beyond the ToT of the largest hit that the counter resolves, so that a disc held high by a wrong lk cannot freeze the loop. At DC the timer sits at vss and the hold is off, which keeps the operating point unique.} 200 1380 0 0 0.2 0.2 {}
+T {T1 is sixteen narrow long units in series, in moderate inversion, so that a precharge error of lk moves its current little. The holder M60 to M64 integrates out against vfbk on Cleak, so out rests at vfbk and the pair balanced at every leakage, and the discharge stays at I_K/2.} 200 320 0 0 0.2 0.2 {}
+T {While disc is high the hold puts vfbk on the input of the holder in place of out, so that lk keeps its charge through the hit. The rising edge of disc starts the hold through C3, and M70 ends it about 12 us later, beyond the ToT of the largest hit that the counter resolves, so that a disc held high by a wrong lk cannot freeze the loop. At DC the timer sits at vss and the hold is off, which keeps the operating point unique. While parked and for about 1.5 us after the release M80 holds the timer at vss, so that the hold stays off and the holder can remove the release transient even when disc rises on it.} 200 1380 0 0 0.2 0.2 {}
