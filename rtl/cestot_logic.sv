@@ -16,11 +16,11 @@ module cestot_logic (
 );
 
   localparam int         CONFIG_BITS = 166;
-  localparam logic [8:0] BOOST_CLOCKS = 9'd150;
-  localparam logic [8:0] PARK_CLOCKS = 9'd200;
-  // disc stays blanked for 3 us after the park release, because with the extracted core and
-  // mismatch out can dip below vth for up to 2.4 us after the release
-  localparam logic [8:0] ARM_CLOCKS = 9'd500;
+  localparam logic [9:0] BOOST_CLOCKS = 10'd150;
+  localparam logic [9:0] PARK_CLOCKS = 10'd200;
+  // disc stays blanked for 4 us after the park release, because over mismatch the precharge of
+  // lk can be off by 35 mV, and out then lies below vth for up to 3.5 us while the holder settles
+  localparam logic [9:0] ARM_CLOCKS = 10'd600;
   localparam logic [9:0] TOT_MAX = 10'd1023;
   localparam logic [3:0] TRIM_MID = 4'b1000;
 
@@ -32,7 +32,7 @@ module cestot_logic (
   logic         enable_meta;
   logic         enable_sync;
 
-  logic [8:0]   wake_count;
+  logic [9:0]   wake_count;
   logic         armed;
   logic         counting;
 
@@ -105,7 +105,7 @@ module cestot_logic (
       armed      <= 1'b0;
     end else begin
       if (wake_count != ARM_CLOCKS)
-        wake_count <= wake_count + 9'd1;
+        wake_count <= wake_count + 10'd1;
       pd    <= 1'b0;
       boost <= wake_count < BOOST_CLOCKS;
       park  <= wake_count < PARK_CLOCKS;

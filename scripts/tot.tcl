@@ -1,9 +1,9 @@
 source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval tot {
-    # the logic counts disc edges from 500 clocks after pd falls, and pd falls three clocks
+    # the logic counts disc edges from 600 clocks after pd falls, and pd falls three clocks
     # after enable, behind the enable synchroniser
-    variable arming_delay 5.03e-6
+    variable arming_delay 6.03e-6
 }
 
 # least-squares line through the points, as {slope intercept}
@@ -271,4 +271,32 @@ proc tot::at_charge {charges tots charge} {
         }
     }
     error "$charge e- lies outside the measured charges"
+}
+
+# how long out stays below vth after the park release, up to a hit: the last rise of out through
+# vth before the hit, counted from the release, the hit itself where out is still below then, and
+# 0 where out never lies below
+proc tot::below_after {table release hit_time} {
+    set times [dict get $table time]
+    set out [dict get $table out]
+    set vth [dict get $table vth]
+    if {$release >= $hit_time || $release < [lindex $times 0] || $hit_time > [lindex $times end]} {
+        error "the record does not hold the span from the release to the hit"
+    }
+    set last 0.0
+    set previous {}
+    foreach time $times value $out level $vth {
+        if {$time < $release} continue
+        if {$time >= $hit_time} break
+        set margin [expr {$value - $level}]
+        if {$margin < 0} {
+            set last [expr {$hit_time - $release}]
+        } elseif {$previous ne "" && [lindex $previous 1] < 0} {
+            lassign $previous previous_time previous_margin
+            set crossing [expr {$previous_time + ($time - $previous_time) * $previous_margin / ($previous_margin - $margin)}]
+            set last [expr {$crossing - $release}]
+        }
+        set previous [list $time $margin]
+    }
+    return $last
 }

@@ -269,4 +269,34 @@ test at-charge-unsorted "charges that do not rise fail" -body {
     tot::at_charge {16000 13000} {1.3e-6 1.0e-6} 15000
 } -returnCodes error -match glob -result {*must rise*}
 
+
+# out 1.1 V with vth at 1.084 V, dipping to 1.07 V from 2.3 to 2.8 us after a release at 2 us
+proc release_rows {dip_start dip_end} {
+    set rows {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set time [expr {$i * 10e-9}]
+        set out [expr {$time > $dip_start && $time < $dip_end ? 1.07 : 1.1}]
+        lappend rows [list $time $out 0.0 1.084]
+    }
+    return $rows
+}
+
+test below-after-known "a dip below vth whose last sample lies 0.79 us after the release rises
+    through vth 0.795 us after it, and one that ends 0.5 us earlier at 0.295 us" -body {
+    set late [waveform::read [write_table [makeFile {} late.dat] {time out disc vth} [release_rows 2.3e-6 2.8e-6]]]
+    set early [waveform::read [write_table [makeFile {} early.dat] {time out disc vth} [release_rows 2.1e-6 2.3e-6]]]
+    list [format %.3f [expr {[tot::below_after $late 2e-6 9e-6] * 1e6}]] \
+        [format %.3f [expr {[tot::below_after $early 2e-6 9e-6] * 1e6}]]
+} -result {0.795 0.295}
+
+test below-after-before-release "a dip that ends before the release gives 0" -body {
+    set table [waveform::read [write_table [makeFile {} before.dat] {time out disc vth} [release_rows 1.0e-6 1.5e-6]]]
+    tot::below_after $table 2e-6 9e-6
+} -result 0.0
+
+test below-after-short "a record that ends before the hit fails" -body {
+    set table [waveform::read [write_table [makeFile {} short.dat] {time out disc vth} [release_rows 2.3e-6 2.8e-6]]]
+    tot::below_after $table 2e-6 20e-6
+} -returnCodes error -match glob -result {*does not hold*}
+
 cleanupTests

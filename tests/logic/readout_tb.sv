@@ -75,7 +75,7 @@ module readout_tb;
 
   task automatic wake();
     enable = 1'b1;
-    idle(510);
+    idle(610);
   endtask
 
   task automatic sleep();
@@ -232,7 +232,7 @@ module readout_tb;
     pulse(30, 1'b0);
     idle(100);
     pulse(30, 1'b0);
-    idle(240);
+    idle(340);
     trim_stable = 1'b1;
     fork
       begin
