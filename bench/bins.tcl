@@ -9,15 +9,16 @@ set electron 1.602177e-19
 set period 10e-9
 set guard 2e-9
 
-# thresholds 6 clocks apart over the model's ToT of about 3 to 34 ke-
+# thresholds 6 clocks apart over the model's ToT of about 2.5 to 28 ke-. The shortest pulse of
+# the model lasts about 20 clocks, since its pair lags out, so T_0 sits above it.
 set thresholds {}
 for {set i 0} {$i < 16} {incr i} {
-    lappend thresholds [expr {20 + 6 * $i}]
+    lappend thresholds [expr {30 + 6 * $i}]
 }
 
 # ToTs in clocks: below T_0, then one below, on and one above T_0, T_3, T_7, T_11 and T_15,
 # then one that saturates the counter, and last one that enable cuts
-set planned {15}
+set planned {24}
 foreach i {0 3 7 11 15} {
     set value [lindex $thresholds $i]
     lappend planned [expr {$value - 1}] $value [expr {$value + 1}]
@@ -78,8 +79,8 @@ $body"
     ngspice::run $directory $name.sp
 }
 
-set sweep_charges {1800 2000 3000 4000 5000 6000 8000 10000 13000 16000 20000 25000 30000
-    100000 200000 300000 400000}
+set sweep_charges {1700 1800 2000 3000 4000 5000 6000 8000 10000 13000 16000 20000
+    25000 30000 100000 200000 300000 400000}
 model_deck sweep ".control
 pre_osdi cestot_afe.osdi
 set num_threads=1

@@ -159,7 +159,8 @@ set parameters [dict create \
     tau_rise [expr {[dict get $target rise] / 2.2}] \
     rest_offset [expr {$rest_0 - $vfbk_level}] \
     i_dis $discharge \
-    v_pair 40e-3 \
+    v_pair 30e-3 \
+    tau_pair 110e-9 \
     tau_loop 2.5e-6 \
     disc_offset [expr {($lower + $upper) / 2}] \
     hysteresis [expr {$upper - $lower}] \
@@ -167,7 +168,8 @@ set parameters [dict create \
     tau_disc_off [expr {[dict get $target trailing] / log(2)}]]
 
 # fixed-point calibration: each parameter moves by the ratio of its figure on the transistors
-# to the model's, with the sign of its effect
+# to the model's, with the sign of its effect. tau_pair keeps its first guess, since a fit to the
+# time of the 4 ke- peak diverged.
 set steps {
     cf_eff gain -1
     i_dis tot_slope -1
@@ -217,6 +219,7 @@ foreach {name figure scale} {
     rest_offset rest_offset_mv 1e3
     i_dis i_dis_na 1e9
     v_pair v_pair_mv 1e3
+    tau_pair tau_pair_ns 1e9
     tau_loop tau_loop_us 1e6
     disc_offset disc_offset_mv 1e3
     hysteresis hysteresis_mv 1e3

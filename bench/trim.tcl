@@ -77,9 +77,14 @@ while step lt 6
     reset
     tran 20n 19u 0 20n
 
-    * vth just before disc rises; zero when disc is already high at the start
-    let low = v(disc) lt 0.9
-    let trip = vecmax(v(vth)*low)
+    * vth where disc first rises; zero when disc is already high at the start. The first edge
+    * is taken because the hold that it starts lets out drift until disc falls again.
+    let trip = 0
+    meas tran disc_start find v(disc) at=1u
+    meas tran trip find v(vth) when v(disc)=0.9 rise=1
+    if disc_start gt 0.9
+        let trip = 0
+    end
     echo step \$&step code \$&trial trip \$&trip
 
     * a higher code lowers the vth at which disc fires

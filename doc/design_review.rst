@@ -184,3 +184,43 @@ names the bench or test that now covers the case.
        code 3 keeps its ToT above 0.6 us. The row stands on the pending list with its attempts
        (see the crossings document).
      - `make crossings` (tot at the three crossings), and the model bench at the crossing
+   * - 21
+     - ENC at ff was 196.5 e- rms on the extracted core against 180, and with 1 nA the channel
+       fired on its own noise, out resting 10.0 mV above vth against 2.40 mV rms.
+     - high
+     - The Krummenacher pair is 1:1 with T3 draining to vdd, T1 is one sixteen-unit stack, T2 is
+       gone, and the five bias lines into csa_core are filtered by pseudo-resistors that a switch
+       bypasses while park is high. The holder keeps out at vfbk, so vth sits 16 mV below the
+       rest at every leakage.
+     - noise bench at every corner (enc, noise_firing), baseline bench (rest_margin)
+   * - 22
+     - With 1 nA the ToT at tt grew by about 24% at 4 ke- and 11% at 25 ke-, and a 15 ke- hit moved
+       one bin up, because the pair took part of the leakage and lk drooped along a hit.
+     - high
+     - The holder integrates out against vfbk onto lk, and while disc is high, for at most 12 us,
+       its input is switched to vfbk so that lk keeps its charge.
+     - tot bench at every corner (tot_leakage row of the project, 3% at most), tot_inl at 0 and
+       1 nA
+   * - 23
+     - The disc blanking after the park release stood at 300 clocks for a dip of out whose cause was
+       unknown.
+     - medium
+     - The dip came from the wiring of vbp_src and vbn_tail, unsettled at the release, and from the
+       precharge of lk. The redrawn core carries half the wiring and bias_gen holds the lines on
+       their diodes until park falls. The precharge error remains over mismatch, up to 42 mV at tt,
+       and out lies below vth for up to 3.35 us after the release (ss, ten samples), so the
+       blanking is 400 clocks after park falls.
+     - startup_mismatch bench at every corner, with the release_settle row of the project
+   * - 24
+     - After the hold was added, the trim bench took the highest vth at which disc was low. A
+       firing with no hit lets out drift until disc falls, so the bench could not find the trip
+       point of four samples.
+     - medium
+     - The trim bench takes vth at the first rising edge of disc.
+     - trim bench, 30 samples at tt
+   * - 25
+     - A bias generator sample that put vbn_tail 23 mV high left the OTA tail above the two
+       folding sources together, and the amplifier latched with both cascodes off.
+     - high
+     - The tail is 40 units, 6.3 uA against 9.4 uA of folding current.
+     - trim bench (charge gain of each of 30 samples at tt), startup_mismatch bench

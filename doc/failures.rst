@@ -166,6 +166,52 @@ Amplifier and bias generator
      - The logic blanks disc until 300 clocks after park falls (500 clocks after pd), 5.1 us after
        enable. The signoff run on commit d5cf8c9 then gives at most 3.45% over the 20 samples and
        ready at 5.5 us at every corner and tail code.
+   * - Filter capacitors of 0.5 pF on the bias lines left them 160 to 240 mV short at the park
+       release (bias generator decks).
+     - The diodes charge them with only three times their 120 nA during boost.
+     - Pseudo-resistors of large value work into the core's own gates, and only vbn_krum gets a
+       0.17 pF capacitor.
+   * - Long triode resistors with their gate at vdd on the PMOS lines left vbp_src 17 to 32 mV off
+       at the release.
+     - Their inverted channel is 0.18 pF to vdd.
+     - One or two short units.
+   * - The unmatched pbias boost overshot the lines by 20 to 120 mV when boost ended (vbn_casc
+       +117 mV at ff).
+     - The boost legs fed the diodes at a density that the diodes did not share.
+     - Helper diodes that grow each line's diode by the boost ratio while boost is high, and a
+       pbias helper.
+   * - Switching the boost legs off kicked nref by 32 mV.
+     - Their drains collapsed on the edge.
+     - The legs run into vdd until the late park edge, which leaves 9 mV. A PMOS dump switch gave
+       27 mV, since it barely conducts near 1.1 V.
+   * - The bypass switch of vbn_krum injected 10 mV onto its 75 fF, and a half-size dummy
+       overcompensated by 3 to 15 mV.
+     - The switch charge is large against the line's capacitance.
+     - An L 0.15 um switch without dummy, the 0.17 pF capacitor and the krum helper, about 1 mV.
+   * - A low-vt vbn_casc helper against a regular-vt diode held the line 68 mV low during boost.
+     - The two devices have different thresholds.
+     - The helper is the diode's own device type.
+   * - lk could not be brought within 1 mV of its settled value at every corner by the replica's
+       unit counts alone; about 3 mV remains.
+     - The sixteen-unit T1 stack passes 1/218, 1/227 and 1/209 of sixteen parallel units at tt,
+       ss and ff near 3 nA, and the ratio grows with current.
+     - Not fixed. The replica aims at the 1 nA case at tt.
+   * - The cause of that dip, found on commit 6058fcb by rerunning startup_mismatch on tt sample 6
+       with the extracted core and with the extracted capacitors removed one group at a time
+       (eight samples at tt and ss, extracted and schematic). Removing the couplings to lk and to
+       vbn_krum moved the dip by less than 5 of its 54 mV, removing the wiring of vbp_src alone
+       removed it, and removing all wiring left a 9.6 mV dip and no crossing of vth.
+     - vbp_src and vbn_tail carried 87 and 92 fF of wiring against the 20 fF that the bias
+       generator's schematic allowed for, so at the release they were still 24 and 13 mV from their
+       final values at tt (50 and 38 mV at ss). As they settled, the folding nodes swung by up to
+       200 mV and moved the OTA's offset by about 4 mV, which came out 13 to 19 times larger at out.
+       A second cause was the precharge of lk, 15 to 18 mV low in some samples on the schematic too,
+       after which out sagged for up to 3 us. The couplings to lk and vbn_krum were not the cause.
+     - The redrawn core carries 49.5 and 46 fF on the two lines, the bias generator keeps each
+       line on its diode through a switch until park falls (within about 1 mV at the release), and
+       the holder takes the precharge error. Over mismatch the precharge still leaves lk up to
+       35 mV off, which keeps out below vth for up to 3.5 us at ss (startup_mismatch deck), so the
+       logic blanks disc for 400 clocks after park falls, 4 us.
    * - After the noise and start-up changes were joined, ``signoff run signoff/cestot.toml`` gave a
        charge gain of 2e-7 mV/ke- and out at 0 V, and ngspice found park_late floating.
      - The Krummenacher diode stacks and the replica's late park inverter had been placed at the
@@ -265,6 +311,156 @@ more capacitance on the tail node, which sends more of the T4 shot noise into in
 Together with attempt 4, building T1 and T2 from units in moderate inversion (see Amplifier and
 bias generator) lowers the T1 shot noise. Alone, on the earlier pair, it gave 181.2, 175.2 and
 193.5 e- rms at tt, ss and ff in the noise bench with an ideal leakage source.
+
+Leakage loop, hold and noise
+----------------------------
+
+The failures below were met while the leakage loop was turned into a holder and the amplifier's
+noise was brought down. Figures are from copies of the benches on the schematic unless a run of
+the extracted core is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the T2 diode on lk, out moved 5.3 mV between 0 and 1 nA at tt (baseline deck) and the
+       ToT of a 25 ke- hit at ss grew by 2.1%, and by 11% at 25 ke- in the extracted run.
+     - T2 returns T3's current to T1 through a loop of finite gain, so the pair takes part of the
+       leakage: its split moves, and the discharge that a hit sees falls from I_dis to about
+       I_dis - I_L/(1 + k).
+     - lk integrates: first T3 against a reference of I_K/2, then out against vfbk (the holder,
+       below). The shift falls to 0.3 mV and the ToT change to 1.4% at ss.
+   * - An integrating loop with a reference of I_K/2 left the resting output 12.6 mV rms apart
+       over ten mismatch samples at tt, and the settled ToT 9% rms apart (startup_mismatch deck).
+     - The reference is the ratio of two eight-unit stacks of W 0.42 um, L 1 um and of a 2:1 mirror
+       of W 0.42 um, L 4 um, about 17% rms in all, and the loop sets the pair's split to it.
+     - The holder compares out with vfbk, so the rest follows the offset of its input pair (W 1 um,
+       L 2 um), 5.6 mV rms over the same samples.
+   * - The integrating loop's droop took the ToT INL at ss to 3.36% (tot deck, 1:1 pair, Cleak
+       0.3 pF); the same deck with 30 pF on lk gave 2.63%.
+     - While T3 is off during a hit the loop integrates its whole error, so lk moves, T1's current
+       falls and the discharge grows along the hit.
+     - The hold: while disc is high the holder's input is switched from out to vfbk, so lk keeps
+       its charge. The ToT INL at ss is 1.13% with the holder (tot deck).
+   * - With the hold gated by disc alone, the operating point of the noise and tot decks came out
+       with out at 0 V and disc high.
+     - A frozen loop is a valid DC state, and the solver found it.
+     - The rising edge of disc lifts a timer node through a 58 fF MIM capacitor and a long NMOS
+       pair runs it down in about 12 us; the hold needs both. At DC the timer sits at vss, so the
+       operating point is unique.
+   * - An NMOS switch between the reference and lk made the operating point fail to converge and
+       fall back to a transient one at tt and ff.
+     - Near 0.85 V on lk the NMOS switch cut off during the Newton steps.
+     - A PMOS switch; with the holder the switches sit on the holder's input instead.
+   * - Cutting only the reference during the hold latched the model on small hits 3 us apart,
+       disc staying high for 12 us (bin bench).
+     - T3 still pulls lk in the tail of a hit while the reference is cut, which moves out further
+       down and keeps disc high. On the transistors the charge of the reference before and after
+       the hold outweighed it (12 hits 3 us apart moved lk by 1.3 mV at tt), but the model had no
+       such margin.
+     - The holder is switched at its input, which freezes lk whatever T3 does, and the model
+       freezes its loop during the hold.
+   * - Opening T3's source during the hold instead halved the ToT at ss and fired disc a second
+       time on each hit (tot deck).
+     - With T3 cut, T4 kept the whole tail after out had come back, so out overshot vfbk by 27 mV
+       and fell back through the threshold.
+     - Not kept.
+   * - With a 3 us timer, a hit of 400 ke- left lk far off after the hold had ended.
+     - The holder saturates during the rest of such a hit and integrates its whole tail current.
+     - Two units of W 0.42 um, L 16 um in series and 58 fF give 10.4 to 13.3 us over the corners.
+   * - After the park release the hold froze lk for 12 us in mismatch samples whose out dipped
+       below vth at the release, so their hit 9 us after enable was spoilt (startup_mismatch deck).
+     - The release dip itself raised disc, which started the timer.
+     - While parked and for about 1.5 us after the release a transistor holds the timer at vss, so
+       the holder removes the release transient.
+   * - With a holder tail of 36 nA, out rang by about 15 mV with a period near 5 us after the
+       release at ss, and ready came at 10.5 us (startup deck).
+     - The sixteen-unit T1 stack, 32 um long in all, responds in about 2 us, which the fast loop
+       could not wait for.
+     - A holder tail of about 19 nA (W 0.42 um, L 8 um). Ready was then 6 us at ss, with the
+       blanking at 400 clocks after park.
+   * - With a tail of 8 nA at code 0 the ToT of a 25 ke- hit at ss came to 0.80 us, which would put
+       code 3 near 0.53 us, below the 0.6 us of the tail_code3 row.
+     - T3 drains to vdd and T4 to in, so T3 takes about 56% of the tail at rest, and the discharge
+       is that share.
+     - The tail is 6 nA at code 0 and 9 nA at code 3, from twenty diode stacks in the bias
+       generator.
+   * - A single input device (PMOS, W 20 um, L 0.25 um, 6.9 uA) gave 410.9 e- at ff without filters
+       on the bias lines, and 148.2 e- with ideal filters, of which the folding source made 48%.
+     - In a single-ended input the folding source and its bias line reach the input directly,
+       where the pair cancels them as common mode.
+     - The input pair is kept.
+   * - The signoff run on commit d4d0b1a (clean clone, extracted core) could not measure
+       threshold_spread in 4 of 30 samples, whose trip point at code 8 lay above the vth ramp.
+     - The trim bench took the highest vth at which disc was still low. Since the hold, a firing
+       with no hit lets out drift up until disc falls again, so the record held later and higher
+       values than the first trip (1.112 V against 1.104 V at the first edge on the typical
+       sample).
+     - The bench takes vth at the first rising edge of disc.
+   * - The same run gave 100% at tt sample 5 in startup_mismatch, and 5.1 us below vth after the
+       release against the 3.9 us of the release_settle row.
+     - The release kicks out up by about 180 mV in that sample, the holder pulls lk 40 mV down in
+       answer, and lk, which the precharge had already left 42 mV low, takes until 5.2 us after the
+       release to settle. out rang below vth twice, and the second crossing came after the logic
+       was armed (wake deck of that sample with lk, hold and the timer recorded).
+     - A blanking of 580 clocks after park falls gave at most 2.89% on the same records. The 40-unit
+       tail (below) brought the longest time below vth over ten samples to 2.46, 3.35 and 2.59 us at
+       tt, ss and ff, so the blanking stays at 400 clocks. The spread of the precharge remains
+       (below).
+   * - With the trim bench fixed, tt sample 22 of the extracted core gave a charge gain of
+       0.03 mV/ke-, and the threshold spread came to 1.2e5 e- rms (30 samples).
+     - That sample's bias generator put vbn_tail 23 mV high, and the OTA tail then passed more
+       than the two folding sources together, so no operating point with both cascodes on exists.
+       The tail sat at 0.13 V with both input devices on, in at 0.67 V from the operating point and
+       1.24 V after a full wake with park, and out did not follow in. Over 30 schematic samples
+       vbn_tail spreads 7.2 mV rms and vbp_src 11.7 mV rms (rest_mc deck).
+     - The tail is 40 units in place of 46, 6.3 uA against the folding sources' 9.4 uA. The same
+       sample with six tail fingers disconnected settles with in at vgnd.
+   * - With the 40-unit tail, startup_mismatch at ss gave 16.5, 11.6 and 6.6% in three of ten
+       samples, against 5%.
+     - In ss sample 1 out fell 150 mV below vth after the release and stayed below for 1.8 us. The
+       holder pushed lk up at its full current all that time and left it 77 mV above its settled
+       value, which at ss takes longer than the 7 us to the hit to return (wake deck of that sample
+       with lk and the hold recorded). out was 18 mV above its rest at 9 us.
+     - Not fixed. Holding lk while allow_n is high would stop the holder from winding up during the
+       release, which needs one more NMOS and PMOS in the hold gate and a net in the layout.
+   * - lk settles 22 mV rms apart over 20 mismatch samples at tt (rest_mc deck, schematic), so a
+       replica precharge can't meet it.
+     - The spread follows the Krummenacher tail current, whose vbn_krum correlates with lk at
+       -0.87, through T1, which runs in moderate inversion. A T1 of W 0.84 um and L 4 um units
+       left the spread at 22 mV.
+     - Not fixed. The replica would have to take its current from the same vbn_krum.
+   * - The resting output spreads 6.2 mV rms over the same samples, which roughly doubles the
+       untrimmed threshold spread and drives one trim search in twelve to the end of its range.
+     - The holder's own offset, from its pair (W 1 um, L 2 um) and its PMOS load (W 0.42 um,
+       L 2 um).
+     - Not drawn. A pair of W 2 um, L 4 um and a load of W 0.84 um, L 8 um gave 2.5 mV rms in the
+       same deck.
+   * - During a hold the holder integrates its own offset into lk, because its input then sees vfbk
+       against vfbk while at rest it balances out at vfbk plus the offset (trim deck, out drifted
+       14 mV in 0.6 us after a firing with no hit).
+     - The hold switches the holder's input, not its output.
+     - Not fixed. Steering the holder's output current away from lk during the hold would freeze lk
+       to the switch charge alone.
+   * - The model agreed with the transistors within 5.84% at ss in the same run, against 5%, and
+       within 6.89% with the 40-unit tail.
+     - The fit made the pair's slope 61 to 66 mV, about twice n UT, to reach the 25 ke- ToT, which
+       bent the model's curve more than the transistors'. On the transistors the split of the pair
+       lags out, since the tail node between T3 and T4 moves on a few nA, and the discharge keeps
+       growing beyond the pair's switching (3.35 nA 130 mV below rest and 4.1 nA 230 mV below at
+       ss, from the model bench's transistor records).
+     - The model's pair follows out through a lag of 110 ns. A discharge term that grows with the
+       fall, fitted to the ratio of the return's slopes, went to zero in the fit, a fitted lag
+       diverged, and lags of 200 and 300 ns did not converge at ss. The model bench in copies of
+       the tree gave 4.21, 4.37 and 4.6% at ss, tt and ff with 150 ns, and 2.67 and 3.2% at ss and
+       tt with 110 ns, with a pair slope of 39 and 41 mV.
+   * - With the lag in the model the bin bench could not aim a hit at 15 clocks, below T_0.
+     - The model's shortest disc pulse lasts about 20 clocks: 1600 e- gives none and 1700 e- gives
+       196 ns at tt.
+     - The bench's thresholds are T_i = 30 + 6i and its short hit is 24 clocks.
 
 Rest margin and noise firing
 ----------------------------
@@ -433,6 +629,40 @@ named in the first column.
        pfet. At W 0.42 this left a notch beside every gate.
      - The bare diffusion takes the exact height of the generator's gate layer. The same run then
        passes DRC in both decks.
+   * - The lk switch drawn as three fingers of L 0.15 um on one diffusion failed poly.2 and li.3.
+     - At that pitch the gate heads sit 0.17 um apart.
+     - XM57 and XM59 are separate groups.
+   * - Strips with a single contact failed difftap.1_a, difftap.3, poly.7 and licon.5a in the pfet
+       groups, and the same rules in XM59.
+     - Erasing the contact also erased the diffusion under it, and in XM59 the script looked for
+       the channel of an nfet_01v8 where an nfet_01v8_lvt draws nfetlvt.
+     - The diffusion is repainted before the single cut, and the channel layer follows the device.
+   * - The new end contacts failed m1.5.
+     - The m1 pad lacked 0.06 um on two adjacent edges.
+     - A 0.29 um square m1 pad.
+   * - Facing rows failed via.1a_b, nwell.2a and m3.6.
+     - The two rows' vias on their shared gate bar landed 5 nm apart, the pfet wells stopped short
+       of the shared bar, and a local column came out with zero length.
+     - The bar height snaps to the grid, each pfet row's well reaches past its gate bar, and a
+       local column is at least 0.8 um long.
+   * - in coupled 1.5 fF to krum_tail in the Krummenacher pair.
+     - Their bars sat 0.4 um apart over 8.4 um, beside the strips' m1.
+     - The pair's bars run in the order krum_tail, vss, T3's drain, in.
+   * - in carried 14.6 fF and 1.09 fF to out.
+     - 21 m3 drops crossed in's channel track at about 0.12 fF each.
+     - in runs in a band of its own south of its groups, which no other drop crosses.
+   * - With XM55 and XM56 on the south side, out crossed the channel four times, carried 45.7 fF,
+       and the gain fell to 11.76 mV/ke- at tt and 10.14 at ss.
+     - out's own wiring adds to the load, and in to out adds to Cf (removing 1.09 fF of it raised
+       the gain at tt by 7.7%).
+     - XM55 and XM56 are back north, across from Cf and the pair.
+   * - vbp_src and vbn_tail carried 87 and 92 fF, which left them unsettled at the park release
+       (the dip study on commit 6058fcb).
+     - Each gate of the 48 and 46 fingers was contacted along its length, the bias nets ran on
+       channel tracks, and the rows faced away from each other.
+     - One contact for each gate, local columns for the bias gates, and facing rows on one gate
+       bar: 49.5 and 46.0 fF. Magic puts about 0.78 fF on each W 0.5 um, L 3 um gate, about 37 fF
+       for the fingers alone, so the 25 fF that the dip study aimed at was not reached.
 
 Model
 -----

@@ -335,10 +335,10 @@ lappend strips tail tail
 # the end dummies have every terminal on tail, so the match drops them as shorted devices
 mos_group pair nfet_01v8_lvt $pair_w $pair_l $strips [concat tail $order tail] vss s 0 {tail vgnd in}
 
-# tail source, 46 units in two rows that face each other across one gate bar
+# tail source, 40 units in two rows that face each other across one gate bar
 set tail_w 0.5
 set tail_l 3
-set tail_units 46
+set tail_units 40
 set tail_rows 2
 for {set row 0} {$row < $tail_rows} {incr row} {
     set fingers [expr {($tail_units + $tail_rows - 1 - $row) / $tail_rows}]

@@ -5,22 +5,24 @@ module cestot_afe_model(in, vgnd, vfbk, vth, out, disc, vdd, vss);
     inout in, vgnd, vfbk, vth, out, disc, vdd, vss;
     electrical in, vgnd, vfbk, vth, out, disc, vdd, vss;
 
-    // feedback node excursion x, amplifier output excursion y, T1 current s in nA, comparator
-    // decision u, disc state d, hold timer w and hold h, the last four from 0 to 1
-    electrical x, y, s, u, d, w, h;
+    // feedback node excursion x, amplifier output excursion y and its lag p at the pair, T1
+    // current s in nA, comparator decision u, disc state d, hold timer w and hold h, the last four
+    // from 0 to 1
+    electrical x, y, p, s, u, d, w, h;
 
     // amplifier
-    parameter real cf_eff = 11.8e-15 from (0:inf);        // F, electron charge over the charge gain
-    parameter real tau_rise = 22e-9 from (0:inf);         // s, output follows the feedback node
+    parameter real cf_eff = 11.98e-15 from (0:inf);       // F, electron charge over the charge gain
+    parameter real tau_rise = 34e-9 from (0:inf);         // s, output follows the feedback node
     parameter real g_in = 1e-3 from (0:inf);              // S, virtual ground at in
-    parameter real rest_offset = 1.6e-3;                  // V, out minus vfbk at rest
+    parameter real rest_offset = 1.1e-3;                  // V, out minus vfbk at rest
     parameter real swing = 0.75 from (0:inf);             // V, largest fall of out, down to 0.35 V
     parameter real v_clip = 20e-3 from (0:inf);           // V, knee of the output clip
 
     // krummenacher pair and leakage loop
-    parameter real i_dis = 4.3e-9 from (0:inf);           // A, discharge current, the reference I_K/2
-    parameter real v_pair = 39e-3 from (0:inf);           // V, pair slope, n UT
-    parameter real tau_loop = 4e-6 from (0:inf);          // s, Cleak over the T1 transconductance
+    parameter real i_dis = 4.1e-9 from (0:inf);           // A, discharge current, the reference I_K/2
+    parameter real v_pair = 41e-3 from (0:inf);           // V, pair slope, n UT
+    parameter real tau_pair = 110e-9 from (0:inf);        // s, lag of the pair's split behind out
+    parameter real tau_loop = 2.5e-6 from (0:inf);        // s, Cleak over the T1 transconductance
     parameter real loop_gain = 100 from (0:inf);          // dc gain of the loop, from the conductances on lk
     parameter real t_hold = 12e-6 from (0:inf);           // s, longest hold after a rising disc edge
     parameter real t_rearm = 100e-9 from (0:inf);         // s, the hold timer's recovery after disc falls
@@ -28,8 +30,8 @@ module cestot_afe_model(in, vgnd, vfbk, vth, out, disc, vdd, vss);
     // discriminator
     parameter real disc_offset = -0.2e-3;                 // V, trip point minus vth, middle of the hysteresis
     parameter real hysteresis = 4.3e-3 from [0:inf);      // V, between the two trip points
-    parameter real tau_disc_on = 42e-9 from (0:inf);      // s, delay of the rising edge over ln 2
-    parameter real tau_disc_off = 97e-9 from (0:inf);     // s, delay of the falling edge over ln 2
+    parameter real tau_disc_on = 46e-9 from (0:inf);      // s, delay of the rising edge over ln 2
+    parameter real tau_disc_off = 95e-9 from (0:inf);     // s, delay of the falling edge over ln 2
     parameter real tau_edge = 1e-9 from (0:inf);          // s, disc output edge
     parameter real v_sharp = 0.1e-3 from (0:inf);         // V, comparator input that switches disc
 
@@ -43,9 +45,11 @@ module cestot_afe_model(in, vgnd, vfbk, vth, out, disc, vdd, vss);
         i_sig = g_in * V(in, vgnd);
         I(in, vss) <+ i_sig;
 
-        // balanced pair: T4 takes share of the tail, one half at rest
+        // balanced pair: T4 takes share of the tail, one half at rest. The split follows out
+        // only as fast as the tail node between T3 and T4 can move on the tail's few nA.
+        I(p) <+ ddt(tau_pair * V(p)) + V(p) - V(y);
         i_tail = 2 * i_dis;
-        share = 1 / (1 + exp(-V(y) / v_pair));
+        share = 1 / (1 + exp(-V(p) / v_pair));
         i_three = i_tail * (1 - share);
 
         // charge on the feedback capacitor: the hit adds, T1 adds, T4 removes

@@ -31,18 +31,18 @@ C {devices/lab_pin.sym} 240 0 0 0 {name=l6 lab=vgnd}
 C {devices/lab_pin.sym} 280 30 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l8 lab=vss}
 T {reference side, same as M1} 200 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M3[45:0] W=0.5 L=3 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M3[39:0] W=0.5 L=3 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 1 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l10 lab=vbn_tail}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
-T {tail 7.2 uA, 46 units of the bias diode, long for low noise on the tail node} 460 45 0 0 0.2 0.2 {}
+T {tail 6.3 uA, 40 units of the bias diode, long for low noise on the tail node} 460 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=M4[23:0] W=0.5 L=3 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l13 lab=fold_in}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l14 lab=vbp_src}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l16 lab=vdd}
-T {folding source 4.7 uA, 24 units, a third above half the tail so a folding node cannot collapse under mismatch} 720 45 0 0 0.2 0.2 {}
+T {folding source 4.7 uA, 24 units, half again above half the tail so that no mismatch of the bias lines lets the tail collapse a folding node} 720 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=M5[23:0] W=0.5 L=3 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l17 lab=fold_ref}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 lab=vbp_src}

@@ -5,14 +5,16 @@ devices. It reads a 145 fF hole-collecting silicon pixel, turns each photon's ch
 into a time over threshold (ToT) and counts it in one of 16 energy bins. The channel is powered down
 between bursts and is ready for a settled measurement within 10 us of being enabled. Its wake-up
 parks the amplifier at its operating point and precharges the leakage-compensation capacitor from a
-scaled replica while the bias lines settle under a timed boost.
+scaled replica while the bias lines settle under a timed boost. A holder keeps the resting output at
+vfbk against the sensor's leakage and freezes its loop while a hit is over threshold.
 
 ```
  sensor            csa_core                           disc                 cestot_logic
  145 fF || leak ─in─┬─[folded-cascode OTA]──out──────[stage 1][stage 2]──disc──> ToT counter
  hit                │ Cf 11.11 fF in→out               ^ vth   ^ trim_dac        16 thresholds
- injector 7.32 fF ──┤ Krummenacher pair, Cleak 0.3 pF            4 bit            16 x 16-bit bins
-                    └ park switches (in, out, lk)                                 wake sequencer
+ injector 7.32 fF ──┤ Krummenacher pair, T1 on lk, Cleak        4 bit            16 x 16-bit bins
+                    ├ holder: out against vfbk into lk, held while disc is high   wake sequencer
+                    └ park switches (in, out, lk)
  bias_gen: iref pd boost park krum[1:0] ──> bias lines, vpre (replica precharge of Cleak)
 ```
 
@@ -22,7 +24,7 @@ scaled replica while the bias lines settle under a timed boost.
 |---|---|---|---|
 | in | inout | analog | sensor electrode, hole current in |
 | vgnd | input | analog | input reference, 0.90 V |
-| vfbk | input | analog | Krummenacher reference, 1.10 V, about 10 mV below the resting output |
+| vfbk | input | analog | Krummenacher and holder reference, 1.10 V, where the holder keeps the resting output |
 | vth | input | analog | discriminator threshold, 16 mV below vfbk |
 | iref | input | analog | reference current, 200 nA into the pin, off in power-down |
 | tp, vtp_lo, vtp_hi | input | analog | test pulse and its two levels |
@@ -47,7 +49,7 @@ is dropped.
 |---|---|---|---|
 | first | T_0 to T_15 | 16 x 10, each msb first | bin thresholds |
 | then | trim | 4, msb first | threshold trim, stored offset so that a cleared field drives code 8 (mid-scale) |
-| last | krum | 2, msb first | Krummenacher tail, 2 nA x (6 + code), code 0 the default 12 nA |
+| last | krum | 2, msb first | Krummenacher tail, 1 nA x (6 + code), code 0 the default 6 nA |
 
 The bins are read out at rd_dout, bin 0 first and each bin msb first, one bit for each clock with
 rd_shift high. rd_dout holds the bit that the next shift moves out. Zeros shift in, so a full readout
@@ -56,7 +58,7 @@ of 256 clocks clears the bins, and the first shift clears overflow.
 enable may change at any time against the clock. It passes a two-flop synchroniser, and the wake
 sequence, the configuration register, the ToT counter and the readout gate see only its output. The
 wake sequence starts when enable rises: pd falls on the third clock, boost stays high for 150 clocks
-from then and park for 200, and disc is ignored until 300 clocks after park falls, while the
+from then and park for 200, and disc is ignored until 400 clocks after park falls, while the
 amplifier settles from the park release. Two clocks after enable falls the channel returns to
 power-down, and a ToT in progress is dropped.
 
@@ -111,20 +113,18 @@ pending list.
 ## Model
 
 model/cestot_afe.va is a Verilog-A model of the amplifier and the discriminator, compiled by
-OpenVAF, whose equations are those of the plan (the model document has them). The model bench,
-bench/model.tcl, fits its parameters at each corner to the transistors of the same corner in the
-same run: the rest level and its shift over 1 nA, isolated hits of 4 and 25 ke- on the whole
-analog channel, and the discriminator's trip points on a slow ramp. It then compares the model
-with the transistors on a 15 ke- hit that the fit does not use. `make model-curve pileup` on
-commit c0d1edc gave 1.30, 2.50 and 1.33% at tt, ss and ff against the 5% limit (amplifier core
-extracted), and a ToT at 25 ke- of 1.088, 1.088 and 1.087 us on the model. The model's records
-are the ToT curve in 0.5 ke- steps at the three corners and a pile-up study, in which a second hit
-5 us after a first one of the same 25 ke- is 3.7% short at tt.
+OpenVAF, whose equations are in the model document. The model bench, bench/model.tcl, fits its
+parameters at each corner to the transistors of the same corner in the same run: the rest level
+and its shift over 1 nA, the return after a 0.2 nA step of leakage, isolated hits of 4 and 25 ke-
+on the whole analog channel, and the discriminator's trip points on a slow ramp. It then compares
+the model with the transistors on a 15 ke- hit that the fit does not use. The model's pair follows
+the output through a lag of 110 ns, which the fit does not set. The figures of each corner are in
+the results above and in the datasheet.
 
-tests/faults/tail_base_units.patch draws the base of the Krummenacher tail in bias_gen as a copy
-of the krum1 step, with two units in place of six. In a scratch copy the model bench then fits a
-25 ke- ToT of 3.05 us, against the 0.6 to 2 us of the model_tot_25ke row, and still agrees with
-the transistors within 0.5% at 15 ke-.
+tests/faults/tail_base_units.patch draws the main leg of the Krummenacher tail in bias_gen as a
+copy of the krum0 step, one unit in place of five, which leaves the tail at a third of its current.
+The fault check of `signoff run signoff/cestot.toml` runs the model bench on a copy with the patch,
+where the model_tot_25ke row must fail.
 
 ## Bin bench
 
@@ -132,12 +132,12 @@ The bin bench, bench/bins.tcl, checks every count of the logic against hits of k
 the Verilog-A model of the amplifier and discriminator at its default parameters, the plan's typical
 values, with the Verilated logic in ngspice through d_cosim. disc reaches the synchroniser through a
 kit buffer (sky130_fd_sc_hd__buf_1), as in the channel bench. The bench loads the thresholds
-T_i = 20 + 6i clocks, wakes the channel and feeds 18 hits.
+T_i = 30 + 6i clocks, wakes the channel and feeds 18 hits.
 
 | hits | ToT in clocks | fate |
 |---|---|---|
-| one clock below, on and one above T_0, T_3, T_7, T_11 and T_15 | 19 to 111 | binned, except 19 (below T_0) |
-| one short hit | 15 | dropped below T_0 |
+| one clock below, on and one above T_0, T_3, T_7, T_11 and T_15 | 29 to 121 | binned, except 29 (below T_0) |
+| one short hit | 24 | dropped below T_0 |
 | one hit of about 510 ke- | 1080 | saturates at 1023 in bin 15 and sets overflow |
 | one hit during which enable falls, 40 clocks after its start | 80 | cut, not binned |
 
@@ -178,14 +178,16 @@ bench of the channel simulates the extracted core.
 | group | devices | drawn as |
 |---|---|---|
 | input pair | XM1, XM2 | 4 fingers each of W 2.5 L 0.25, common centroid, a shorted dummy at each end |
-| tail | XM3 | 46 fingers of W 0.5 L 3 in two rows |
+| tail | XM3 | 40 fingers of W 0.5 L 3 in two rows |
 | folding sources | XM4, XM5 | 24 fingers each of W 0.5 L 3 in two rows, drains in abba order |
 | cascodes | XM6, XM7, XM8, XM15 | one device each, W 4 L 0.5 |
 | mirror | XM9, XM10 | two fingers of W 0.42 L 5 on one diffusion |
-| Krummenacher pair | XM11, XM12[1:0] | three islands of W 0.42 L 3.4 in the order T4 T3 T4 with drains facing outward, a shorted dummy at each end |
+| Krummenacher pair | XM11[1:0], XM12[1:0] | four islands of W 0.42 L 3.4 in the order T3 T4 T4 T3 with drains facing outward, a shorted dummy at each end |
 | Krummenacher tail | XM14_0 to XM14_7 | 8 fingers of W 0.42 L 1 on one diffusion, inner nodes uncontacted |
-| leakage mirror | XM40 to XM47, XM20 to XM35 | 24 fingers of W 0.42 L 2 on one diffusion, T1 from in and T2 from lk to a shared vdd strip, inner nodes uncontacted |
-| lk capacitor | XM50[1:0] | two fingers of W 10 L 1.8 |
+| T1 | XM20 to XM35 | 16 fingers of W 0.42 L 2 on one diffusion from vdd to in, inner nodes uncontacted |
+| lk capacitor | XM50 | one finger of W 10 L 1.8 |
+| holder | XM60 to XM66 | tail W 0.42 L 8, pair W 1 L 2, PMOS load W 0.42 L 2, and the two input switches, one group each |
+| hold timer and release | XM67 to XM80, XC3 | the timer's two W 0.42 L 16 units, the allow node and its inverter, the NAND and the hold inverter, one group each, and a 5.4 um MIM |
 | park switches | XM51 to XM59 | one device each |
 | Cf and load | XC1, XC2 | MIM, W = L = 2.21 um and 5.9 um |
 

@@ -7,20 +7,22 @@ of 16 energy bins. The wearable powers the channel down between bursts, and the 
 for a settled measurement within 10 us of being enabled.
 
 A hit of charge Q steps the amplifier output down by about Q/Cf. The Krummenacher feedback pair
-then returns the output to rest at a constant current set by the pair's tail, about 4 nA at the
-default 12 nA tail, whatever the height of the step. The trailing edge is therefore a ramp whose
+then returns the output to rest at a constant current set by the pair's tail, about 3.4 nA at the
+default 6 nA tail, whatever the height of the step. The trailing edge is therefore a ramp whose
 length grows linearly with charge, and the time that the output spends below the threshold is a
-ToT that is linear in charge. The same feedback holds the sensor leakage of 0 to 1 nA on a capacitor
-at node lk and feeds it back to the input through a PMOS mirror, so the baseline moves by only a few
-millivolts over the leakage range. A two-stage continuous-time discriminator compares the output
+ToT that is linear in charge. The sensor leakage of 0 to 1 nA is supplied by a PMOS source T1 whose
+gate lk sits on a capacitor. A holder compares the output with vfbk and integrates the difference
+onto lk, so the resting output stays within about a millivolt of vfbk at every leakage. While the
+discriminator is high, for at most 12 us, the holder's input is switched from the output to vfbk,
+so that lk keeps its charge and the discharge of a hit does not depend on its length. A two-stage continuous-time discriminator compares the output
 with vth, and a 4-bit current DAC trims its offset. The logic counts the discriminator's high time
 in cycles of the 100 MHz clock and sorts each count into one of 16 bins by 16 programmable
 thresholds.
 
 | block | function |
 |---|---|
-| csa_core | charge-sensitive amplifier: folded-cascode OTA with an NMOS input pair, Cf of 11.11 fF MIM from in to out, Krummenacher pair with the leakage mirror and its capacitor on lk, park switches and output load; drawn in layout |
-| bias_gen | every bias line from iref, power-down, the start-up boost, the replica that precharges lk through vpre while park is high, and the Krummenacher tail of 2 nA x (6 + krum) |
+| csa_core | charge-sensitive amplifier: folded-cascode OTA with an NMOS input pair, Cf of 11.11 fF MIM from in to out, Krummenacher pair, T1 and its capacitor on lk, the holder with its hold timer, park switches and output load; drawn in layout |
+| bias_gen | every bias line from iref, power-down, the start-up boost and the filters that follow it, the replica that precharges lk through vpre while park is high, and the Krummenacher tail of 1 nA x (6 + krum) |
 | disc | two-stage continuous-time discriminator with a few mV of hysteresis and an output inverter, disc high while out is below vth |
 | trim_dac | 4-bit binary current DAC whose 1, 2, 4 and 8 units are steered between the two branches of the first disc stage |
 | injector | test capacitor of 7.32 fF MIM whose bottom plate tp switches from vtp_lo to vtp_hi |
@@ -88,7 +90,7 @@ setting moves while the channel runs.
 |---|---|---|
 | 165 - 10 i down to 156 - 10 i | T_i, i = 0 to 15 | threshold of bin i in clocks, msb first, T_0 in bits 165 to 156 and T_15 in bits 15 to 6 |
 | 5 to 2 | trim | trim code stored offset by mid-scale: the field f drives trim[3:0] = f xor 1000, so a cleared register drives code 8 |
-| 1 to 0 | krum | Krummenacher tail 2 nA x (6 + code), that is 12, 14, 16 or 18 nA, code 0 the default |
+| 1 to 0 | krum | Krummenacher tail 1 nA x (6 + code), that is 6, 7, 8 or 9 nA, code 0 the default |
 
 A finished ToT of N clocks is counted in the bin of the highest i with N >= T_i. With ascending
 thresholds, bin i counts T_i <= N < T_(i+1), bin 15 counts N >= T_15, and a ToT below T_0 is
