@@ -224,3 +224,12 @@ names the bench or test that now covers the case.
      - high
      - The tail is 40 units, 6.3 uA against 9.4 uA of folding current.
      - trim bench (charge gain of each of 30 samples at tt), startup_mismatch bench
+   * - 26
+     - After the park release at ss, out fell up to 150 mV below vth while the amplifier recovered,
+       and the holder wound lk up on it by 77 mV. lk then took longer than the 7 us to the first
+       hit to settle, and three of ten samples missed their settled ToT by up to 16.5%.
+     - high
+     - Not fixed. Holding the holder until the allow node is up stopped the wind-up, but the
+       allow node follows the holder's own current and rose 3 to 5 us after the release, which
+       spoilt other samples. The row fails in CI (see Design failures).
+     - startup_mismatch bench at every corner

@@ -425,8 +425,12 @@ the extracted core is named.
        holder pushed lk up at its full current all that time and left it 77 mV above its settled
        value, which at ss takes longer than the 7 us to the hit to return (wake deck of that sample
        with lk and the hold recorded). out was 18 mV above its rest at 9 us.
-     - Not fixed. Holding lk while allow_n is high would stop the holder from winding up during the
-       release, which needs one more NMOS and PMOS in the hold gate and a net in the layout.
+     - Not fixed. A hold gate that also holds while allow_n is high (one NMOS and one PMOS more,
+       drawn and passing DRC and LVS in a copy) kept lk within 3 mV through the release in that
+       sample and left the hit 0.5% from its settled ToT. Over ten samples at each corner it
+       spoilt 2, 2 and 5 hits at tt, ss and ff, because the allow node rose only 3 to 5 us after
+       the release, with 3 nA or so from the holder's mirror, and lk kept its precharge error all
+       that time. A shorter hold needs an allow delay that does not follow the holder.
    * - lk settles 22 mV rms apart over 20 mismatch samples at tt (rest_mc deck, schematic), so a
        replica precharge can't meet it.
      - The spread follows the Krummenacher tail current, whose vbn_krum correlates with lk at
