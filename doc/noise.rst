@@ -4,7 +4,8 @@ Amplifier noise
 The noise of the channel is set by the charge-sensitive amplifier. Its output (out) is the
 discriminator input, and every noise figure below is the .noise output at out from 10 Hz to 1 GHz,
 referred to charge by the peak of a 1 ke- hit in the same deck and corner. All figures are from the
-schematic netlists that xschem writes, with every analog block as transistors.
+netlists of every analog block as transistors. Each table names its view: the extracted core
+with the other blocks from their schematics, or the schematics alone.
 
 The amplifier has two kinds of noise. The series noise of the OTA (input pair, folding sources,
 cascodes and mirror) is shaped by the closed-loop rise of the amplifier. The parallel noise is the
@@ -73,13 +74,12 @@ Contributions
 -------------
 
 The deck lists each device's share of the output noise power with 1 nA of leakage (the .noise
-line with a points-per-summary argument, file devices_1na.txt of the run). The table below was taken
-before the pair went back to one unit of T3 and two of T4 and before T1 and T2 moved to moderate
-inversion, so its T1, T3 and T4 rows are higher than in the final design. The shares below are
-grouped by block. The electron column is each group's own noise referred to the 1 ke- peak, so the
-groups add in quadrature.
+line with a points-per-summary argument, file devices_1na.txt of the run). The extracted core
+renames its devices, so the table comes from the schematic, whose ENC is 143.4 e- at tt and
+150.7 e- at ff. The shares are grouped by block. The electron column is each group's own noise
+referred to the 1 ke- peak, so the groups add in quadrature.
 
-.. list-table:: Shares of the output noise power with 1 nA, devices_1na.txt of ``signoff sim signoff/cestot.toml noise`` at tt and ff on the schematic with the offset pair (T3 two units, T4 five) and the first-cut leakage loop
+.. list-table:: Shares of the output noise power with 1 nA, devices_1na.txt of ``signoff sim signoff/cestot.toml noise --schematic`` at tt and ff on commit 05e07d6
    :header-rows: 1
 
    * - Group
@@ -88,87 +88,119 @@ groups add in quadrature.
      - ff
      - ff, e-
    * - OTA input pair (M1, M2)
-     - 23.3%
-     - 90
-     - 23.1%
-     - 98
+     - 30.5%
+     - 79
+     - 31.5%
+     - 85
    * - OTA folding sources (M4, M5)
-     - 9.6%
-     - 58
-     - 9.9%
-     - 64
-   * - OTA cascodes and mirror (M6 to M10, M15)
-     - 3.3%
-     - 34
-     - 3.6%
-     - 38
-   * - OTA tail (M3)
-     - 1.2%
-     - 20
-     - 1.1%
-     - 21
-   * - T4 (M12, five units)
-     - 18.2%
-     - 80
-     - 17.9%
-     - 86
-   * - T3 (M11, two units)
-     - 7.7%
-     - 52
-     - 7.3%
+     - 14.5%
      - 55
-   * - Krummenacher tail (M14, eight units)
-     - 9.5%
-     - 58
-     - 9.1%
-     - 61
-   * - T1 stack (M40 to M47)
-     - 15.1%
-     - 73
-     - 16.3%
-     - 82
-   * - T2 stack (M20 to M35)
-     - 0.1%
-     - 5
-     - 0.1%
-     - 5
-   * - bias_gen, I_K diode (M32)
-     - 0.7%
-     - 16
-     - 0.7%
-     - 17
-   * - bias_gen, the rest (mostly the pbias and nref mirrors)
-     - 6.5%
-     - 47
-     - 6.5%
-     - 52
-   * - sensor leakage diode (bench)
-     - 2.8%
-     - 31
-     - 2.5%
+     - 15.7%
+     - 60
+   * - OTA cascodes and mirror (M6 to M10, M15)
+     - 5.0%
      - 32
+     - 5.4%
+     - 35
+   * - OTA tail (M3)
+     - 1.9%
+     - 20
+     - 1.9%
+     - 21
+   * - T4 (M12, two units)
+     - 16.3%
+     - 58
+     - 15.6%
+     - 60
+   * - T3 (M11, two units)
+     - 8.0%
+     - 41
+     - 7.5%
+     - 41
+   * - Krummenacher tail (M14, eight units)
+     - 5.7%
+     - 34
+     - 5.4%
+     - 35
+   * - T1 stack (M20 to M35)
+     - 4.8%
+     - 31
+     - 5.1%
+     - 34
+   * - holder (M60 to M66)
+     - 1.9%
+     - 20
+     - 1.5%
+     - 18
+   * - bias_gen
+     - 1.0%
+     - 14
+     - 1.0%
+     - 15
+   * - sensor leakage diode (bench)
+     - 7.6%
+     - 40
+     - 6.7%
+     - 39
    * - bench reference resistors (mostly vgnd)
-     - 1.9%
-     - 26
-     - 1.9%
-     - 28
-   * - disc, trim_dac, injector
-     - 0.2%
+     - 2.4%
+     - 22
+     - 2.4%
+     - 23
+   * - disc, trim_dac, injector and the rest of csa_core
+     - 0.4%
+     - 9
+     - 0.3%
      - 8
-     - 0.2%
-     - 8
+
+The input pair's share is nearly all white noise. The filters on the five bias lines into csa_core
+took the bias generator from about 11% of the power to 1%, and the Krummenacher pair and T1 now
+make a third of it between them.
+
+Variants
+--------
+
+The variants below were run in copies of the noise bench at ff on the schematic, each against the
+design of its time, with 1 nA of leakage. They set the present design: a 1:1 Krummenacher pair with
+T3 draining to vdd, T1 as one stack, no T2, and filtered bias lines.
+
+.. list-table:: ENC at ff in copies of the noise bench, schematic
+   :header-rows: 1
+
+   * - Variant
+     - ENC
+   * - the design before these changes (196.5 e- on the extracted core)
+     - 186.3 e-
+   * - 1:1 pair with T3 on vdd, T1 one stack, no T2
+     - 157.2 e-
+   * - the same with ideal RC filters on the five bias lines
+     - 152.0 e-
+   * - the same with pseudo-resistor filters in bias_gen
+     - 152.5 e-
+   * - the same with an output load of 7 um in place of 5.9 um
+     - 153.9 e-, with the charge gain at ss 2.6% lower
+   * - the same with an input pair of W 6 um
+     - 157.3 e-
+   * - folding sources at L 6 um and the mirror at L 10 um
+     - 165.5 e-
+   * - a single PMOS input device, W 20 um, L 0.25 um, 6.9 uA, no filters
+     - 410.9 e-
+   * - the same with ideal filters
+     - 148.2 e-, 48% of it from the folding source
+   * - the final design with a 40-unit OTA tail (noise bench of ``signoff sim``)
+     - 150.7 e-
 
 Krummenacher tail
 -----------------
 
-The tail carries 2 nA x (6 + code). At 12 nA a single device is in weak inversion whatever its
+The tail carries 1 nA x (6 + code). At a few nA a single device is in weak inversion whatever its
 size, and the kit's model gives it about 1.7 times the shot noise 2qI. A long device in strong
 inversion does not help in the band that matters, because its gate capacitance shorts its own channel
 above about 100 kHz, and the drain end then makes the noise alone. The tail is therefore a stack
 of short units in series, in which the lower units degenerate the drain unit up to about 1 MHz.
-The bias diode in bias_gen is ten such stacks in parallel, so the 10:1 mirror keeps its match
-(12.07 nA at tt, 11.95 nA at ss and 12.19 nA at ff for code 0) and the gate area on vbn_krum stays
-near that of the single-device mirror, which keeps the wake unchanged.
+The bias diode in bias_gen is twenty such stacks in parallel, so the 20:1 mirror keeps its match
+and the gate area on vbn_krum stays small enough for the wake. The variants below were run when
+the tail was 12 nA.
 
 .. list-table:: Tail variants at tt, copies of the noise bench before the pair was offset (0 nA), schematic
    :header-rows: 1
@@ -286,10 +318,14 @@ with the first-cut leakage loop. T4 of L 3.2 um with C2 at 6.5 um square met the
 every corner, but gave a ToT INL of 3.39% at ss with tail code 3. Once T1 and T2 moved to
 moderate inversion with a 0.3 pF Cleak, the kept offset pair gave 3.40% at ss with code 0 and
 4.33% with code 3, and a threshold 12.5 mV below vfbk brought those to 2.96% and 3.16% (see Design
-failures). The pair is therefore back to one unit of T3 and two of T4, which keeps both INL rows
-met, and the rest margin and noise firing rows stand on the pending list. A lower threshold would
-need a quieter amplifier, and a higher one a faster discriminator at 4 ke-, whose walk of about
-20 ns between 4 and 25 ke- is most of the INL.
+failures). The pair was therefore put back to one unit of T3 and two of T4, which kept both INL rows met
+while the rest margin and noise firing rows stayed unmet.
+
+The present design removes the conflict. The holder integrates out against vfbk, so out rests
+within about a millivolt of vfbk at 0 and 1 nA and at every corner, and vth lies the full 16 mV
+below the rest. The 1:1 pair, T3 draining to vdd, takes the tail's share that T3 carries at rest
+as the discharge, and the hold keeps lk still during a hit, so the ToT no longer drifts with its
+length. The ENC table above gives the rest margin and the firing rate.
 
 Leakage steps
 -------------
