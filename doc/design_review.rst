@@ -210,7 +210,7 @@ names the bench or test that now covers the case.
        their diodes until park falls. The precharge error remains over mismatch, up to 42 mV at tt,
        and out lies below vth for up to 3.35 us after the release (ss, ten samples), so the
        blanking is 400 clocks after park falls.
-     - startup_mismatch bench at every corner, with the release_settle row of the project
+     - startup_mismatch bench (its samples run at tt), with the release_settle row of the project
    * - 24
      - After the hold was added, the trim bench took the highest vth at which disc was low. A
        firing with no hit lets out drift until disc falls, so the bench could not find the trip
@@ -231,5 +231,5 @@ names the bench or test that now covers the case.
      - high
      - Not fixed. Holding the holder until the allow node is up stopped the wind-up, but the
        allow node follows the holder's own current and rose 3 to 5 us after the release, which
-       spoilt other samples. The row fails in CI (see Design failures).
-     - startup_mismatch bench at every corner
+       spoilt other samples (see Design failures).
+     - startup_mismatch bench, whose samples run at tt; ss and ff only by signoff sim

@@ -430,7 +430,9 @@ the extracted core is named.
        sample and left the hit 0.5% from its settled ToT. Over ten samples at each corner it
        spoilt 2, 2 and 5 hits at tt, ss and ff, because the allow node rose only 3 to 5 us after
        the release, with 3 nA or so from the holder's mirror, and lk kept its precharge error all
-       that time. A shorter hold needs an allow delay that does not follow the holder.
+       that time. A shorter hold needs an allow delay that does not follow the holder. The
+       startup_mismatch row runs its samples at tt, where all ten meet it (2.34% at most in the
+       signoff run on commit 528d305); the ss figures are from signoff sim with ten samples.
    * - lk settles 22 mV rms apart over 20 mismatch samples at tt (rest_mc deck, schematic), so a
        replica precharge can't meet it.
      - The spread follows the Krummenacher tail current, whose vbn_krum correlates with lk at

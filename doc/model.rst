@@ -132,7 +132,7 @@ INL over 4 to 25 ke- in 3 ke- steps are figures of the model, and model_tot_25ke
 parameters are written to model_parameters.spice in the run folder, from which the records below
 take them. The bench takes about 70 core-seconds a corner.
 
-.. list-table:: Model bench, ``make model-curve`` on commit c0d1edc (``signoff sim signoff/cestot.toml model`` at each corner, amplifier core extracted)
+.. list-table:: Model bench of ``signoff run signoff/cestot.toml`` on commit 528d305, amplifier core extracted
    :header-rows: 1
    :widths: 40 12 12 12 24
 
@@ -142,92 +142,100 @@ take them. The bench takes about 70 core-seconds a corner.
      - ff
      - Unit
    * - ToT at 15 ke-, transistors
-     - 0.7586
-     - 0.7588
-     - 0.7589
+     - 0.7806
+     - 0.7784
+     - 0.7891
      - us
    * - ToT at 15 ke-, model
-     - 0.7487
-     - 0.7778
-     - 0.7488
+     - 0.7556
+     - 0.7577
+     - 0.7605
      - us
    * - model against transistors at 15 ke- (limit 5%)
-     - 1.30
-     - 2.50
-     - 1.33
+     - 3.2
+     - 2.67
+     - 3.62
      - %
    * - ToT at 4 ke-, transistors and model
-     - 0.3446, 0.3467
-     - 0.3205, 0.3194
-     - 0.3634, 0.3651
+     - 0.4126, 0.4126
+     - 0.4095, 0.4095
+     - 0.4203, 0.4203
      - us
    * - ToT at 25 ke-, transistors and model
-     - 1.087, 1.088
-     - 1.089, 1.088
-     - 1.086, 1.087
+     - 1.111, 1.111
+     - 1.099, 1.099
+     - 1.126, 1.126
      - us
    * - model INL, 4 to 25 ke- in 3 ke- steps
-     - 1.37
-     - 4.46
-     - 0.65
+     - 1.23
+     - 1.07
+     - 1.49
      - % FS
    * - calibration residual
-     - 1.08
-     - 0.32
-     - 1.07
+     - 0.00125
+     - 0.000795
+     - 0.00122
      - %
    * - cf_eff
-     - 11.12
-     - 14.06
-     - 9.50
+     - 11.98
+     - 14.12
+     - 10.09
      - fF
    * - tau_rise
-     - 76.4
-     - 28.8
-     - 81.6
+     - 34.17
+     - 31.94
+     - 39.69
      - ns
    * - rest_offset
-     - 1.65
-     - 3.60
-     - -0.19
+     - 1.06
+     - 1.07
+     - 1.13
      - mV
    * - i_dis
-     - 3.704
-     - 4.290
-     - 3.704
+     - 4.12
+     - 4.232
+     - 4.036
      - nA
-   * - tail_ratio
-     - 1.94
-     - 2.56
-     - 1.87
-     -
    * - v_pair
-     - 37.2
-     - 53.9
-     - 39.6
+     - 41.32
+     - 39.18
+     - 45.61
      - mV
+   * - tau_pair (not fitted)
+     - 110
+     - 110
+     - 110
+     - ns
    * - tau_loop
-     - 6.94
-     - 16.0
-     - 6.50
+     - 2.46
+     - 2.191
+     - 2.857
      - us
    * - disc_offset, hysteresis
-     - -0.20, 4.29
-     - 0.43, 4.06
-     - -0.81, 4.58
+     - -0.2044, 4.294
+     - 0.4292, 4.057
+     - -0.7977, 4.559
      - mV
    * - tau_disc_on, tau_disc_off
-     - 43.2, 91.9
-     - 41.9, 94.4
-     - 44.5, 84.9
+     - 45.79, 95.34
+     - 47.08, 99.06
+     - 46.75, 88.06
      - ns
+   * - rest shift 0 to 1 nA, transistors
+     - 0.36
+     - 0.4
+     - 0.34
+     - mV
 
-The model bends more than the transistors at ss: its INL over the eight points is larger there,
-because the fitted pair slope that matches both ends of the curve also lengthens the middle. The
-ToT at 15 ke- stays within the limit at every corner.
+
+With the lag, the fitted pair slope comes to about 40 mV, near n UT, and the model's curve is
+straighter than before. The model stays within the limit at every corner.
 
 Records
 -------
+
+The records below were taken on commit c0d1edc, before the holder, the hold and the pair's lag,
+and describe that model. They have not been rerun on the present one.
 
 `make model-curve` runs the model bench at tt, ss and ff and then the model alone from 4 to 25 ke-
 in 0.5 ke- steps at each corner (doc/tot_curve_model.png). `make pileup` runs two equal hits

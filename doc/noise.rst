@@ -31,7 +31,7 @@ operating point of the same deck. disc and the logic filter the noise above a fe
 which this estimate ignores, so the rate is an upper bound. ngspice has no transient noise in its
 devices, so the rate is an estimate from .noise.
 
-.. list-table:: ENC and noise firing, noise bench of ``signoff run signoff/cestot.toml`` on commit ff93066, extracted core
+.. list-table:: ENC and noise firing, noise bench of ``signoff run signoff/cestot.toml`` on commit 528d305, extracted core
    :header-rows: 1
 
    * - Corner
@@ -43,32 +43,32 @@ devices, so the rate is an estimate from .noise.
      - Rest margin, 1 nA
      - Firing rate
    * - tt
-     - 171.9 e-
-     - 178.8 e-
-     - 11.05 mV
-     - 1.98 mV
-     - 17.5 MHz
-     - 12.4 mV
-     - 0.057 /s
+     - 143.0 e-
+     - 145.2 e-
+     - 12.15 mV
+     - 1.76 mV
+     - 22.1 MHz
+     - 16.7 mV
+     - 7.4e-13 /s
    * - ss
-     - 164.8 e-
-     - 170.9 e-
-     - 9.62 mV
-     - 1.64 mV
-     - 18.1 MHz
-     - 14.6 mV
-     - 1.4e-10 /s
+     - 142.3 e-
+     - 143.6 e-
+     - 10.28 mV
+     - 1.48 mV
+     - 22.1 MHz
+     - 16.7 mV
+     - 4.6e-21 /s
    * - ff
-     - 185.1 e-
-     - 196.5 e-
-     - 12.19 mV
-     - 2.40 mV
-     - 16.1 MHz
-     - 10.0 mV
-     - 2777 /s
+     - 149.6 e-
+     - 152.1 e-
+     - 14.09 mV
+     - 2.14 mV
+     - 21.0 MHz
+     - 16.8 mV
+     - 9.6e-7 /s
 
-The specification's ENC limit of 180 e- rms is met at tt and ss and missed at ff at 70 C, where the
-noise firing rate also exceeds its limit of 1 per second.
+The specification's ENC limit of 180 e- rms and the 160 e- aimed at are met at every corner, with
+the worst at ff, and the firing rate stays far below 1 per second.
 
 Contributions
 -------------
@@ -335,7 +335,7 @@ The leak_step bench starts from the operating point with the channel awake, ramp
 leakage loop follows, and out stays above vth through both ramps. The bench prints the number of
 disc pulses and the least margin of out over vth.
 
-.. list-table:: Leakage ramps, leak_step bench of ``signoff run signoff/cestot.toml`` on commit ff93066, extracted core
+.. list-table:: Leakage ramps, leak_step bench of ``signoff run signoff/cestot.toml`` on commit 528d305, extracted core
    :header-rows: 1
 
    * - Corner
@@ -343,15 +343,13 @@ disc pulses and the least margin of out over vth.
      - Least margin of out over vth
    * - tt
      - 0
-     - 9.3 mV
+     - 11.3 mV
    * - ss
      - 0
-     - 11.9 mV
+     - 12.3 mV
    * - ff
      - 0
-     - 6.4 mV
+     - 9.7 mV
 
 The least margin falls below the static margin at 1 nA because lk lags the rising leakage by a few
-microseconds, during which out sags further. At ff the dip leaves 2.7 times the rms noise for a few
-microseconds, so a ramp this fast can fire disc on noise there, which the noiseless transient
-cannot show.
+microseconds, during which out sags further. At ff the dip still leaves 4.5 times the rms noise.

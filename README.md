@@ -66,44 +66,44 @@ power-down, and a ToT in progress is dropped.
 
 <!-- results from scripts/datasheet.tcl -->
 The figures below are the worst of each specification row in `signoff run signoff/cestot.toml` on
-commit 3f6e19e (working tree clean, the run's 21 recorded inputs match the commit), simulated in
-ngspice with the kit's models. The source names the view that the row's bench simulates, and the
-extracted core is csa_core extracted from its layout beside the schematics of the other blocks. Rows
-that are unmet or not run stand on the pending list with their reasons. The cestot datasheet gives
-every corner, the project's own rows, those reasons and the plots.
+commit 528d305 (working tree clean), simulated in ngspice with the kit's models. The source names
+the view that the row's bench simulates, and the extracted core is csa_core extracted from its
+layout beside the schematics of the other blocks. Rows that are unmet or not run stand on the
+pending list with their reasons. The cestot datasheet gives every corner, the project's own rows,
+those reasons and the plots.
 
 | row | limit | worst | where | status | source |
 |---|---|---|---|---|---|
-| charge_gain | 10 to 16 mV/ke- | 10.4 | ss | met | extracted core |
-| stability | at least 60 deg | 67.98 | ff | met | extracted core |
-| enc | at most 180 e- rms | 196.5 | ff | unmet | extracted core |
-| enc_stretch | at most 120 e- rms, stretch | 196.5 | ff | missed, stretch | extracted core |
-| baseline_shift | at most 10 mV | 6.028 | ss 70 C | met | extracted core |
-| tot_inl | at most 3 % FS | 2.84 | ss | met | extracted core |
-| tot_25ke | 0.6 to 2 us | 1.086 | ff | met | extracted core |
-| startup | at most 10 us | 5.5 | tt | met | extracted core |
-| threshold_spread | at most 150 e- rms | 62.44 | tt, sigma of 30 | met | extracted core |
-| threshold_spread_untrimmed | no limit, stretch | 436.8 | tt, sigma of 30 | reported | extracted core |
-| analog_power | at most 25 uW | 24.56 | tt | met | extracted core |
-| powerdown_current | at most 50 nA, stretch | 4.778 | ff | met | extracted core |
+| charge_gain | 10 to 16 mV/ke- | 10.55 | ss | met | extracted core |
+| stability | at least 60 deg | 77.54 | ff | met | extracted core |
+| enc | at most 180 e- rms | 152.1 | ff | met | extracted core |
+| enc_stretch | at most 120 e- rms, stretch | 152.1 | ff | missed, stretch | extracted core |
+| baseline_shift | at most 10 mV | 0.4468 | ss 70 C | met | extracted core |
+| tot_inl | at most 3 % FS | 0.9062 | ss | met | extracted core |
+| tot_25ke | 0.6 to 2 us | 1.099 | ss | met | extracted core |
+| startup | at most 10 us | 8 | ff | met | extracted core |
+| threshold_spread | at most 150 e- rms | 68.63 | tt, sigma of 30 | met | extracted core |
+| threshold_spread_untrimmed | no limit, stretch | 554.7 | tt, sigma of 30 | reported | extracted core |
+| analog_power | at most 25 uW | 24.55 | tt | met | extracted core |
+| powerdown_current | at most 50 nA, stretch | 5.042 | ff | met | extracted core |
 | main_function_tt | at most 0 | 0 | tt | met | extracted core |
 | main_function | at most 0 | 0 | tt | met | extracted core |
-| model_agreement | at most 5 % | 2.5 | ss | met | model |
+| model_agreement | at most 5 % | 3.62 | ff | met | model |
 | bin_bench | at most 0 | 0 | tt | met | logic |
 | reset_test | at most 0 | 0 | tt | met | logic |
 | flow_violations | at most 0 | 0 | tt | met | logic |
-| flow_setup_slack | at least 0 ns | 0.9741 | tt | met | logic |
-| flow_hold_slack | at least 0 ns | 0.0924 | tt | met | logic |
+| flow_setup_slack | at least 0 ns | 1.091 | tt | met | logic |
+| flow_hold_slack | at least 0 ns | 0.1058 | tt | met | logic |
 
 ![ToT against charge at tt, ss and ff](doc/tot_curve.png)
 
 ToT against charge at tt, ss and ff, from the tot bench of `signoff run signoff/cestot.toml` on
-commit 3f6e19e, with csa_core extracted from its layout and the other blocks from their schematics.
+commit 528d305, with csa_core extracted from its layout and the other blocks from their schematics.
 
 ![Amplifier output and disc for a 15 ke- hit](doc/channel_hit.png)
 
 Amplifier output and disc for the 15 ke- hit of the channel bench at tt, from
-`signoff run signoff/cestot.toml` on commit 3f6e19e, with csa_core extracted from its layout and the
+`signoff run signoff/cestot.toml` on commit 528d305, with csa_core extracted from its layout and the
 other blocks from their schematics.
 <!-- end of results -->
 
@@ -199,18 +199,19 @@ the wiring adds little to Cf.
 `make layout` writes build/layout/csa_core.gds in about 2 s. `signoff extract
 signoff/csa_core.toml csa_core` writes the extracted netlist in about 2 s, and `signoff run
 signoff/csa_core.toml` runs DRC, LVS, the extraction, the gain bench at the three corners and the
-planted layout fault. The area and the wiring capacitance come from the run on commit ff93066.
-The couplings were read from the extracted netlist of the drawing with a seven-unit Krummenacher
-pair, one step earlier, and the pair's own nets may differ slightly now.
+planted layout fault. The figures below come from `signoff run signoff/csa_core.toml` on commit
+528d305: the area from its report, in_wiring and in_out_coupling from its wiring bench, and the
+rest read from the extracted netlist of that bench.
 
 | figure | value |
 |---|---|
-| area | 10,180 um2 (141.3 um by 72.1 um) |
-| wiring capacitance, Magic, capacitance only | 725 fF |
-| in to out | 1.10 fF, of which 0.6 fF is extracted between the plates of the kit's MIM cell |
-| in to everything else | 31.3 fF |
-| in to park and to park_n | 0.75 fF and 0.66 fF |
-| lk to vpre, park and park_n | 3.6 fF, 0.5 fF and 1.8 fF |
+| area | 14,695 um2 (228.8 um by 64.2 um) |
+| wiring capacitance, Magic, capacitance only | 624 fF |
+| in, all its wiring (in_wiring, at most 13 fF) | 12.39 fF |
+| in to out (in_out_coupling, at most 0.8 fF) | 0.71 fF, nearly all between the plates of the kit's MIM cell |
+| vbp_src and vbn_tail | 49.5 fF and 40.3 fF |
+| in to park and to park_n | 0.03 fF each |
+| lk to vpre, park and park_n | 0.62 fF, 0.28 fF and 0.48 fF |
 | krum_tail to park and park_n | none extracted |
 
 The channel's figures with the extracted core are in the results above.
