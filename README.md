@@ -157,12 +157,11 @@ count could go either way. The bins are read out after the last hit, bin 0 first
 | hits_saturated | hits that reach 1023 clocks |
 | hits_cut | hits that enable cut |
 
-The bench runs once, at tt, as the bin_bench row asks. `signoff sim signoff/cestot.toml bins
---corner tt` on commit f321d50 read every bin as expected (failures 0, with 15 hits binned, 2
-dropped, 1 saturated and 1 cut) in about 15 s of CPU. Its closest disc edge lay 4.1 ns from a clock
-rise at the logic's input. tests/faults/bin_edge.patch plants a bin select that compares by > in
-place of >=, so that a count equal to T_i lands in bin i-1. On the same commit the fault check of
-`signoff run signoff/cestot.toml --only faults` read 9 failing bins with it.
+The bench runs once, at tt, as the bin_bench row asks. In `signoff run signoff/cestot.toml` on
+commit 528d305 it read every bin as expected (failures 0, with 15 hits binned, 2 dropped, 1
+saturated and 1 cut). Its closest disc edge lay 3.74 ns from a clock rise at the logic's input.
+tests/faults/bin_edge.patch plants a bin select that compares by > in place of >=, so that a count
+equal to T_i lands in bin i-1. The fault check of the same run read 9 failing bins with it.
 
 ## Layout of the amplifier core
 
