@@ -77,8 +77,8 @@ while step lt 6
     reset
     tran 20n 19u 0 20n
 
-    * vth where disc first rises; zero when disc is already high at the start. The first edge
-    * is taken because the hold that it starts lets out drift until disc falls again.
+    * vth where disc first rises; zero when disc never rises or is already high at the start.
+    * The first edge is taken because the hold that it starts lets out drift until disc falls.
     let trip = 0
     meas tran disc_start find v(disc) at=1u
     meas tran trip find v(vth) when v(disc)=0.9 rise=1

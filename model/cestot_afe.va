@@ -57,7 +57,7 @@ module cestot_afe_model(in, vgnd, vfbk, vth, out, disc, vdd, vss);
 
         // the rising edge of disc lifts the timer by one, which runs down to the hold's end at
         // one half in t_hold and comes back at once when disc falls; it rests near 0.1, where
-        // the fall and the recovery balance. The reference leaves lk while disc is high and the
+        // the fall and the recovery balance. The holder leaves lk while disc is high and the
         // timer runs.
         I(w) <+ time_unit * (ddt(V(w)) - ddt(V(d)) + 0.6 * tanh(V(w) / 0.02) / t_hold
             - 0.02 * ln(1 + exp(-V(w) / 0.02)) / t_rearm);
@@ -66,11 +66,10 @@ module cestot_afe_model(in, vgnd, vfbk, vth, out, disc, vdd, vss);
         I(h) <+ ddt(tau_edge * V(h)) + V(h) - V(d) * 0.5 * (1 + tanh((V(w) - 0.5) / 0.05));
         hold = V(h);
 
-        // lk integrates T3 against the reference, and T1 follows lk; the loop's finite dc gain
-        // leaves 0.2 mV of rest shift per nA at 100, and without it the time step stalled at the
-        // largest hits. The hold freezes lk. On the transistors only the reference stops and T3
-        // still pulls lk in the tail of a hit, but the reference's charge before the hold starts
-        // and after it ends outweighs that, and taken alone it latched the model on small hits.
+        // the holder integrates out against vfbk onto lk, which T3's current against I_dis stands
+        // for, and T1 follows lk; the loop's finite dc gain leaves 0.2 mV of rest shift per nA at
+        // 100, and without it the time step stalled at the largest hits. The hold freezes lk, as
+        // the holder's input switch does on the transistors.
         I(s) <+ ddt(tau_loop * V(s)) + (V(s) - i_dis / current_unit) / loop_gain
             - (1 - hold) * (i_three - i_dis) / current_unit;
 
