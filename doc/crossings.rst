@@ -36,10 +36,13 @@ from power-down (startup), disc with trim_dac by tot, and the injector by its ow
 the specification holds at typical alone (analog power, the injector's capacitance) are printed at
 the crossings as figures, and their limits do not apply there.
 
-Final design
-------------
+Core of commit ff93066
+----------------------
 
-.. list-table:: Final design, `make crossings` on commit ff93066, amplifier core extracted
+The present core, with its holder and hold, has not been run at the crossings.
+
+.. list-table:: `make crossings` on commit ff93066, whose core returned T3's current through the
+   diode T2 on lk and had no holder, amplifier core extracted
    :header-rows: 1
 
    * - Bench

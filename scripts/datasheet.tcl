@@ -6,6 +6,11 @@ namespace eval datasheet {
     variable configuration signoff/cestot.toml
     variable clock_mhz 100.0
     variable synchroniser_depth 2
+
+    # locked rows whose own description leaves out how the figure is taken
+    variable descriptions [dict create \
+        tot_inl "ToT integral nonlinearity over 4 to 25 ke-, largest distance from the least-squares\
+            line through the ToT points, in % of the ToT at 25 ke- (transistors)"]
 }
 
 # values.csv of a signoff run, as a dict row -> where -> value, with the units
@@ -109,6 +114,15 @@ proc datasheet::number {value} {
         return [format %.0f $value]
     }
     return [format %.4g $value]
+}
+
+proc datasheet::description {spec} {
+    variable descriptions
+    set row [dict get $spec name]
+    if {[dict exists $descriptions $row]} {
+        return [dict get $descriptions $row]
+    }
+    return [dict get $spec about]
 }
 
 proc datasheet::limit_text {spec} {
@@ -483,7 +497,7 @@ proc datasheet::results_table {specs kind values configuration run} {
     foreach spec $specs {
         set row [dict get $spec name]
         set measured [expr {[dict exists $values $row] ? [dict get $values $row] : {}}]
-        set line "| $row | [dict get $spec about] | [limit_text $spec] |"
+        set line "| $row | [description $spec] | [limit_text $spec] |"
         if {$kind eq "mismatch"} {
             set samples [dict get $spec samples]
             append line [expr {[dict exists $spec statistic] ? " [dict get $spec statistic] of $samples |" : " worst of $samples |"}]

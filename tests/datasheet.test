@@ -79,6 +79,15 @@ test limit-forms "range, bounds, stretch and none" -body {
         [datasheet::limit_text {min 0.6 unit us stretch 1}] [datasheet::limit_text {stretch 1}]
 } -result {{10 to 16 mV/ke-} {at most 180 e- rms} {at least 0.6 us, stretch} {no limit, stretch}}
 
+test description-forms "the generator's text for a listed locked row, the row's own otherwise" -body {
+    list [datasheet::description {name tot_inl about {ToT integral nonlinearity}}] \
+        [datasheet::description {name enc about {ENC at the discriminator input}}]
+} -result {{ToT integral nonlinearity over 4 to 25 ke-, largest distance from the least-squares line through the ToT points, in % of the ToT at 25 ke- (transistors)} {ENC at the discriminator input}}
+
+test description-missing "a row without a description fails" -body {
+    datasheet::description $enc_row
+} -returnCodes error -match glob -result {*about*}
+
 test worst-max "the larger value is the worse under a maximum, either order" -body {
     list [datasheet::worst $enc_row {tt 178.8 ff 196.5}] [datasheet::worst $enc_row {ff 196.5 tt 178.8}]
 } -result {{ff 196.5} {ff 196.5}}

@@ -27,7 +27,9 @@ vfbk against the sensor's leakage and freezes its loop while a hit is over thres
 | vfbk | input | analog | Krummenacher and holder reference, 1.10 V, where the holder keeps the resting output |
 | vth | input | analog | discriminator threshold, 16 mV below vfbk |
 | iref | input | analog | reference current, 200 nA into the pin, off in power-down |
-| tp, vtp_lo, vtp_hi | input | analog | test pulse and its two levels |
+| tp | input | analog | test pulse, switches the injector from vtp_lo to vtp_hi on its rising edge |
+| vtp_lo | input | analog | low level of the test pulse, 0.3 V |
+| vtp_hi | input | analog | high level of the test pulse, 87.5 mV (4 ke-) to 547 mV (25 ke-) above vtp_lo, at most 0.85 V |
 | clk | input | digital | 100 MHz clock |
 | rst_n | input | digital | asynchronous reset, active low |
 | enable | input | digital | wakes the channel when high |
@@ -107,8 +109,9 @@ Amplifier output and disc for the 15 ke- hit of the channel bench at tt, from
 other blocks from their schematics.
 <!-- end of results -->
 
-The ToT INL at the ff_slow_passives crossing (3.17%) is in the crossings document and on the
-pending list.
+The ToT INL is the largest distance from the least-squares line through the ToT points, in % of the
+ToT at 25 ke-. Its figure at the ff_slow_passives crossing (3.17%, on the core of commit ff93066) is
+in the crossings document and on the pending list.
 
 ## Model
 

@@ -43,8 +43,8 @@ logic, with kit buffers between the logic and the analog pins.
 |---|---|---|---|
 | in | inout | analog | sensor electrode, hole current in |
 | tp | input | analog | test pulse, switches the injector from vtp_lo to vtp_hi on its rising edge |
-| vtp_lo | input | analog | low level of the test pulse |
-| vtp_hi | input | analog | high level of the test pulse, 87.5 mV (4 ke-) to 547 mV (25 ke-) above vtp_lo |
+| vtp_lo | input | analog | low level of the test pulse, 0.3 V |
+| vtp_hi | input | analog | high level of the test pulse, 87.5 mV (4 ke-) to 547 mV (25 ke-) above vtp_lo, at most 0.85 V |
 | vgnd | input | analog | input reference, 0.90 V |
 | vfbk | input | analog | Krummenacher reference, 1.10 V |
 | vth | input | analog | discriminator threshold, 16 mV below vfbk |
@@ -69,8 +69,8 @@ The analog channel has the analog pins of cestot_channel and the lines that the 
 |---|---|---|---|
 | in | inout | analog | sensor electrode |
 | tp | input | analog | test pulse |
-| vtp_lo | input | analog | low level of the test pulse |
-| vtp_hi | input | analog | high level of the test pulse |
+| vtp_lo | input | analog | low level of the test pulse, 0.3 V |
+| vtp_hi | input | analog | high level of the test pulse, at most 0.85 V |
 | vgnd | input | analog | input reference |
 | vfbk | input | analog | Krummenacher reference |
 | vth | input | analog | discriminator threshold |
@@ -168,7 +168,7 @@ the worst of its samples with the sample's number.
 | stability | phase margin of the amplifier feedback loop with the sensor and the discriminator load | at least 60 deg | 78.73 | 81.53 | 77.54 | met | extracted core | R1 |
 | enc | ENC from .noise at the discriminator input, integrated to 1 GHz (extracted) | at most 180 e- rms | 145.2 | 143.6 | 152.1 | met | extracted core | R1 |
 | enc_stretch | ENC goal | at most 120 e- rms, stretch | 145.2 | 143.6 | 152.1 | missed, stretch | extracted core | R1 |
-| tot_inl | ToT integral nonlinearity over 4 to 25 ke- (transistors) | at most 3 % FS | 0.4397 | 0.9062 | 0.2329 | met | extracted core | R1 |
+| tot_inl | ToT integral nonlinearity over 4 to 25 ke-, largest distance from the least-squares line through the ToT points, in % of the ToT at 25 ke- (transistors) | at most 3 % FS | 0.4397 | 0.9062 | 0.2329 | met | extracted core | R1 |
 | tot_25ke | ToT of a 25 ke- hit, Krummenacher tail at its default setting (transistors) | 0.6 to 2 us | 1.111 | 1.099 | 1.126 | met | extracted core | R1 |
 | startup | enable to the first 15 ke- hit whose ToT is within 5% of settled, 1 nA leakage (transistors) | at most 10 us | 6.5 | 7 | 8 | met | extracted core | R1 |
 | analog_power | analog active power with the reference current (transistors) | at most 25 uW | 24.55 | - | - | met | extracted core | R1 |
@@ -201,11 +201,11 @@ the worst of its samples with the sample's number.
 |---|---|---|---|---|---|---|---|---|
 | noise_firing | rate of noise crossings of the threshold at rest with 1 nA leakage, by Rice from the .noise spectrum (estimate) | at most 1 1/s | 7.43e-13 | 4.61e-21 | 9.61e-7 | met | extracted core | R1 |
 | leak_step_firing | disc pulses while the leakage ramps from 0 to 1 nA and back at 1 nA in 10 us, channel awake | at most 0 | 0 | 0 | 0 | met | extracted core | R1 |
-| tot_inl_tail_code3 | ToT integral nonlinearity over 4 to 25 ke- at the highest tail code (transistors) | at most 3 % FS | 0.3078 | 0.6982 | 0.2883 | met | extracted core | R1 |
+| tot_inl_tail_code3 | ToT integral nonlinearity over 4 to 25 ke- at the highest tail code, largest distance from the least-squares line through the ToT points, in % of the ToT at 25 ke- (transistors) | at most 3 % FS | 0.3078 | 0.6982 | 0.2883 | met | extracted core | R1 |
 | tot_25ke_tail_code3 | ToT of a 25 ke- hit at the highest tail code (transistors) | 0.6 to 2 us | 0.7525 | 0.7479 | 0.761 | met | extracted core | R1 |
 | startup_margin | enable to the first settled 15 ke- hit, 1 nA leakage, with 1 us kept for the extracted wiring (transistors) | at most 9 us | 6.5 | 7 | 8 | met | extracted core | R1 |
 | startup_tail_code3 | enable to the first settled 15 ke- hit at the highest tail code, 1 nA leakage (transistors) | at most 9 us | 6.5 | 6.5 | 6.5 | met | extracted core | R1 |
-| injector_charge | charge seen by the amplifier from a 4 or 25 ke- test pulse against the step times the injector's own capacitance (the worse) | at most 3 % | 0.03962 | 0.2003 | 0.1581 | met | extracted core | R1 |
+| injector_charge | charge seen by the amplifier from a 4 or 25 ke- test pulse from vtp_lo at 0.3 V, against the step times the injector's own capacitance (the worse) | at most 3 % | 0.03962 | 0.2003 | 0.1581 | met | extracted core | R1 |
 | injector_capacitance | injector capacitance, 7.32 fF within 3% | 7.1 to 7.54 fF | 7.296 | - | - | met | extracted core | R1 |
 | tot_leakage | change of a 15 ke- ToT between 0 and 1 nA of leakage, from the tot bench's two curves (transistors) | at most 3 % | 0.622 | 0.776 | 0.507 | met | extracted core | R1 |
 | model_tot_25ke | ToT of a 25 ke- hit on the model, its parameters from this corner's transistors | 0.6 to 2 us | 1.111 | 1.099 | 1.126 | met | model | R1 |

@@ -37,8 +37,8 @@ logic, with kit buffers between the logic and the analog pins.
 |---|---|---|---|
 | in | inout | analog | sensor electrode, hole current in |
 | tp | input | analog | test pulse, switches the injector from vtp_lo to vtp_hi on its rising edge |
-| vtp_lo | input | analog | low level of the test pulse |
-| vtp_hi | input | analog | high level of the test pulse, 87.5 mV (4 ke-) to 547 mV (25 ke-) above vtp_lo |
+| vtp_lo | input | analog | low level of the test pulse, 0.3 V |
+| vtp_hi | input | analog | high level of the test pulse, 87.5 mV (4 ke-) to 547 mV (25 ke-) above vtp_lo, at most 0.85 V |
 | vgnd | input | analog | input reference, 0.90 V |
 | vfbk | input | analog | Krummenacher reference, 1.10 V |
 | vth | input | analog | discriminator threshold, 16 mV below vfbk |
@@ -63,8 +63,8 @@ The analog channel has the analog pins of cestot_channel and the lines that the 
 |---|---|---|---|
 | in | inout | analog | sensor electrode |
 | tp | input | analog | test pulse |
-| vtp_lo | input | analog | low level of the test pulse |
-| vtp_hi | input | analog | high level of the test pulse |
+| vtp_lo | input | analog | low level of the test pulse, 0.3 V |
+| vtp_hi | input | analog | high level of the test pulse, at most 0.85 V |
 | vgnd | input | analog | input reference |
 | vfbk | input | analog | Krummenacher reference |
 | vth | input | analog | discriminator threshold |
