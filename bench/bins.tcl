@@ -48,20 +48,6 @@ if {![file exists $library]
 # the model at its default parameters
 model::compile $root $directory
 
-proc write_hits {path times charges} {
-    global electron
-    set points {0 0}
-    foreach time $times charge $charges {
-        set current [format %.8g [expr {$charge * $electron / 10e-9}]]
-        set start [format %.6f [expr {$time * 1e9}]]
-        lappend points ${start}n 0 [format %.6fn [expr {$start + 0.1}]] $current \
-            [format %.6fn [expr {$start + 10}]] $current [format %.6fn [expr {$start + 10.1}]] 0
-    }
-    set channel [open $path w]
-    puts $channel "ibins_hits 0 in pwl([join $points { }])"
-    close $channel
-}
-
 # the model alone: a charge sweep, then the whole hit sequence
 proc model_deck {name body} {
     global directory root vdd
@@ -150,7 +136,9 @@ set stop_ns [expr {$read_ns + 2560 + 200}]
 # rises and falls mid-way between clock rises
 proc measure_sequence {} {
     global directory times charges stop_ns level
-    write_hits [file join $directory hits.spice] $times $charges
+    set channel [open [file join $directory hits.spice] w]
+    puts $channel [channel::hit_source ibins_hits $times $charges]
+    close $channel
     model_deck sequence ".include hits.spice
 .control
 pre_osdi cestot_afe.osdi
@@ -212,12 +200,7 @@ dict set events $enable_ns {1 1 0 0 0}
 dict set events $sleep_ns {1 0 0 0 0}
 dict set events $read_ns {1 0 0 0 1}
 dict set events [expr {$read_ns + 2560}] {1 0 0 0 0}
-set channel [open [file join $directory stimulus.txt] w]
-puts $channel "* time rst_n enable cfg_shift cfg_din rd_shift"
-foreach time [lsort -integer [dict keys $events]] {
-    puts $channel "${time}n [join [lmap value [dict get $events $time] {string cat $value s}] { }]"
-}
-close $channel
+channel::write_events [file join $directory stimulus.txt] $events
 
 # the model with the Verilated logic; disc reaches the synchroniser through a kit buffer,
 # and the logic's digital nodes are dumped as they change
@@ -233,13 +216,8 @@ puts $deck "bins: thresholds, wake, hits of known ToT, sleep, readout
 nafe in vgnd vfbk vth out disc vdd 0 afe
 .model afe cestot_afe_model
 
-* host: a digital clock rising at 5 ns + k 10 ns, and the stimulus on falling edges
-vclock_control clock_control 0 0
-aclock clock_control clk clock_source
-.model clock_source d_osc(cntl_array=\[-1 1\] freq_array=\[100e6 100e6\] duty_cycle=0.5 init_phase=0
-+ rise_delay=10p fall_delay=10p)
-ahost \[rst_n enable cfg_shift cfg_din rd_shift\] host
-.model host d_source(input_file=\"stimulus.txt\")
+* host: a digital clock and the stimulus on falling edges
+[channel::host_deck stimulus.txt]
 
 alogic \[clk rst_n enable disc_logic cfg_shift cfg_din rd_shift\]
 + \[rd_dout pd boost park trim3 trim2 trim1 trim0 krum1 krum0 overflow\] channel_logic

@@ -71,10 +71,24 @@ proc channel::write_stimulus {path} {
     dict set events $sleep_ns {1 0 0 0 0}
     dict set events $read_ns {1 0 0 0 1}
     dict set events [expr {$read_ns + 256 * $period_ns}] {1 0 0 0 0}
+    write_events $path $events
+}
 
+# the host in a deck: a digital clock rising at 5 ns + k 10 ns, and the stimulus file
+proc channel::host_deck {stimulus} {
+    return "vclock_control clock_control 0 0
+aclock clock_control clk clock_source
+.model clock_source d_osc(cntl_array=\[-1 1\] freq_array=\[100e6 100e6\] duty_cycle=0.5 init_phase=0
++ rise_delay=10p fall_delay=10p)
+ahost \[rst_n enable cfg_shift cfg_din rd_shift\] host
+.model host d_source(input_file=\"$stimulus\")"
+}
+
+# d_source file from a dict of time in ns -> levels of rst_n enable cfg_shift cfg_din rd_shift
+proc channel::write_events {path events} {
     set channel [open $path w]
     puts $channel "* time rst_n enable cfg_shift cfg_din rd_shift"
-    foreach time [lsort -integer [dict keys $events]] {
+    foreach time [lsort -real [dict keys $events]] {
         puts $channel "${time}n [join [lmap value [dict get $events $time] {string cat $value s}] { }]"
     }
     close $channel
@@ -83,17 +97,30 @@ proc channel::write_stimulus {path} {
 # sensor hits: 10 ns current pulses of the planned charges
 proc channel::write_hits {path} {
     variable charges; variable first_hit_ns; variable hit_spacing_ns
-    set points {0 0}
+    set times {}
     set time $first_hit_ns
     foreach charge $charges {
-        set current [format %.6g [expr {$charge * 1.602177e-19 / 10e-9}]]
-        lappend points "${time}n" 0 "[expr {$time + 0.1}]n" $current \
-            "[expr {$time + 10}]n" $current "[expr {$time + 10.1}]n" 0
+        lappend times [expr {$time * 1e-9}]
         incr time $hit_spacing_ns
     }
     set channel [open $path w]
-    puts $channel "ichannel_hits 0 in pwl([join $points { }])"
+    puts $channel [hit_source ichannel_hits $times $charges]
     close $channel
+}
+
+# a current source into in with a 10 ns pulse of each charge (electrons) at each time (s)
+proc channel::hit_source {name times charges} {
+    if {[llength $times] != [llength $charges]} {
+        error "each hit needs a time and a charge"
+    }
+    set points {0 0}
+    foreach time $times charge $charges {
+        set current [format %.8g [expr {$charge * 1.602177e-19 / 10e-9}]]
+        set start [format %.6f [expr {$time * 1e9}]]
+        lappend points ${start}n 0 [format %.6fn [expr {$start + 0.1}]] $current \
+            [format %.6fn [expr {$start + 10}]] $current [format %.6fn [expr {$start + 10.1}]] 0
+    }
+    return "$name 0 in pwl([join $points { }])"
 }
 
 # bin counts from rd_dout sampled 1 ns before each shifting clock edge, bin 0 first, msb first

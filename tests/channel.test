@@ -77,4 +77,10 @@ test job-overflow "overflow is an error" -body {
     channel::job_errors $clean {26 42 57 78 99 125} $thresholds 1
 } -result 1
 
+test host-deck "the host clocks at 100 MHz and reads the stimulus file it is given" -body {
+    set text [channel::host_deck run/stimulus.txt]
+    list [regexp {freq_array=\[100e6 100e6\]} $text] [regexp {input_file="run/stimulus.txt"} $text] \
+        [regexp {ahost \[rst_n enable cfg_shift cfg_din rd_shift\] host} $text]
+} -result {1 1 1}
+
 cleanupTests

@@ -1,0 +1,77 @@
+source [file join [file dirname [info script]] bins.tcl]
+
+namespace eval early_hits {
+    # a first hit of each charge at each delay after enable, then the measured hit
+    variable first_charges {4000 15000}
+    variable first_delays {5.5e-6 7e-6}
+    variable measured_charge 15000
+    variable measured_delay 10e-6
+
+    # host timing in ns. Clock rises fall at 5 ns + k 10 ns, and enable rises 3.3 ns after one,
+    # so that the synchroniser sees it 6.7 ns later.
+    variable reset_ns 30
+    variable enable_ns 2008.3
+    variable sleep_ns 15010
+    variable read_ns 15110
+    variable stop_ns 17800
+}
+
+# the first hit of each case, as {charge delay}
+proc early_hits::cases {} {
+    variable first_charges
+    variable first_delays
+    set result {}
+    foreach charge $first_charges {
+        foreach delay $first_delays {
+            lappend result [list $charge $delay]
+        }
+    }
+    return $result
+}
+
+# host events: reset, wake, sleep, then a readout of the 256 bin bits. The configuration stays
+# cleared, so every threshold is 0 and each finished ToT lands in bin 15.
+proc early_hits::events {} {
+    variable reset_ns; variable enable_ns; variable sleep_ns; variable read_ns
+    return [dict create 0 {0 0 0 0 0} $reset_ns {1 0 0 0 0} $enable_ns {1 1 0 0 0} \
+        $sleep_ns {1 0 0 0 0} $read_ns {1 0 0 0 1} [expr {$read_ns + 2560}] {1 0 0 0 0}]
+}
+
+# hits that the logic must count: those after arming
+proc early_hits::expected_counts {first_delay} {
+    expr {($first_delay > $tot::arming_delay) + 1}
+}
+
+# one error for each missing or extra count
+proc early_hits::count_errors {bins expected} {
+    if {[llength $bins] != 16} {
+        error "[llength $bins] bins in place of 16"
+    }
+    expr {abs([tcl::mathop::+ {*}$bins] - $expected)}
+}
+
+# ToT of the hit at hit_time, or {} when disc is already high at the hit or gives no pulse
+proc early_hits::measured_tot {table hit_time level} {
+    set times [dict get $table time]
+    set disc [dict get $table disc]
+    if {[waveform::at $times $disc $hit_time] > $level} {
+        return {}
+    }
+    set pulse [tot::measure $table $hit_time $level $hit_time]
+    if {$pulse eq ""} {
+        return {}
+    }
+    return [dict get $pulse tot]
+}
+
+# the largest of the errors of each ToT against settled, in percent; a spoilt hit counts 100%
+proc early_hits::worst_error_pct {tots settled} {
+    if {[llength $tots] == 0} {
+        error "no ToT to judge"
+    }
+    set worst 0.0
+    foreach value $tots {
+        set worst [expr {max($worst, [tot::error_pct $value $settled])}]
+    }
+    return $worst
+}

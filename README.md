@@ -282,7 +282,7 @@ off. A run that ends SIGNOFF OPEN has every failing item on the pending list, wi
 | `make` | builds the netlists and the logic, then runs the whole channel at typical: configure, wake, six hits, bins read out |
 | `make test` | builds everything from source, runs the script and logic tests, and `signoff run` on each configuration in signoff/ |
 | `make layout` | draws the amplifier core into build/layout/csa_core.gds |
-| `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, startup_mismatch, trim, model, power, injector, leak_step, channel) |
+| `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, startup_mismatch, early_hits, trim, model, power, injector, leak_step, channel) |
 | `make bins`, `make reset`, `make flow` | the logic benches, once each |
 | `make corners` | every bench but the logic benches at tt, ss and ff |
 | `make model-curve` | the model's ToT curve in 0.5 ke- steps at tt, ss and ff, from parameters that the model bench fits at each corner |
