@@ -233,3 +233,9 @@ names the bench or test that now covers the case.
        allow node follows the holder's own current and rose 3 to 5 us after the release, which
        spoilt other samples (see Design failures).
      - startup_mismatch bench, whose samples run at tt; ss and ff only by signoff sim
+   * - 27
+     - A hit before the hold's enable, up to 10 us after enable, was not held and left the 10 us
+       hit 22% short.
+     - high
+     - The hold is armed once disc has stayed low for 1 us.
+     - early_hits bench

@@ -468,6 +468,70 @@ the extracted core is named.
        196 ns at tt.
      - The bench's thresholds are T_i = 30 + 6i and its short hit is 24 clocks.
 
+Hold after the park release
+---------------------------
+
+The failures below were met while the hold was made to take hits from shortly after the park
+release. The early_hits bench runs the whole channel with its logic. The other figures are from
+wake decks of the analog channel on copies of the extracted core with the change named, with 1 nA
+and the hits 5.5 to 10 us after enable.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A hit before the hold was enabled was not held. After a 15 ke- hit 5.5 us after enable the
+       15 ke- hit at 10 us was 22.42% short at tt, and after one at 7 us 22.5% short at ff
+       (early_hits bench on the core of commit 8a1560f). On the analog channel a 15 ke- hit at
+       4.5 us left 16.6% at ss.
+     - M80 held the timer at vss until the allow node, charged by one unit of the holder's mirror,
+       crossed its inverter 5.8 us after the release at tt and 7.4 us at ff. An unheld 15 ke- hit
+       let the holder wind lk up by 39 mV, which the loop had not taken out by 10 us. When disc then
+       fell on a timer that M80 had kept down, C3 pulled the timer 0.39 V below vss, and the timer's
+       units pulled vbn_krum down by up to 30 mV for about 1 us.
+     - The hold is armed once disc has stayed low for about 1 us after the release. Two units of
+       L 12 um on vbp_src charge the arm node, which park and disc clear until it is up. Until the
+       settle node (the former allow node) rises, M89 and M90 run the timer down faster, so that a
+       disc held high by the release transient freezes lk only for a while. disc_n holds the timer
+       at vss while disc is low.
+   * - Holding the timer at vss while disc was low, with C3 still on disc, cut the timer's kick from
+       1.25 to 0.84 V, and at ff a 15 ke- hit at 7 us was held for its first half only and left
+       5.6%.
+     - The clamp let go one inverter after disc rose, while C3 coupled the edge at once.
+     - C3 is driven by disc_late, one inverter after disc_n.
+   * - With the short path's source above its switch, the settled 15 ke- ToT at tt fell from 0.80 to
+       0.71 us. With a switch of L 8 um above the source, the kick at ff fell to 1.07 V and a
+       25 ke- hit at 6 us was held for 0.59 of its 1.06 us.
+     - A gate on vbn_krum whose drain follows the timer lifts vbn_krum during each hold (see the
+       last row). A long switch puts its channel on the timer.
+     - A switch of L 0.5 um above a source of L 8 um. A 25 ke- hit at 6 us is then held whole at
+       tt, ss and ff.
+   * - With the arm node charged by four units of the holder's mirror, a 15 ke- hit at 7 us left
+       the 10 us hit 5.6% from its settled ToT at ff.
+     - The units doubled the capacitance of holder_mirror and coupled their drain steps into it,
+       which slowed the holder.
+     - The arm node is charged from vbp_src, which takes a track of its own in the core's channel.
+   * - The startup_mismatch row gave 8.8% and 7.83% in tt samples 1 and 9 of the draws of the
+       redrawn core, against 5% (signoff sim with ten samples).
+     - In those samples the precharge leaves lk 48 mV below and 46 mV above its settled value. The
+       holder winds lk past it during the release dip and takes the rest out slowly, and vbn_krum,
+       left about 5 mV high at the release, is still 1.3 mV high at 9 us. The hold gate before the
+       arming gives 8.95% on the same draws (the drawn netlist with the new devices rewired to it).
+     - Not fixed, and on the pending list. On the same draws the holder's tail at L 5 um gave
+       14.7%, at L 12 um 7.73% (sample 3, with out below vth for 3.72 us after the release), and
+       Cleak halved 14%. A replica that takes its current from vbn_krum (above) would narrow the
+       precharge spread.
+   * - The hold timer lifts vbn_krum by about 10 mV while disc is high at tt, so the Krummenacher
+       tail runs about a quarter above its resting current during a hit. With the timer's gates on
+       an ideal copy of vbn_krum, a 15 ke- ToT at tt was 1.05 us against 0.785 us.
+     - The timer's two units of L 16 um have their gates on vbn_krum, which the bias generator
+       filters through a high resistance, and their channel charge moves when the timer is kicked.
+     - Not changed. Every ToT figure and the model are taken with it. A timer biased from a diode
+       of its own would remove it and lengthen each ToT by about a third.
+
 Rest margin and noise firing
 ----------------------------
 

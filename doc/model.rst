@@ -58,8 +58,10 @@ dc gain A of the conductances on lk:
     tau_loop ds/dt = (1 - h) (2 I_dis (1 - f(p)) - I_dis) - (s - I_dis) / A
 
 The hold h freezes the loop. It follows disc while a timer w runs: the rising edge of disc lifts
-w by one, w runs down to one half in t_hold and comes back within t_rearm once disc falls, and
-h = d while w is above one half. Leakage moves s by its own current, which leaves y at rest
+w by one, w runs down to one half in t_hold and is cleared within t_rearm once disc falls, and
+h = d while w is above one half. The model has no park input, so it leaves out the wake-up, in
+which the transistors arm the hold about 1 us after the release transient and cut each hold short
+until the holder has settled. Leakage moves s by its own current, which leaves y at rest
 v_pair/A of a volt per nA away, 0.2 mV at A = 100.
 
 The discriminator decides at once with its hysteresis h_d,
@@ -105,7 +107,8 @@ Parameters
      - the time for out to come half way back after a 0.2 nA step of leakage
    * - loop_gain, t_hold, t_rearm
      - 1, s, s
-     - not fitted: 100, 12 us and 100 ns, the hold timer of the transistors
+     - not fitted: 100, 12 us and 10 ns, the hold timer of the transistors, which holds the timer
+       at vss while disc is low
    * - disc_offset, hysteresis
      - V
      - the trip points of the discriminator alone, with its bias and trim, on a 2 mV/us ramp

@@ -436,18 +436,34 @@ set cleak_units 1
 mos_group cleak nfet_01v8 $cleak_w $cleak_l [lrepeat [expr {$cleak_units + 1}] vss] \
     [lrepeat $cleak_units lk] vss n
 
-# hold timer, its release after park, NAND and inverter
+# hold timer, its short mode until settled, NAND and inverter
 mos_group timer nfet_01v8 0.42 16 {timer "" vss} {vbn_krum vbn_krum} vss n
-mos_group timer_reset nfet_01v8 0.42 0.5 {timer vss} {allow_n} vss n
-mos_group allow_charge pfet_01v8 0.42 2 {allow vdd} {holder_mirror} vdd n
-mos_group allow_cap nfet_01v8 2 2 {vss vss} {allow} vss n
-mos_group allow_reset nfet_01v8 0.42 0.5 {allow vss} {park} vss n
-mos_group allow_low nfet_01v8 0.42 1 {allow_n vss} {allow} vss n
-mos_group allow_high pfet_01v8 0.42 1 {allow_n vdd} {allow} vdd n
+mos_group timer_clear nfet_01v8 0.42 0.5 {timer vss timer} {arm_n disc_n} vss n
+mos_group short_switch nfet_01v8 0.42 0.5 {timer short_low} {settle_n} vss n
+mos_group short_source nfet_01v8 0.42 8 {short_low vss} {vbn_krum} vss n
+mos_group settle_charge pfet_01v8 0.42 2 {settle vdd} {holder_mirror} vdd n
+mos_group settle_cap nfet_01v8 2 2 {vss vss} {settle} vss n
+mos_group settle_reset nfet_01v8 0.42 0.5 {settle vss} {park} vss n
+mos_group settle_low nfet_01v8 0.42 1 {settle_n vss} {settle} vss n
+mos_group settle_high pfet_01v8 0.42 1 {settle_n vdd} {settle} vdd n
 mos_group nand_low nfet_01v8 0.42 0.5 {hold_n "" vss} {disc timer} vss n
 mos_group nand_high pfet_01v8 0.42 0.5 {vdd hold_n vdd} {disc timer} vdd n
 mos_group xm75 nfet_01v8 0.42 0.5 {hold vss} {hold_n} vss n
 mos_group xm76 pfet_01v8 0.84 0.5 {hold vdd} {hold_n} vdd n
+
+# disc and its late copy, which drives the timer coupling after disc_n has let the timer go
+mos_group disc_low nfet_01v8 0.42 0.5 {disc_n vss} {disc} vss n
+mos_group disc_high pfet_01v8 0.42 0.5 {disc_n vdd} {disc} vdd n
+mos_group late_low nfet_01v8 0.42 0.5 {disc_late vss} {disc_n} vss n
+mos_group late_high pfet_01v8 0.84 0.5 {disc_late vdd} {disc_n} vdd n
+
+# arming after the park release
+mos_group arm_charge pfet_01v8 0.42 12 {arm "" vdd} {vbp_src vbp_src} vdd n
+mos_group arm_cap nfet_01v8 2 2 {vss vss} {arm} vss n
+mos_group arm_reset nfet_01v8 0.42 0.5 {arm vss} {park} vss n
+mos_group arm_clear nfet_01v8 0.42 0.5 {arm "" vss} {disc arm_n} vss n
+mos_group arm_low nfet_01v8 0.42 1 {arm_n vss} {arm} vss n
+mos_group arm_high pfet_01v8 0.42 1 {arm_n vdd} {arm} vdd n
 
 
 # park switches and their inverter
@@ -464,15 +480,16 @@ mos_group xm58 pfet_01v8 0.42 0.5 {lk vpre} {park_n} vdd s 0 {vpre vdd lk}
 # feedback and load capacitors
 mim_group cf 2.21 2.21 in out s n
 mim_group cload 5.9 5.9 out vss n
-mim_group c3 5.4 5.4 disc timer n
+mim_group c3 5.4 5.4 disc_late timer n
 
 # tiers count outward from the channel; groups on in sit south and groups on out north. A number
 # in a tier leaves that many um free before the next group, and row@other faces the row other
 # across their shared gate bar.
 set tiers {
     n {{20 xm8 mirror xm7 xm6 xm15 cload xm55 xm56 holder_out holder_vfbk holder_pair holder_load
-        holder_tail allow_charge allow_cap allow_reset allow_low allow_high timer_reset timer xm76
-        xm75 nand_high nand_low c3} {fold0 fold1@fold0}}
+        holder_tail settle_charge settle_cap settle_reset settle_low settle_high timer short_switch
+        short_source xm76 xm75 nand_high nand_low c3 timer_clear late_high late_low disc_high disc_low
+        arm_clear arm_low arm_high arm_reset arm_cap arm_charge} {fold0 fold1@fold0}}
     s {{stack xm54 pair cf xm53 krum xm58 xm59 xm57 cleak xm51 xm52}
         {tail0 tail1@tail0 8 krum_tail}}
 }
@@ -482,9 +499,9 @@ set ports {in out vgnd vfbk lk vpre park vbn_tail vbp_src vbp_casc vbn_casc vbn_
 # leaves a gap. A net with no row joins its bars on one m3 column. park and park_n lie between
 # supplies north of lk, and the digital nets share rows only with nets that end well west of
 # them.
-set rows {{vgnd vpre} vss lk vdd park_n park vss {fold_in vbn_krum} vdd fold_ref tail
-    vss {vbn_casc timer} {out_low hold_n} {vbp_casc hold} {mirror disc} {mirror_low allow} {holder_tail allow_n}
-    {holder_in} holder_mirror vfbk out}
+set rows {{vgnd vpre} vss lk vdd park_n park vss {fold_in vbn_krum} vdd fold_ref tail vbp_src
+    vss {vbn_casc timer} {out_low hold_n disc_late} {vbp_casc hold disc_n} {mirror disc} {mirror_low settle arm}
+    {holder_tail settle_n arm_n} {holder_in short_low} holder_mirror vfbk out}
 set supplies {vdd vss}
 set channel [expr {[llength $rows] * $track_pitch + 0.6}]
 

@@ -11,7 +11,7 @@ module cestot_afe_model(in, vgnd, vfbk, vth, out, disc, vdd, vss);
     electrical x, y, p, s, u, d, w, h;
 
     // amplifier
-    parameter real cf_eff = 11.98e-15 from (0:inf);       // F, electron charge over the charge gain
+    parameter real cf_eff = 12.01e-15 from (0:inf);       // F, electron charge over the charge gain
     parameter real tau_rise = 34e-9 from (0:inf);         // s, output follows the feedback node
     parameter real g_in = 1e-3 from (0:inf);              // S, virtual ground at in
     parameter real rest_offset = 1.1e-3;                  // V, out minus vfbk at rest
@@ -19,13 +19,13 @@ module cestot_afe_model(in, vgnd, vfbk, vth, out, disc, vdd, vss);
     parameter real v_clip = 20e-3 from (0:inf);           // V, knee of the output clip
 
     // krummenacher pair and leakage loop
-    parameter real i_dis = 4.1e-9 from (0:inf);           // A, discharge current, the reference I_K/2
+    parameter real i_dis = 4.04e-9 from (0:inf);          // A, discharge current, the reference I_K/2
     parameter real v_pair = 41e-3 from (0:inf);           // V, pair slope, n UT
     parameter real tau_pair = 110e-9 from (0:inf);        // s, lag of the pair's split behind out
-    parameter real tau_loop = 2.5e-6 from (0:inf);        // s, Cleak over the T1 transconductance
+    parameter real tau_loop = 2.45e-6 from (0:inf);       // s, Cleak over the T1 transconductance
     parameter real loop_gain = 100 from (0:inf);          // dc gain of the loop, from the conductances on lk
     parameter real t_hold = 12e-6 from (0:inf);           // s, longest hold after a rising disc edge
-    parameter real t_rearm = 100e-9 from (0:inf);         // s, the hold timer's recovery after disc falls
+    parameter real t_rearm = 10e-9 from (0:inf);          // s, the hold timer's return to rest after disc falls
 
     // discriminator
     parameter real disc_offset = -0.2e-3;                 // V, trip point minus vth, middle of the hysteresis
@@ -56,9 +56,9 @@ module cestot_afe_model(in, vgnd, vfbk, vth, out, disc, vdd, vss);
         I(x) <+ ddt(cf_eff * V(x)) - i_sig - V(s) * current_unit + i_tail * share;
 
         // the rising edge of disc lifts the timer by one, which runs down to the hold's end at
-        // one half in t_hold and comes back at once when disc falls; it rests near 0.1, where
-        // the fall and the recovery balance. The holder leaves lk while disc is high and the
-        // timer runs.
+        // one half in t_hold and is cleared when disc falls, as the transistors hold it at vss
+        // while disc is low; it rests near 0.1, where the fall and the return balance. The
+        // holder leaves lk while disc is high and the timer runs.
         I(w) <+ time_unit * (ddt(V(w)) - ddt(V(d)) + 0.6 * tanh(V(w) / 0.02) / t_hold
             - 0.02 * ln(1 + exp(-V(w) / 0.02)) / t_rearm);
         // the hold follows its gate with the disc edge's time constant; taken straight from d it

@@ -362,41 +362,41 @@ C {devices/lab_pin.sym} 20 1630 0 1 {name=l366 lab=vss}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l367 lab=vss}
 T {timer discharge, lower unit} -60 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 1600 0 0 {name=M67 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1630 0 1 {name=l368 lab=allow}
+C {devices/lab_pin.sym} 280 1630 0 1 {name=l368 lab=settle}
 C {devices/lab_pin.sym} 240 1600 0 0 {name=l369 lab=holder_mirror}
 C {devices/lab_pin.sym} 280 1570 0 1 {name=l370 lab=vdd}
 C {devices/lab_pin.sym} 280 1600 0 1 {name=l371 lab=vdd}
-T {allow charge, one unit of the holder mirror} 200 1645 0 0 0.2 0.2 {}
+T {settle charge, one unit of the holder mirror} 200 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1600 0 0 {name=M68 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1570 0 1 {name=l372 lab=vss}
-C {devices/lab_pin.sym} 500 1600 0 0 {name=l373 lab=allow}
+C {devices/lab_pin.sym} 500 1600 0 0 {name=l373 lab=settle}
 C {devices/lab_pin.sym} 540 1630 0 1 {name=l374 lab=vss}
 C {devices/lab_pin.sym} 540 1600 0 1 {name=l375 lab=vss}
-T {allow capacitor, 35 fF, which M67 charges to the hold gate in about 1.5 us after park falls} 460 1645 0 0 0.2 0.2 {}
+T {settle capacitor, 35 fF, which M67 charges to the inverter threshold 5 to 7 us after park falls} 460 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 1600 0 0 {name=M69 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1570 0 1 {name=l376 lab=allow}
+C {devices/lab_pin.sym} 800 1570 0 1 {name=l376 lab=settle}
 C {devices/lab_pin.sym} 760 1600 0 0 {name=l377 lab=park}
 C {devices/lab_pin.sym} 800 1630 0 1 {name=l378 lab=vss}
 C {devices/lab_pin.sym} 800 1600 0 1 {name=l379 lab=vss}
-T {allow reset while parked} 720 1645 0 0 0.2 0.2 {}
+T {settle reset while parked} 720 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1600 0 0 {name=M78 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1570 0 1 {name=l380 lab=allow_n}
-C {devices/lab_pin.sym} 1020 1600 0 0 {name=l381 lab=allow}
+C {devices/lab_pin.sym} 1060 1570 0 1 {name=l380 lab=settle_n}
+C {devices/lab_pin.sym} 1020 1600 0 0 {name=l381 lab=settle}
 C {devices/lab_pin.sym} 1060 1630 0 1 {name=l382 lab=vss}
 C {devices/lab_pin.sym} 1060 1600 0 1 {name=l383 lab=vss}
-T {allow inverter, long so the slow ramp draws little current} 980 1645 0 0 0.2 0.2 {}
+T {settle inverter, long so the slow ramp draws little current} 980 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=M79 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1630 0 1 {name=l384 lab=allow_n}
-C {devices/lab_pin.sym} 1280 1600 0 0 {name=l385 lab=allow}
+C {devices/lab_pin.sym} 1320 1630 0 1 {name=l384 lab=settle_n}
+C {devices/lab_pin.sym} 1280 1600 0 0 {name=l385 lab=settle}
 C {devices/lab_pin.sym} 1320 1570 0 1 {name=l386 lab=vdd}
 C {devices/lab_pin.sym} 1320 1600 0 1 {name=l387 lab=vdd}
-T {allow inverter} 1240 1645 0 0 0.2 0.2 {}
+T {settle inverter} 1240 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 1600 0 0 {name=M80 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1570 0 1 {name=l388 lab=timer}
-C {devices/lab_pin.sym} 1540 1600 0 0 {name=l389 lab=allow_n}
+C {devices/lab_pin.sym} 1540 1600 0 0 {name=l389 lab=arm_n}
 C {devices/lab_pin.sym} 1580 1630 0 1 {name=l390 lab=vss}
 C {devices/lab_pin.sym} 1580 1600 0 1 {name=l391 lab=vss}
-T {holds the timer at vss until the allow node is up} 1500 1645 0 0 0.2 0.2 {}
+T {holds the timer at vss until the channel is armed} 1500 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 1600 0 0 {name=M71 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 1570 0 1 {name=l392 lab=hold_n}
 C {devices/lab_pin.sym} 1800 1600 0 0 {name=l393 lab=disc}
@@ -434,11 +434,101 @@ C {devices/lab_pin.sym} 1060 1730 0 1 {name=l414 lab=vdd}
 C {devices/lab_pin.sym} 1060 1760 0 1 {name=l415 lab=vdd}
 T {hold inverter} 980 1805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1760 0 0 {name=C3 model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 1730 0 1 {name=l416 lab=disc}
+C {devices/lab_pin.sym} 1300 1730 0 1 {name=l416 lab=disc_late}
 C {devices/lab_pin.sym} 1300 1790 0 1 {name=l417 lab=timer}
-T {timer coupling, 58 fF, lifts the timer on the rising edge of disc so that the hold lasts about 12 us and is off at DC} 1240 1805 0 0 0.2 0.2 {}
+T {timer coupling, 58 fF, lifts the timer one inverter after disc rises so that the hold lasts about 12 us and is off at DC} 1240 1805 0 0 0.2 0.2 {}
 T {Cf 11.11 fF} 720 205 0 0 0.2 0.2 {}
 T {load, keeps the crossover near 5 MHz at the higher pair current} 980 205 0 0 0.2 0.2 {}
 T {Eight short units in series in place of one device: the lower units degenerate the drain unit up to about 1 MHz, which cuts the tail noise that reaches in by about a third. The bias diode uses the same stack.} 200 1200 0 0 0.2 0.2 {}
 T {T1 is sixteen narrow long units in series, in moderate inversion, so that a precharge error of lk moves its current little. The holder M60 to M64 integrates out against vfbk on Cleak, so out rests at vfbk and the pair balanced at every leakage, and the discharge stays at I_K/2.} 200 320 0 0 0.2 0.2 {}
-T {While disc is high the hold puts vfbk on the input of the holder in place of out, so that lk keeps its charge through the hit. The rising edge of disc starts the hold through C3, and M70 ends it about 12 us later, beyond the ToT of the largest hit that the counter resolves, so that a disc held high by a wrong lk cannot freeze the loop. At DC the timer sits at vss and the hold is off, which keeps the operating point unique. While parked and for about 1.5 us after the release M80 holds the timer at vss, so that the hold stays off and the holder can remove the release transient even when disc rises on it.} 200 1380 0 0 0.2 0.2 {}
+T {While disc is high the hold puts vfbk on the input of the holder in place of out, so that lk keeps its charge through the hit. The rising edge of disc starts the hold through C3, and M70 ends it about 12 us later, beyond the ToT of the largest hit that the counter resolves, so that a disc held high by a wrong lk cannot freeze the loop. At DC the timer sits at vss and the hold is off, which keeps the operating point unique. M80 holds the timer at vss while parked and until out has stayed above vth for about 1 us after the park release, so that the holder removes the release transient even when disc rises on it. From then until the settle node rises, 5 to 7 us after the release, M89 and M90 end each hold after about 2 us, so that a disc held high by the release transient freezes lk only briefly, while every hit in the range is held whole.} 200 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1920 0 0 {name=M81 W=0.42 L=12 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1890 0 1 {name=l418 lab=vdd}
+C {devices/lab_pin.sym} -20 1920 0 0 {name=l419 lab=vbp_src}
+C {devices/lab_pin.sym} 20 1950 0 1 {name=l420 lab=arm_charge}
+C {devices/lab_pin.sym} 20 1920 0 1 {name=l421 lab=vdd}
+T {arm charge, two units of L 12 on the folding source bias} -60 1965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1920 0 0 {name=M82 W=0.42 L=12 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1890 0 1 {name=l422 lab=arm_charge}
+C {devices/lab_pin.sym} 240 1920 0 0 {name=l423 lab=vbp_src}
+C {devices/lab_pin.sym} 280 1950 0 1 {name=l424 lab=arm}
+C {devices/lab_pin.sym} 280 1920 0 1 {name=l425 lab=vdd}
+T {arm charge, second unit} 200 1965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1920 0 0 {name=M83 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1890 0 1 {name=l426 lab=vss}
+C {devices/lab_pin.sym} 500 1920 0 0 {name=l427 lab=arm}
+C {devices/lab_pin.sym} 540 1950 0 1 {name=l428 lab=vss}
+C {devices/lab_pin.sym} 540 1920 0 1 {name=l429 lab=vss}
+T {arm capacitor, 35 fF, charged to the inverter threshold about 1 us after disc last fell} 460 1965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1920 0 0 {name=M84 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1890 0 1 {name=l430 lab=arm}
+C {devices/lab_pin.sym} 760 1920 0 0 {name=l431 lab=park}
+C {devices/lab_pin.sym} 800 1950 0 1 {name=l432 lab=vss}
+C {devices/lab_pin.sym} 800 1920 0 1 {name=l433 lab=vss}
+T {arm reset while parked} 720 1965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1920 0 0 {name=M85 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1890 0 1 {name=l434 lab=arm}
+C {devices/lab_pin.sym} 1020 1920 0 0 {name=l435 lab=disc}
+C {devices/lab_pin.sym} 1060 1950 0 1 {name=l436 lab=arm_clear}
+C {devices/lab_pin.sym} 1060 1920 0 1 {name=l437 lab=vss}
+T {arm reset while disc is high, until armed} 980 1965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1920 0 0 {name=M86 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1890 0 1 {name=l438 lab=arm_clear}
+C {devices/lab_pin.sym} 1280 1920 0 0 {name=l439 lab=arm_n}
+C {devices/lab_pin.sym} 1320 1950 0 1 {name=l440 lab=vss}
+C {devices/lab_pin.sym} 1320 1920 0 1 {name=l441 lab=vss}
+T {arm reset, released once armed} 1240 1965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1920 0 0 {name=M87 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1890 0 1 {name=l442 lab=arm_n}
+C {devices/lab_pin.sym} 1540 1920 0 0 {name=l443 lab=arm}
+C {devices/lab_pin.sym} 1580 1950 0 1 {name=l444 lab=vss}
+C {devices/lab_pin.sym} 1580 1920 0 1 {name=l445 lab=vss}
+T {arm inverter, long so the slow ramp draws little current} 1500 1965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 1920 0 0 {name=M88 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1890 0 1 {name=l446 lab=vdd}
+C {devices/lab_pin.sym} 1800 1920 0 0 {name=l447 lab=arm}
+C {devices/lab_pin.sym} 1840 1950 0 1 {name=l448 lab=arm_n}
+C {devices/lab_pin.sym} 1840 1920 0 1 {name=l449 lab=vdd}
+T {arm inverter} 1760 1965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=M89 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2050 0 1 {name=l450 lab=timer}
+C {devices/lab_pin.sym} -20 2080 0 0 {name=l451 lab=settle_n}
+C {devices/lab_pin.sym} 20 2110 0 1 {name=l452 lab=short_low}
+C {devices/lab_pin.sym} 20 2080 0 1 {name=l453 lab=vss}
+T {short hold until settled, switch, short so that its channel stays off the timer} -60 2125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2080 0 0 {name=M90 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2050 0 1 {name=l454 lab=short_low}
+C {devices/lab_pin.sym} 240 2080 0 0 {name=l455 lab=vbn_krum}
+C {devices/lab_pin.sym} 280 2110 0 1 {name=l456 lab=vss}
+C {devices/lab_pin.sym} 280 2080 0 1 {name=l457 lab=vss}
+T {short hold source, about four times the timer discharge} 200 2125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2080 0 0 {name=M91 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 2050 0 1 {name=l458 lab=disc_n}
+C {devices/lab_pin.sym} 500 2080 0 0 {name=l459 lab=disc}
+C {devices/lab_pin.sym} 540 2110 0 1 {name=l460 lab=vss}
+C {devices/lab_pin.sym} 540 2080 0 1 {name=l461 lab=vss}
+T {disc inverter} 460 2125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 2080 0 0 {name=M92 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 2050 0 1 {name=l462 lab=vdd}
+C {devices/lab_pin.sym} 760 2080 0 0 {name=l463 lab=disc}
+C {devices/lab_pin.sym} 800 2110 0 1 {name=l464 lab=disc_n}
+C {devices/lab_pin.sym} 800 2080 0 1 {name=l465 lab=vdd}
+T {disc inverter} 720 2125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2080 0 0 {name=M93 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 2050 0 1 {name=l466 lab=disc_late}
+C {devices/lab_pin.sym} 1020 2080 0 0 {name=l467 lab=disc_n}
+C {devices/lab_pin.sym} 1060 2110 0 1 {name=l468 lab=vss}
+C {devices/lab_pin.sym} 1060 2080 0 1 {name=l469 lab=vss}
+T {timer drive, one inverter after disc_n} 980 2125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 2080 0 0 {name=M94 W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 2050 0 1 {name=l470 lab=vdd}
+C {devices/lab_pin.sym} 1280 2080 0 0 {name=l471 lab=disc_n}
+C {devices/lab_pin.sym} 1320 2110 0 1 {name=l472 lab=disc_late}
+C {devices/lab_pin.sym} 1320 2080 0 1 {name=l473 lab=vdd}
+T {timer drive, wide for C3} 1240 2125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2080 0 0 {name=M95 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 2050 0 1 {name=l474 lab=timer}
+C {devices/lab_pin.sym} 1540 2080 0 0 {name=l475 lab=disc_n}
+C {devices/lab_pin.sym} 1580 2110 0 1 {name=l476 lab=vss}
+C {devices/lab_pin.sym} 1580 2080 0 1 {name=l477 lab=vss}
+T {holds the timer at vss while disc is low, so that the falling edge leaves it there} 1500 2125 0 0 0.2 0.2 {}

@@ -189,14 +189,16 @@ bench of the channel simulates the extracted core.
 | T1 | XM20 to XM35 | 16 fingers of W 0.42 L 2 on one diffusion from vdd to in, inner nodes uncontacted |
 | lk capacitor | XM50 | one finger of W 10 L 1.8 |
 | holder | XM60 to XM66 | tail W 0.42 L 8, pair W 1 L 2, PMOS load W 0.42 L 2, and the two input switches, one group each |
-| hold timer and release | XM67 to XM80, XC3 | the timer's two W 0.42 L 16 units, the allow node and its inverter, the NAND and the hold inverter, one group each, and a 5.4 um MIM |
+| hold timer and settle node | XM67 to XM80, XM89, XM90, XM95, XC3 | the timer's two W 0.42 L 16 units, its two clears, the short path's switch and W 0.42 L 8 source, the settle node and its inverter, the NAND and the hold inverter, one group each, and a 5.4 um MIM |
+| arming | XM81 to XM88, XM91 to XM94 | the arm charge's two W 0.42 L 12 units on vbp_src, the arm node's capacitor, resets and inverter, and the inverters that give disc_n and disc_late, one group each |
 | park switches | XM51 to XM59 | one device each |
 | Cf and load | XC1, XC2 | MIM, W = L = 2.21 um and 5.9 um |
 
 The unit size and count of each group are set on the lines just above the call that draws it, so a
 new size is a few edited lines and a rerun of `make layout`. The groups on in sit south of the
 channel and those on out north, and the in and out tracks take the two edges of the channel, so that
-the wiring adds little to Cf.
+the wiring adds little to Cf. vbp_src runs on a track of its own beside the tail's track, out to the
+arm charge at the east end.
 
 `make layout` writes build/layout/csa_core.gds in about 2 s. `signoff extract
 signoff/csa_core.toml csa_core` writes the extracted netlist in about 2 s, and `signoff run

@@ -20,14 +20,18 @@ ToT that is linear in charge. The sensor leakage of 0 to 1 nA is supplied by a P
 gate lk sits on a capacitor. A holder compares the output with vfbk and integrates the difference
 onto lk, so the resting output stays within about a millivolt of vfbk at every leakage. While the
 discriminator is high, for at most 12 us, the holder's input is switched from the output to vfbk,
-so that lk keeps its charge and the discharge of a hit does not depend on its length. A two-stage continuous-time discriminator compares the output
+so that lk keeps its charge and the discharge of a hit does not depend on its length. After the
+park release the hold is armed once the discriminator has stayed low for about 1 us, so that the
+holder takes out the release transient first, and until the holder has settled, 5 to 7 us after
+the release, the hold timer runs faster, so that a discriminator held high by the release cannot
+freeze the loop for long. A two-stage continuous-time discriminator compares the output
 with vth, and a 4-bit current DAC trims its offset. The logic counts the discriminator's high time
 in cycles of the 100 MHz clock and sorts each count into one of 16 bins by 16 programmable
 thresholds.
 
 | block | function |
 |---|---|
-| csa_core | charge-sensitive amplifier: folded-cascode OTA with an NMOS input pair, Cf of 11.11 fF MIM from in to out, Krummenacher pair, T1 and its capacitor on lk, the holder with its hold timer, park switches and output load; drawn in layout |
+| csa_core | charge-sensitive amplifier: folded-cascode OTA with an NMOS input pair, Cf of 11.11 fF MIM from in to out, Krummenacher pair, T1 and its capacitor on lk, the holder with its hold timer and its arming after the park release, park switches and output load; drawn in layout |
 | bias_gen | every bias line from iref, power-down, the start-up boost and the filters that follow it, the replica that precharges lk through vpre while park is high, and the Krummenacher tail of 1 nA x (6 + krum) |
 | disc | two-stage continuous-time discriminator with a few mV of hysteresis and an output inverter, disc high while out is below vth |
 | trim_dac | 4-bit binary current DAC whose 1, 2, 4 and 8 units are steered between the two branches of the first disc stage |
