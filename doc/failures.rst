@@ -430,9 +430,10 @@ the extracted core is named.
        sample and left the hit 0.5% from its settled ToT. Over ten samples at each corner it
        spoilt 2, 2 and 5 hits at tt, ss and ff, because the allow node rose only 3 to 5 us after
        the release, with 3 nA or so from the holder's mirror, and lk kept its precharge error all
-       that time. A shorter hold needs an allow delay that does not follow the holder. The
-       startup_mismatch row runs its samples at tt, where all ten meet it (2.34% at most in the
-       signoff run on commit 528d305); the ss figures are from signoff sim with ten samples.
+       that time. A shorter hold needs an allow delay that does not follow the holder. On commit
+       528d305 the startup_mismatch row's ten samples at tt met it (2.34% at most); the ss figures
+       are from signoff sim with ten samples. The row at ss and ff on the core of commit 7aa92ef is
+       under Hold after the park release.
    * - lk settles 22 mV rms apart over 20 mismatch samples at tt (rest_mc deck, schematic), so a
        replica precharge can't meet it.
      - The spread follows the Krummenacher tail current, whose vbn_krum correlates with lk at
@@ -496,7 +497,8 @@ and the hits 5.5 to 10 us after enable.
        L 12 um on vbp_src charge the arm node, which park and disc clear until it is up. Until the
        settle node (the former allow node) rises, M89 and M90 run the timer down faster, so that a
        disc held high by the release transient freezes lk only for a while. disc_n holds the timer
-       at vss while disc is low.
+       at vss while disc is low. The early_hits bench then gives 3.42, 3.47 and 3.12% at tt, ss
+       and ff with no count missing or extra (signoff run on commit 7aa92ef).
    * - Holding the timer at vss while disc was low, with C3 still on disc, cut the timer's kick from
        1.25 to 0.84 V, and at ff a 15 ke- hit at 7 us was held for its first half only and left
        5.6%.
@@ -515,7 +517,9 @@ and the hits 5.5 to 10 us after enable.
        which slowed the holder.
      - The arm node is charged from vbp_src, which takes a track of its own in the core's channel.
    * - The startup_mismatch row gave 8.8% and 7.83% in tt samples 1 and 9 of the draws of the
-       redrawn core, against 5% (signoff sim with ten samples).
+       redrawn core, against 5% (signoff run on commit 7aa92ef). With signoff sim and ten samples
+       at ss and ff on the same core, 4 of 10 missed at ss (22.5% at most) and all met it at ff
+       (4.63% at most).
      - In those samples the precharge leaves lk 48 mV below and 46 mV above its settled value. The
        holder winds lk past it during the release dip and takes the rest out slowly, and vbn_krum,
        left about 5 mV high at the release, is still 1.3 mV high at 9 us. The hold gate before the

@@ -135,7 +135,7 @@ INL over 4 to 25 ke- in 3 ke- steps are figures of the model, and model_tot_25ke
 parameters are written to model_parameters.spice in the run folder, from which the records below
 take them. The bench takes about 70 core-seconds a corner.
 
-.. list-table:: Model bench of ``signoff run signoff/cestot.toml`` on commit 528d305, amplifier core extracted
+.. list-table:: Model bench of ``signoff run signoff/cestot.toml`` on commit 7aa92ef, amplifier core extracted
    :header-rows: 1
    :widths: 40 12 12 12 24
 
@@ -145,49 +145,49 @@ take them. The bench takes about 70 core-seconds a corner.
      - ff
      - Unit
    * - ToT at 15 ke-, transistors
-     - 0.7806
-     - 0.7784
-     - 0.7891
+     - 0.7942
+     - 0.7942
+     - 0.8009
      - us
    * - ToT at 15 ke-, model
-     - 0.7556
-     - 0.7577
-     - 0.7605
+     - 0.7675
+     - 0.7711
+     - 0.7707
      - us
    * - model against transistors at 15 ke- (limit 5%)
-     - 3.2
-     - 2.67
-     - 3.62
+     - 3.36
+     - 2.91
+     - 3.77
      - %
    * - ToT at 4 ke-, transistors and model
-     - 0.4126, 0.4126
-     - 0.4095, 0.4095
-     - 0.4203, 0.4203
+     - 0.4154, 0.4157
+     - 0.4139, 0.4139
+     - 0.4222, 0.4222
      - us
    * - ToT at 25 ke-, transistors and model
-     - 1.111, 1.111
-     - 1.099, 1.099
-     - 1.126, 1.126
+     - 1.131, 1.131
+     - 1.122, 1.122
+     - 1.145, 1.145
      - us
    * - model INL, 4 to 25 ke- in 3 ke- steps
-     - 1.23
-     - 1.07
-     - 1.49
+     - 1.21
+     - 1.02
+     - 1.46
      - % FS
    * - calibration residual
-     - 0.00125
-     - 0.000795
-     - 0.00122
+     - 0.153
+     - 0.000616
+     - 0.000928
      - %
    * - cf_eff
-     - 11.98
-     - 14.12
-     - 10.09
+     - 12.01
+     - 14.14
+     - 10.11
      - fF
    * - tau_rise
-     - 34.17
-     - 31.94
-     - 39.69
+     - 33.93
+     - 31.7
+     - 39.3
      - ns
    * - rest_offset
      - 1.06
@@ -195,14 +195,14 @@ take them. The bench takes about 70 core-seconds a corner.
      - 1.13
      - mV
    * - i_dis
-     - 4.12
-     - 4.232
-     - 4.036
+     - 4.038
+     - 4.142
+     - 3.959
      - nA
    * - v_pair
-     - 41.32
-     - 39.18
-     - 45.61
+     - 40.92
+     - 38.92
+     - 44.98
      - mV
    * - tau_pair (not fitted)
      - 110
@@ -210,9 +210,9 @@ take them. The bench takes about 70 core-seconds a corner.
      - 110
      - ns
    * - tau_loop
-     - 2.46
-     - 2.191
-     - 2.857
+     - 2.446
+     - 2.174
+     - 2.843
      - us
    * - disc_offset, hysteresis
      - -0.2044, 4.294
@@ -220,9 +220,9 @@ take them. The bench takes about 70 core-seconds a corner.
      - -0.7977, 4.559
      - mV
    * - tau_disc_on, tau_disc_off
-     - 45.79, 95.34
-     - 47.08, 99.06
-     - 46.75, 88.06
+     - 45.63, 95.55
+     - 46.6, 99.17
+     - 46.75, 88.53
      - ns
    * - rest shift 0 to 1 nA, transistors
      - 0.36

@@ -68,29 +68,29 @@ power-down, and a ToT in progress is dropped.
 
 <!-- results from scripts/datasheet.tcl -->
 The figures below are the worst of each specification row in `signoff run signoff/cestot.toml` on
-commit 528d305 (working tree clean), simulated in ngspice with the kit's models. The source names
-the view that the row's bench simulates, and the extracted core is csa_core extracted from its
-layout beside the schematics of the other blocks. Rows that are unmet or not run stand on the
-pending list with their reasons. The cestot datasheet gives every corner, the project's own rows,
-those reasons and the plots.
+commit 7aa92ef (working tree clean, the run's 22 recorded inputs match the commit), simulated in
+ngspice with the kit's models. The source names the view that the row's bench simulates, and the
+extracted core is csa_core extracted from its layout beside the schematics of the other blocks. Rows
+that are unmet or not run stand on the pending list with their reasons. The cestot datasheet gives
+every corner, the project's own rows, those reasons and the plots.
 
 | row | limit | worst | where | status | source |
 |---|---|---|---|---|---|
 | charge_gain | 10 to 16 mV/ke- | 10.55 | ss | met | extracted core |
 | stability | at least 60 deg | 77.54 | ff | met | extracted core |
-| enc | at most 180 e- rms | 152.1 | ff | met | extracted core |
-| enc_stretch | at most 120 e- rms, stretch | 152.1 | ff | missed, stretch | extracted core |
+| enc | at most 180 e- rms | 152 | ff | met | extracted core |
+| enc_stretch | at most 120 e- rms, stretch | 152 | ff | missed, stretch | extracted core |
 | baseline_shift | at most 10 mV | 0.4468 | ss 70 C | met | extracted core |
-| tot_inl | at most 3 % FS | 0.9062 | ss | met | extracted core |
-| tot_25ke | 0.6 to 2 us | 1.099 | ss | met | extracted core |
-| startup | at most 10 us | 8 | ff | met | extracted core |
-| threshold_spread | at most 150 e- rms | 68.63 | tt, sigma of 30 | met | extracted core |
-| threshold_spread_untrimmed | no limit, stretch | 554.7 | tt, sigma of 30 | reported | extracted core |
+| tot_inl | at most 3 % FS | 1.024 | ss | met | extracted core |
+| tot_25ke | 0.6 to 2 us | 1.122 | ss | met | extracted core |
+| startup | at most 10 us | 7.5 | ff | met | extracted core |
+| threshold_spread | at most 150 e- rms | 63.6 | tt, sigma of 30 | met | extracted core |
+| threshold_spread_untrimmed | no limit, stretch | 543.1 | tt, sigma of 30 | reported | extracted core |
 | analog_power | at most 25 uW | 24.55 | tt | met | extracted core |
-| powerdown_current | at most 50 nA, stretch | 5.042 | ff | met | extracted core |
+| powerdown_current | at most 50 nA, stretch | 5.068 | ff | met | extracted core |
 | main_function_tt | at most 0 | 0 | tt | met | extracted core |
 | main_function | at most 0 | 0 | tt | met | extracted core |
-| model_agreement | at most 5 % | 3.62 | ff | met | model |
+| model_agreement | at most 5 % | 3.77 | ff | met | model |
 | bin_bench | at most 0 | 0 | tt | met | logic |
 | reset_test | at most 0 | 0 | tt | met | logic |
 | flow_violations | at most 0 | 0 | tt | met | logic |
@@ -100,18 +100,44 @@ those reasons and the plots.
 ![ToT against charge at tt, ss and ff](doc/tot_curve.png)
 
 ToT against charge at tt, ss and ff, from the tot bench of `signoff run signoff/cestot.toml` on
-commit 528d305, with csa_core extracted from its layout and the other blocks from their schematics.
+commit 7aa92ef, with csa_core extracted from its layout and the other blocks from their schematics.
 
 ![Amplifier output and disc for a 15 ke- hit](doc/channel_hit.png)
 
 Amplifier output and disc for the 15 ke- hit of the channel bench at tt, from
-`signoff run signoff/cestot.toml` on commit 528d305, with csa_core extracted from its layout and the
+`signoff run signoff/cestot.toml` on commit 7aa92ef, with csa_core extracted from its layout and the
 other blocks from their schematics.
 <!-- end of results -->
 
 The ToT INL is the largest distance from the least-squares line through the ToT points, in % of the
 ToT at 25 ke-. Its figure at the ff_slow_passives crossing (3.17%, on the core of commit ff93066) is
-in the crossings document and on the pending list.
+in the crossings document and on the pending list. The project's startup_mismatch row misses in
+two of its ten samples at tt (8.8% at most against 5%, where lk starts 46 to 48 mV from its settled
+value at the park release) and stands on the pending list, with its cause in the design failures.
+
+## Hits during the wake-up
+
+After the park release the hold stays off until disc has stayed low for about 1 us, so that the
+holder first takes out the release transient, and a hit after that is held whole. Until the holder
+has settled, 5 to 7 us after the release, the hold timer runs faster, so that a disc held high by
+the release transient cannot freeze lk for long.
+
+The early_hits bench, bench/early_hits.tcl, wakes the whole channel with its logic from power-down,
+with 1 nA of leakage and every threshold at 0, so that each finished ToT lands in bin 15. Each of
+four runs feeds a first hit of 4 or 15 ke- at 5.5 or 7 us after enable and a 15 ke- hit at 10 us.
+The 5.5 us hit comes before arming, so only the 10 us hit may be counted after it. The bench reads
+the bins out after enable falls and compares the ToT of the 10 us hit at disc with that of a
+15 ke- hit on the analog channel awake from its operating point.
+
+| figure | meaning |
+|---|---|
+| count_errors | counts missing or extra against the hits after arming, over the four runs |
+| tot_error_pct | largest distance of the 10 us hit's ToT from the settled ToT, in % |
+| settled_tot_us | ToT of the settled 15 ke- hit |
+
+The early_hit_counts and early_hit_tot rows hold them at every corner. In `signoff run
+signoff/cestot.toml` on commit 7aa92ef no count was missing or extra, and the 10 us hit lay 3.42%,
+3.47% and 3.12% from its settled ToT at tt, ss and ff.
 
 ## Model
 
@@ -161,8 +187,8 @@ count could go either way. The bins are read out after the last hit, bin 0 first
 | hits_cut | hits that enable cut |
 
 The bench runs once, at tt, as the bin_bench row asks. In `signoff run signoff/cestot.toml` on
-commit 528d305 it read every bin as expected (failures 0, with 15 hits binned, 2 dropped, 1
-saturated and 1 cut). Its closest disc edge lay 3.74 ns from a clock rise at the logic's input.
+commit 7aa92ef it read every bin as expected (failures 0, with 15 hits binned, 2 dropped, 1
+saturated and 1 cut). Its closest disc edge lay 2.78 ns from a clock rise at the logic's input.
 tests/faults/bin_edge.patch plants a bin select that compares by > in place of >=, so that a count
 equal to T_i lands in bin i-1. The fault check of the same run read 9 failing bins with it.
 
@@ -204,18 +230,18 @@ arm charge at the east end.
 signoff/csa_core.toml csa_core` writes the extracted netlist in about 2 s, and `signoff run
 signoff/csa_core.toml` runs DRC, LVS, the extraction, the gain bench at the three corners and the
 planted layout fault. The figures below come from `signoff run signoff/csa_core.toml` on commit
-528d305: the area from its report, in_wiring and in_out_coupling from its wiring bench, and the
+7aa92ef: the area from its report, in_wiring and in_out_coupling from its wiring bench, and the
 rest read from the extracted netlist of that bench.
 
 | figure | value |
 |---|---|
-| area | 14,695 um2 (228.8 um by 64.2 um) |
-| wiring capacitance, Magic, capacitance only | 624 fF |
+| area | 21,220 um2 (326.4 um by 65.0 um) |
+| wiring capacitance, Magic, capacitance only | 777 fF |
 | in, all its wiring (in_wiring, at most 13 fF) | 12.39 fF |
 | in to out (in_out_coupling, at most 0.8 fF) | 0.71 fF, nearly all between the plates of the kit's MIM cell |
-| vbp_src and vbn_tail | 49.5 fF and 40.3 fF |
+| vbp_src and vbn_tail | 100.2 fF and 40.3 fF |
 | in to park and to park_n | 0.03 fF each |
-| lk to vpre, park and park_n | 0.62 fF, 0.28 fF and 0.48 fF |
+| lk to vpre, park and park_n | 0.62 fF, 0.42 fF and 0.45 fF |
 | krum_tail to park and park_n | none extracted |
 
 The channel's figures with the extracted core are in the results above.
