@@ -465,7 +465,6 @@ mos_group arm_clear nfet_01v8 0.42 0.5 {arm "" vss} {disc arm_n} vss n
 mos_group arm_low nfet_01v8 0.42 1 {arm_n vss} {arm} vss n
 mos_group arm_high pfet_01v8 0.42 1 {arm_n vdd} {arm} vdd n
 
-
 # park switches and their inverter
 mos_group xm51 nfet_01v8 0.42 0.5 {park_n vss} {park} vss n
 mos_group xm52 pfet_01v8 0.84 0.5 {park_n vdd} {park} vdd n

@@ -7,8 +7,8 @@ namespace eval early_hits {
     variable measured_charge 15000
     variable measured_delay 10e-6
 
-    # host timing in ns. Clock rises fall at 5 ns + k 10 ns, and enable rises 3.3 ns after one,
-    # so that the synchroniser sees it 6.7 ns later.
+    # host timing in ns. The clock rises at 5 ns + k 10 ns, and enable rises 3.3 ns after one of
+    # those edges, so that the synchroniser samples it 6.7 ns later.
     variable reset_ns 30
     variable enable_ns 2008.3
     variable sleep_ns 15010
