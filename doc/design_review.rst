@@ -229,9 +229,9 @@ names the bench or test that now covers the case.
        and the holder wound lk up on it by 77 mV. lk then took longer than the 7 us to the first
        hit to settle, and three of ten samples missed their settled ToT by up to 16.5%.
      - high
-     - Not fixed. Holding the holder until the allow node is up stopped the wind-up, but the
-       allow node follows the holder's own current and rose 3 to 5 us after the release, which
-       spoilt other samples (see Design failures).
+     - The park held in at vgnd rather than at its resting level. The amplifier is now parked as
+       a follower on in with out at vfbk, so that Cf holds its offset, and the bias bypasses stay
+       closed about 1 us after the release.
      - startup_mismatch bench, whose samples run at tt; ss and ff only by signoff sim
    * - 27
      - A hit before the hold's enable, up to 10 us after enable, was not held and left the 10 us

@@ -520,14 +520,12 @@ and the hits 5.5 to 10 us after enable.
        redrawn core, against 5% (signoff run on commit 7aa92ef). With signoff sim and ten samples
        at ss and ff on the same core, 4 of 10 missed at ss (22.5% at most) and all met it at ff
        (4.63% at most).
-     - In those samples the precharge leaves lk 48 mV below and 46 mV above its settled value. The
-       holder winds lk past it during the release dip and takes the rest out slowly, and vbn_krum,
-       left about 5 mV high at the release, is still 1.3 mV high at 9 us. The hold gate before the
-       arming gives 8.95% on the same draws (the drawn netlist with the new devices rewired to it).
-     - Not fixed, and on the pending list. On the same draws the holder's tail at L 5 um gave
-       14.7%, at L 12 um 7.73% (sample 3, with out below vth for 3.72 us after the release), and
-       Cleak halved 14%. A replica that takes its current from vbn_krum (above) would narrow the
-       precharge spread.
+     - In those samples the precharge leaves lk 48 mV below and 46 mV above its settled value, which
+       was taken for the cause. The section below shows that the park left in at vgnd rather than
+       at its resting level and left the bias lines a few mV off, and that these carried the miss.
+     - The amplifier is parked as a follower and the bias bypasses stay closed about 1 us after the
+       release (below). Three attempts on the holder had failed first on the same draws: its tail
+       at L 5 um gave 14.7%, at L 12 um 7.73%, and Cleak halved 14%.
    * - The hold timer lifts vbn_krum by about 10 mV while disc is high at tt, so the Krummenacher
        tail runs about a quarter above its resting current during a hit. With the timer's gates on
        an ideal copy of vbn_krum, a 15 ke- ToT at tt was 1.05 us against 0.785 us.
@@ -535,6 +533,80 @@ and the hits 5.5 to 10 us after enable.
        filters through a high resistance, and their channel charge moves when the timer is kicked.
      - Not changed. Every ToT figure and the model are taken with it. A timer biased from a diode
        of its own would remove it and lengthen each ToT by about a third.
+
+Offset at the park release
+--------------------------
+
+The failures below were met while the startup_mismatch row was brought back within 5% at tt. Each
+figure comes from the startup_mismatch bench by signoff sim with ten samples at tt, on copies of the
+extracted core of commit 7aa92ef with the change named, outside the repository, unless the row names
+another run. A change that adds devices also changes the mismatch draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With lk forced to its settled value at the release, sample 1 still missed by 7.59%.
+     - The park held in at vgnd, while the amplifier rests with in at vgnd plus its offset, 11.4 mV
+       below vgnd in sample 1 and 11.8 mV in sample 9. At the release the Krummenacher pair had to
+       move about 2.3 fC onto in, out dipped about 200 mV for 1.5 us, and the holder wound lk up by
+       48 mV meanwhile.
+     - While parked the amplifier drives in as a follower through M53 and M54, and out waits at
+       vfbk, parted from the amplifier output by M96 and M97 until the release. Cf then holds the
+       offset. With in parked at its own resting level in a copy of the deck, sample 1 gave 2.12%.
+   * - At the release vbn_tail sat 7.5 mV and vbn_krum 5.2 mV above their settled values in sample 1,
+       and they were still 3.3 mV and 1.2 mV high 9 us after enable.
+     - The release moves each bias diode by several mV, and the bypasses opened on the same edge, so
+       each line kept its parked value and followed its diode through a filter of tens of us.
+     - The bypasses stay closed until about 1 us after park falls (0.97 us at tt), on a ramp that a
+       starved inverter pulls down (M135a to M135h in bias_gen), and later about 2 us (next rows).
+       With an ideal bypass edge 1 us after the release and in parked at its resting level, sample
+       1 gave 0.57%. The late bypass alone left 7.74% in sample 1.
+   * - With the follower park drawn and the bypasses opening 1 us after the release,
+       ``signoff run signoff/cestot.toml`` gave 5.55% for early_hit_tot at ff, the 10 us hit long,
+       and the startup bench at ff stopped on a settling that was not monotonic (6.5 us within 5%,
+       7 us not).
+     - The late park edge, about 170 ns after the release, kicks nref by 7 mV at ff as the boost
+       dumps and the replica let go. The diodes, loaded by their filters while bypassed, took about
+       2 us to recover, so vbn_krum was left 2.2 mV and vbn_tail 2.1 mV low at ff.
+     - The ramp capacitor M135d is four times larger, so that the bypasses open about 2 us after
+       the release (2.1, 2.4 and 1.9 us at tt, ss and ff in a scratch deck of the wake).
+   * - Opening the bypasses then still left vbn_krum 1.0 mV and vbn_tail 0.9 mV low at ff.
+     - Each bypass switch leaves about half its channel charge, some 0.3 fC, on the line's filter
+       capacitor. An ideal bypass edge of 1 us in place of 5 ns halved the step.
+     - M61 and M72 are W 0.84 um, each with a half-size dummy, M136a and M136b, that closes one
+       inverter after the bypass opens. The same scratch deck then leaves vbn_krum 0.2 mV and
+       vbn_tail 0.5 mV low at ff.
+   * - With in and out tied together while parked and Cf on a plate of its own, two variants gave
+       25.2% and 28.4%, with out below vth for up to 3.86 us.
+     - out sat near 0.9 V while parked, so T3 was off, and in power-down its source node krum_tail
+       had followed out up to 1.07 to 1.37 V. After the release it took about 1.2 us to come down,
+       and T4 drew nothing from in meanwhile.
+     - out stays at vfbk while parked, which keeps the Krummenacher pair balanced.
+   * - As a follower the amplifier rang at about 25 MHz and 0.2 V at ss, and all ten samples at ss
+       missed (27% to 100%), with out below vth for up to 6.97 us.
+     - The amplifier is compensated for the feedback factor of Cf, about 0.05. As a follower its
+       crossover moved above the folding pole.
+     - M98 puts the 1.3 pF of M99 on the amplifier output while parked. One of ten samples at ss then
+       missed (17.2%, lk 25.6 mV below its settled value), and tt and ff gave 3.78% and 3.53%.
+   * - Holding the holder's tail off for 1.5 or 2.5 us after the release gave 5.31% and 35.6%, and out
+       stayed below vth for up to 4.48 and 5.96 us.
+     - With the holder off, a precharge error of lk drives out away and nothing brings it back.
+     - Dropped.
+   * - A second Krummenacher pair with a tail of 7 to 28 nA, on for a window after the release, gave
+       7.2%, 9.76% and 45.2%, with out below vth for up to 6.46 us.
+     - Its tail ramp fell within about 0.3 us, so the pair let go of out while it was high, the
+       holder wound lk down, and the undershoot that followed armed the hold, which froze lk while
+       out stayed below vth.
+     - Dropped.
+   * - With the follower switches drawn, ``signoff run signoff/csa_core.toml`` gave a charge gain of
+       9.99 mV/ke- at ss against the limit of 10 (11.38 at tt).
+     - The wiring of M53 and M54 puts 0.67 fF between in and the amplifier output, which adds to Cf.
+     - Cf is W = L = 2.14 um, 10.49 fF, so that Cf and that wiring together match the former
+       11.14 fF. The same run then gave 11.91, 10.43 and 13.78 mV/ke- at tt, ss and ff.
 
 Rest margin and noise firing
 ----------------------------

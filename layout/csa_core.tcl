@@ -379,10 +379,10 @@ if {[dict get $count fold_in] != $fold_units || [dict get $count fold_ref] != $f
 # cascodes
 set casc_w 4
 set casc_l 0.5
-mos_group xm6 pfet_01v8 $casc_w $casc_l {out fold_in} {vbp_casc} vdd n
+mos_group xm6 pfet_01v8 $casc_w $casc_l {ota_out fold_in} {vbp_casc} vdd n
 mos_group xm7 pfet_01v8 $casc_w $casc_l {fold_ref mirror} {vbp_casc} vdd n
 mos_group xm8 nfet_01v8_lvt $casc_w $casc_l {mirror mirror_low} {vbn_casc} vss n
-mos_group xm15 nfet_01v8_lvt $casc_w $casc_l {out_low out} {vbn_casc} vss n
+mos_group xm15 nfet_01v8_lvt $casc_w $casc_l {out_low ota_out} {vbn_casc} vss n
 
 # mirror
 mos_group mirror nfet_01v8 0.42 5 {mirror_low vss out_low} {mirror mirror} vss n
@@ -468,28 +468,33 @@ mos_group arm_high pfet_01v8 0.42 1 {arm_n vdd} {arm} vdd n
 # park switches and their inverter
 mos_group xm51 nfet_01v8 0.42 0.5 {park_n vss} {park} vss n
 mos_group xm52 pfet_01v8 0.84 0.5 {park_n vdd} {park} vdd n
-mos_group xm53 nfet_01v8 0.42 0.15 {in vgnd} {park} vss n 0 {in vgnd}
-mos_group xm54 pfet_01v8 0.42 0.15 {in vgnd} {park_n} vdd n 0 {in vgnd}
+mos_group xm53 nfet_01v8 0.42 0.15 {in ota_out} {park} vss n 0 {in ota_out}
+mos_group xm54 pfet_01v8 0.42 0.15 {in ota_out} {park_n} vdd n 0 {in ota_out}
 mos_group xm55 nfet_01v8_lvt 1 0.15 {out vfbk} {park} vss n
 mos_group xm56 pfet_01v8 0.42 0.15 {out vfbk} {park_n} vdd n
+mos_group xm96 nfet_01v8_lvt 1 0.15 {ota_out out} {park_n} vss n
+mos_group xm97 pfet_01v8 0.42 0.15 {ota_out out} {park} vdd n
+mos_group xm98 nfet_01v8_lvt 1 0.15 {ota_out follower_load} {park} vss n
+mos_group follower_load nfet_01v8 12 12 {vss vss} {follower_load} vss n
 mos_group xm57 nfet_01v8_lvt 4 0.15 {lk vpre} {park} vss s 0 {vpre vss lk}
 mos_group xm59 nfet_01v8_lvt 2 0.15 {lk lk} {park_n} vss s 0 {vss lk}
 mos_group xm58 pfet_01v8 0.42 0.5 {lk vpre} {park_n} vdd s 0 {vpre vdd lk}
 
 # feedback and load capacitors
-mim_group cf 2.21 2.21 in out s n
-mim_group cload 5.9 5.9 out vss n
+mim_group cf 2.14 2.14 in out s n
+mim_group cload 5.9 5.9 ota_out vss n
 mim_group c3 5.4 5.4 disc_late timer n
 
 # tiers count outward from the channel; groups on in sit south and groups on out north. A number
 # in a tier leaves that many um free before the next group, and row@other faces the row other
 # across their shared gate bar.
 set tiers {
-    n {{20 xm8 mirror xm7 xm6 xm15 cload xm55 xm56 holder_out holder_vfbk holder_pair holder_load
-        holder_tail settle_charge settle_cap settle_reset settle_low settle_high timer short_switch
-        short_source xm76 xm75 nand_high nand_low c3 timer_clear late_high late_low disc_high disc_low
-        arm_clear arm_low arm_high arm_reset arm_cap arm_charge} {fold0 fold1@fold0}}
-    s {{stack xm54 pair cf xm53 krum xm58 xm59 xm57 cleak xm51 xm52}
+    n {{20 xm8 mirror xm7 xm6 xm15 cload xm55 xm56 xm96 xm97 xm98 follower_load holder_out
+        holder_vfbk holder_pair holder_load holder_tail settle_charge settle_cap settle_reset
+        settle_low settle_high timer short_switch short_source xm76 xm75 nand_high nand_low c3
+        timer_clear late_high late_low disc_high disc_low arm_clear arm_low arm_high arm_reset
+        arm_cap arm_charge} {fold0 fold1@fold0}}
+    s {{stack pair cf xm53 xm54 krum xm58 xm59 xm57 cleak xm51 xm52}
         {tail0 tail1@tail0 8 krum_tail}}
 }
 set ports {in out vgnd vfbk lk vpre park vbn_tail vbp_src vbp_casc vbn_casc vbn_krum vdd vss disc}
@@ -500,7 +505,7 @@ set ports {in out vgnd vfbk lk vpre park vbn_tail vbp_src vbp_casc vbn_casc vbn_
 # them.
 set rows {{vgnd vpre} vss lk vdd park_n park vss {fold_in vbn_krum} vdd fold_ref tail vbp_src
     vss {vbn_casc timer} {out_low hold_n disc_late} {vbp_casc hold disc_n} {mirror disc} {mirror_low settle arm}
-    {holder_tail settle_n arm_n} {holder_in short_low} holder_mirror vfbk out}
+    {holder_tail settle_n arm_n} {holder_in short_low} holder_mirror vfbk out ota_out follower_load}
 set supplies {vdd vss}
 set channel [expr {[llength $rows] * $track_pitch + 0.6}]
 

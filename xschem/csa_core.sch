@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 1060 -30 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l20 lab=vdd}
 T {same as M4} 980 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=M6 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 30 0 1 {name=l21 lab=out}
+C {devices/lab_pin.sym} 1320 30 0 1 {name=l21 lab=ota_out}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 lab=vbp_casc}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l23 lab=fold_in}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l24 lab=vdd}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 1840 30 0 1 {name=l31 lab=mirror_low}
 C {devices/lab_pin.sym} 1840 0 0 1 {name=l32 lab=vss}
 T {mirror cascode, low vt for output swing} 1760 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=M15 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l33 lab=out}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l33 lab=ota_out}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l34 lab=vbn_casc}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l35 lab=out_low}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l36 lab=vss}
@@ -85,11 +85,11 @@ C {devices/lab_pin.sym} 500 160 0 0 {name=l42 lab=mirror}
 C {devices/lab_pin.sym} 540 190 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 540 160 0 1 {name=l44 lab=vss}
 T {same as M9} 460 205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 160 0 0 {name=C1 model=cap_mim_m3_1 W=2.21 L=2.21 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 160 0 0 {name=C1 model=cap_mim_m3_1 W=2.14 L=2.14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 130 0 1 {name=l45 lab=in}
 C {devices/lab_pin.sym} 780 190 0 1 {name=l46 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 160 0 0 {name=C2 model=cap_mim_m3_1 W=5.9 L=5.9 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 130 0 1 {name=l47 lab=out}
+C {devices/lab_pin.sym} 1040 130 0 1 {name=l47 lab=ota_out}
 C {devices/lab_pin.sym} 1040 190 0 1 {name=l48 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 160 0 0 {name=M11[1:0] W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l49 lab=vdd}
@@ -268,15 +268,15 @@ T {park inverter, long for low power-down leakage} 980 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=M53 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 770 0 1 {name=l173 lab=in}
 C {devices/lab_pin.sym} 1280 800 0 0 {name=l174 lab=park}
-C {devices/lab_pin.sym} 1320 830 0 1 {name=l175 lab=vgnd}
+C {devices/lab_pin.sym} 1320 830 0 1 {name=l175 lab=ota_out}
 C {devices/lab_pin.sym} 1320 800 0 1 {name=l176 lab=vss}
-T {in switch, minimum for low charge injection} 1240 845 0 0 0.2 0.2 {}
+T {follower switch, in to the amplifier output while parked, minimum for low charge injection} 1240 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 800 0 0 {name=M54 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 830 0 1 {name=l177 lab=in}
 C {devices/lab_pin.sym} 1540 800 0 0 {name=l178 lab=park_n}
-C {devices/lab_pin.sym} 1580 770 0 1 {name=l179 lab=vgnd}
+C {devices/lab_pin.sym} 1580 770 0 1 {name=l179 lab=ota_out}
 C {devices/lab_pin.sym} 1580 800 0 1 {name=l180 lab=vdd}
-T {in switch, cancels the M53 overlap charge} 1500 845 0 0 0.2 0.2 {}
+T {follower switch, cancels the M53 overlap charge} 1500 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 800 0 0 {name=M55 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1840 770 0 1 {name=l181 lab=out}
 C {devices/lab_pin.sym} 1800 800 0 0 {name=l182 lab=park}
@@ -437,7 +437,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1760 0 0 {name=C3 model=cap_mim_m3_1 W=5.
 C {devices/lab_pin.sym} 1300 1730 0 1 {name=l416 lab=disc_late}
 C {devices/lab_pin.sym} 1300 1790 0 1 {name=l417 lab=timer}
 T {timer coupling, 58 fF, lifts the timer one inverter after disc rises so that the hold lasts about 12 us and is off at DC} 1240 1805 0 0 0.2 0.2 {}
-T {Cf 11.11 fF} 720 205 0 0 0.2 0.2 {}
+T {Cf 10.49 fF, to which the wiring from in to the amplifier output adds 0.7 fF} 720 205 0 0 0.2 0.2 {}
 T {load, keeps the crossover near 5 MHz at the higher pair current} 980 205 0 0 0.2 0.2 {}
 T {Eight short units in series in place of one device: the lower units degenerate the drain unit up to about 1 MHz, which cuts the tail noise that reaches in by about a third. The bias diode uses the same stack.} 200 1200 0 0 0.2 0.2 {}
 T {T1 is sixteen narrow long units in series, in moderate inversion, so that a precharge error of lk moves its current little. The holder M60 to M64 integrates out against vfbk on Cleak, so out rests at vfbk and the pair balanced at every leakage, and the discharge stays at I_K/2.} 200 320 0 0 0.2 0.2 {}
@@ -532,3 +532,28 @@ C {devices/lab_pin.sym} 1540 2080 0 0 {name=l475 lab=disc_n}
 C {devices/lab_pin.sym} 1580 2110 0 1 {name=l476 lab=vss}
 C {devices/lab_pin.sym} 1580 2080 0 1 {name=l477 lab=vss}
 T {holds the timer at vss while disc is low, so that the falling edge leaves it there} 1500 2125 0 0 0.2 0.2 {}
+T {While parked the amplifier drives in as a follower through M53 and M54, and out waits at vfbk apart from the amplifier output, so that Cf takes the amplifier offset before the release and the Krummenacher pair has no offset charge to remove after it.} -60 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2320 0 0 {name=M96 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2290 0 1 {name=l478 lab=ota_out}
+C {devices/lab_pin.sym} -20 2320 0 0 {name=l479 lab=park_n}
+C {devices/lab_pin.sym} 20 2350 0 1 {name=l480 lab=out}
+C {devices/lab_pin.sym} 20 2320 0 1 {name=l481 lab=vss}
+T {output switch, open while parked, low vt since out sits at 1.1 V} -60 2365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 2320 0 0 {name=M97 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2290 0 1 {name=l482 lab=ota_out}
+C {devices/lab_pin.sym} 240 2320 0 0 {name=l483 lab=park}
+C {devices/lab_pin.sym} 280 2350 0 1 {name=l484 lab=out}
+C {devices/lab_pin.sym} 280 2320 0 1 {name=l485 lab=vdd}
+T {output switch, pmos half} 200 2365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 2320 0 0 {name=M98 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 2290 0 1 {name=l486 lab=ota_out}
+C {devices/lab_pin.sym} 500 2320 0 0 {name=l487 lab=park}
+C {devices/lab_pin.sym} 540 2350 0 1 {name=l488 lab=follower_load}
+C {devices/lab_pin.sym} 540 2320 0 1 {name=l489 lab=vss}
+T {follower load switch, low vt since in sits at 0.9 V} 460 2365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2320 0 0 {name=M99 W=12 L=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 2290 0 1 {name=l490 lab=vss}
+C {devices/lab_pin.sym} 760 2320 0 0 {name=l491 lab=follower_load}
+C {devices/lab_pin.sym} 800 2350 0 1 {name=l492 lab=vss}
+C {devices/lab_pin.sym} 800 2320 0 1 {name=l493 lab=vss}
+T {follower load, about 1.3 pF, without which the follower rings at ss} 720 2365 0 0 0.2 0.2 {}

@@ -4,17 +4,18 @@ cestot is a photon-energy channel for a wearable active personal dosimeter, buil
 devices. It reads a 145 fF hole-collecting silicon pixel, turns each photon's charge (4 to 25 ke-)
 into a time over threshold (ToT) and counts it in one of 16 energy bins. The channel is powered down
 between bursts and is ready for a settled measurement within 10 us of being enabled. Its wake-up
-parks the amplifier at its operating point and precharges the leakage-compensation capacitor from a
-scaled replica while the bias lines settle under a timed boost. A holder keeps the resting output at
+parks the amplifier as a follower on its input, with the output at its resting level, and
+precharges the leakage-compensation capacitor from a scaled replica while the bias lines settle
+under a timed boost. A holder keeps the resting output at
 vfbk against the sensor's leakage and freezes its loop while a hit is over threshold.
 
 ```
  sensor            csa_core                           disc                 cestot_logic
  145 fF || leak ─in─┬─[folded-cascode OTA]──out──────[stage 1][stage 2]──disc──> ToT counter
- hit                │ Cf 11.11 fF in→out               ^ vth   ^ trim_dac        16 thresholds
+ hit                │ Cf 10.49 fF in→out               ^ vth   ^ trim_dac        16 thresholds
  injector 7.32 fF ──┤ Krummenacher pair, T1 on lk, Cleak        4 bit            16 x 16-bit bins
                     ├ holder: out against vfbk into lk, held while disc is high   wake sequencer
-                    └ park switches (in, out, lk)
+                    └ park: in follows the OTA, out to vfbk, lk to vpre
  bias_gen: iref pd boost park krum[1:0] ──> bias lines, vpre (replica precharge of Cleak)
 ```
 
@@ -111,9 +112,16 @@ other blocks from their schematics.
 
 The ToT INL is the largest distance from the least-squares line through the ToT points, in % of the
 ToT at 25 ke-. Its figure at the ff_slow_passives crossing (3.17%, on the core of commit ff93066) is
-in the crossings document and on the pending list. The project's startup_mismatch row misses in
-two of its ten samples at tt (8.8% at most against 5%, where lk starts 46 to 48 mV from its settled
-value at the park release) and stands on the pending list, with its cause in the design failures.
+in the crossings document and on the pending list.
+
+## Wake-up
+
+While park is high the amplifier drives in as a follower through M53 and M54, and out waits at
+vfbk, parted from the amplifier output by M96 and M97. Cf thus holds the amplifier's own offset
+when park falls, and the release leaves the Krummenacher pair no charge to remove. M98 adds the
+1.3 pF of M99 to the amplifier output while it is a follower, which it needs to be stable. In
+bias_gen the bypasses of the bias filters stay closed until about 2 us after the release, by which
+time the bias diodes have settled from it, and the two that set the tails carry half-size dummies.
 
 ## Hits during the wake-up
 
@@ -217,13 +225,16 @@ bench of the channel simulates the extracted core.
 | holder | XM60 to XM66 | tail W 0.42 L 8, pair W 1 L 2, PMOS load W 0.42 L 2, and the two input switches, one group each |
 | hold timer and settle node | XM67 to XM80, XM89, XM90, XM95, XC3 | the timer's two W 0.42 L 16 units, its two clears, the short path's switch and W 0.42 L 8 source, the settle node and its inverter, the NAND and the hold inverter, one group each, and a 5.4 um MIM |
 | arming | XM81 to XM88, XM91 to XM94 | the arm charge's two W 0.42 L 12 units on vbp_src, the arm node's capacitor, resets and inverter, and the inverters that give disc_n and disc_late, one group each |
-| park switches | XM51 to XM59 | one device each |
-| Cf and load | XC1, XC2 | MIM, W = L = 2.21 um and 5.9 um |
+| park switches | XM51 to XM59, XM96 to XM98 | one device each |
+| follower load | XM99 | one finger of W 12 L 12 |
+| Cf and load | XC1, XC2 | MIM, W = L = 2.14 um and 5.9 um |
 
 The unit size and count of each group are set on the lines just above the call that draws it, so a
 new size is a few edited lines and a rerun of `make layout`. The groups on in sit south of the
 channel and those on out north, and the in and out tracks take the two edges of the channel, so that
-the wiring adds little to Cf. vbp_src runs on a track of its own beside the tail's track, out to the
+the wiring adds little to Cf. The amplifier output ota_out crosses the channel to the follower
+switches beside the in groups, and their wiring adds 0.67 fF from in to ota_out, which Cf's
+plate of 2.14 um makes up. vbp_src runs on a track of its own beside the tail's track, out to the
 arm charge at the east end.
 
 `make layout` writes build/layout/csa_core.gds in about 2 s. `signoff extract

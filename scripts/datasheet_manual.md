@@ -18,15 +18,17 @@ so that lk keeps its charge and the discharge of a hit does not depend on its le
 park release the hold is armed once the discriminator has stayed low for about 1 us, so that the
 holder takes out the release transient first, and until the holder has settled, 5 to 7 us after
 the release, the hold timer runs faster, so that a discriminator held high by the release cannot
-freeze the loop for long. A two-stage continuous-time discriminator compares the output
+freeze the loop for long. While parked the amplifier drives in as a follower and the output waits
+at vfbk apart from it, so that Cf holds the amplifier's offset and the release leaves the
+Krummenacher pair no charge to remove. A two-stage continuous-time discriminator compares the output
 with vth, and a 4-bit current DAC trims its offset. The logic counts the discriminator's high time
 in cycles of the 100 MHz clock and sorts each count into one of 16 bins by 16 programmable
 thresholds.
 
 | block | function |
 |---|---|
-| csa_core | charge-sensitive amplifier: folded-cascode OTA with an NMOS input pair, Cf of 11.11 fF MIM from in to out, Krummenacher pair, T1 and its capacitor on lk, the holder with its hold timer and its arming after the park release, park switches and output load; drawn in layout |
-| bias_gen | every bias line from iref, power-down, the start-up boost and the filters that follow it, the replica that precharges lk through vpre while park is high, and the Krummenacher tail of 1 nA x (6 + krum) |
+| csa_core | charge-sensitive amplifier: folded-cascode OTA with an NMOS input pair, Cf of 10.49 fF MIM from in to out, Krummenacher pair, T1 and its capacitor on lk, the holder with its hold timer and its arming after the park release, park switches and output load; drawn in layout |
+| bias_gen | every bias line from iref, power-down, the start-up boost and the filters that follow it, whose bypasses stay closed until about 1 us after the park release, the replica that precharges lk through vpre while park is high, and the Krummenacher tail of 1 nA x (6 + krum) |
 | disc | two-stage continuous-time discriminator with a few mV of hysteresis and an output inverter, disc high while out is below vth |
 | trim_dac | 4-bit binary current DAC whose 1, 2, 4 and 8 units are steered between the two branches of the first disc stage |
 | injector | test capacitor of 7.32 fF MIM whose bottom plate tp switches from vtp_lo to vtp_hi |
@@ -75,7 +77,7 @@ The analog channel has the analog pins of cestot_channel and the lines that the 
 | iref | input | analog | reference current |
 | pd | input | digital | power-down, every bias line at its off rail while high |
 | boost | input | digital | raises the bias diode currents while the lines settle |
-| park | input | digital | closes the park switches: in to vgnd, out to vfbk, lk to vpre |
+| park | input | digital | closes the park switches: in to the amplifier output as a follower, out to vfbk apart from the amplifier, lk to vpre |
 | trim3, trim2, trim1, trim0 | input | digital | trim code, trim3 the msb, code 8 at mid-scale |
 | krum1, krum0 | input | digital | Krummenacher tail code |
 | disc | output | digital | discriminator output, high while out is below vth |
