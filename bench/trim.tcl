@@ -18,6 +18,10 @@ puts $deck "trim: threshold of one sample before and after trim
 xafe in tp vtp_lo vtp_hi vgnd vfbk vth iref pd boost park
 + trim3 trim2 trim1 trim0 krum1 krum0 disc vdd 0 cestot_afe
 
+* the timer of an awake channel has run down to vss. Held there during the operating point, it
+* keeps the solver out of a held state that a failed operating point left in some samples.
+.ic v(xafe.xamp.timer)=0
+
 .control
 set num_threads=1
 let charges = vector(2)

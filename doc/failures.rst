@@ -693,6 +693,14 @@ Benches and measurement
      - ngspice numbers its plots across analyses, so the spectrum plot is not noise1 once other
        analyses have run.
      - The deck selects the spectrum with setplot previous, just after each .noise.
+   * - The trim bench read a gain of 0.0003 mV/ke- for one of 30 samples at tt, which took the
+       trimmed spread to 7.6e6 e- rms in the signoff run of commit e922d0f.
+     - With vth at its nominal value the operating point failed for that draw, and ngspice's
+       transient fallback stopped with the timer at 1.0 V, disc high and out at vss. The hits of
+       the gain search fell inside that hold.
+     - The deck holds the timer at vss during the operating point with .ic, its value in an awake
+       channel. Every sample then converges without the fallback, and the spread is 52.8 e- rms
+       (signoff sim, 30 samples at tt, extracted core).
 
 Layout of the amplifier core
 ----------------------------
