@@ -241,18 +241,18 @@ arm charge at the east end.
 signoff/csa_core.toml csa_core` writes the extracted netlist in about 2 s, and `signoff run
 signoff/csa_core.toml` runs DRC, LVS, the extraction, the gain bench at the three corners and the
 planted layout fault. The figures below come from `signoff run signoff/csa_core.toml` on commit
-7aa92ef: the area from its report, in_wiring and in_out_coupling from its wiring bench, and the
+f2b4e4d: the area from its report, in_wiring and in_out_coupling from its wiring bench, and the
 rest read from the extracted netlist of that bench.
 
 | figure | value |
 |---|---|
-| area | 21,220 um2 (326.4 um by 65.0 um) |
-| wiring capacitance, Magic, capacitance only | 777 fF |
-| in, all its wiring (in_wiring, at most 13 fF) | 12.39 fF |
-| in to out (in_out_coupling, at most 0.8 fF) | 0.71 fF, nearly all between the plates of the kit's MIM cell |
-| vbp_src and vbn_tail | 100.2 fF and 40.3 fF |
+| area | 24,029 um2 (360.7 um by 66.6 um) |
+| wiring capacitance, Magic, capacitance only | 844 fF |
+| in, all its wiring (in_wiring, at most 13 fF) | 12.40 fF |
+| in to out (in_out_coupling, at most 0.8 fF) | 0.67 fF, nearly all between the plates of the kit's MIM cell |
+| vbp_src and vbn_tail | 103.4 fF and 40.3 fF |
 | in to park and to park_n | 0.03 fF each |
-| lk to vpre, park and park_n | 0.62 fF, 0.42 fF and 0.45 fF |
+| lk to vpre, park and park_n | 0.62 fF, 0.57 fF and 0.80 fF |
 | krum_tail to park and park_n | none extracted |
 
 The channel's figures with the extracted core are in the results above.
