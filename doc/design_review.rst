@@ -231,7 +231,7 @@ names the bench or test that now covers the case.
      - high
      - The park held in at vgnd rather than at its resting level. The amplifier is now parked as
        a follower on in with out at vfbk, so that Cf holds its offset, and the bias bypasses stay
-       closed about 1 us after the release.
+       closed about 2 us after the release.
      - startup_mismatch bench, whose samples run at tt; ss and ff only by signoff sim
    * - 27
      - A hit before the hold's enable, up to 10 us after enable, was not held and left the 10 us

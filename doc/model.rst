@@ -135,7 +135,7 @@ INL over 4 to 25 ke- in 3 ke- steps are figures of the model, and model_tot_25ke
 parameters are written to model_parameters.spice in the run folder, from which the records below
 take them. The bench takes about 70 core-seconds a corner.
 
-.. list-table:: Model bench of ``signoff run signoff/cestot.toml`` on commit 7aa92ef, amplifier core extracted
+.. list-table:: Model bench of ``signoff run signoff/cestot.toml`` on commit f2b4e4d, amplifier core extracted
    :header-rows: 1
    :widths: 40 12 12 12 24
 
@@ -145,49 +145,49 @@ take them. The bench takes about 70 core-seconds a corner.
      - ff
      - Unit
    * - ToT at 15 ke-, transistors
-     - 0.7942
-     - 0.7942
-     - 0.8009
+     - 0.7978
+     - 0.7976
+     - 0.8059
      - us
    * - ToT at 15 ke-, model
-     - 0.7675
-     - 0.7711
-     - 0.7707
+     - 0.7716
+     - 0.7764
+     - 0.7779
      - us
    * - model against transistors at 15 ke- (limit 5%)
-     - 3.36
-     - 2.91
-     - 3.77
+     - 3.29
+     - 2.66
+     - 3.48
      - %
    * - ToT at 4 ke-, transistors and model
-     - 0.4154, 0.4157
-     - 0.4139, 0.4139
-     - 0.4222, 0.4222
+     - 0.4189, 0.4186
+     - 0.4166, 0.4171
+     - 0.4271, 0.4271
      - us
    * - ToT at 25 ke-, transistors and model
-     - 1.131, 1.131
-     - 1.122, 1.122
-     - 1.145, 1.145
+     - 1.137, 1.137
+     - 1.128, 1.129
+     - 1.153, 1.153
      - us
    * - model INL, 4 to 25 ke- in 3 ke- steps
-     - 1.21
-     - 1.02
-     - 1.46
+     - 1.26
+     - 1.03
+     - 1.42
      - % FS
    * - calibration residual
-     - 0.153
-     - 0.000616
-     - 0.000928
+     - 0.0272
+     - 0.422
+     - 0.00168
      - %
    * - cf_eff
-     - 12.01
-     - 14.14
-     - 10.11
+     - 12.08
+     - 14.09
+     - 10.26
      - fF
    * - tau_rise
-     - 33.93
-     - 31.7
-     - 39.3
+     - 37.76
+     - 31.63
+     - 44.7
      - ns
    * - rest_offset
      - 1.06
@@ -195,14 +195,14 @@ take them. The bench takes about 70 core-seconds a corner.
      - 1.13
      - mV
    * - i_dis
-     - 4.038
-     - 4.142
-     - 3.959
+     - 4.022
+     - 4.122
+     - 3.935
      - nA
    * - v_pair
-     - 40.92
-     - 38.92
-     - 44.98
+     - 40.53
+     - 39.35
+     - 44
      - mV
    * - tau_pair (not fitted)
      - 110
@@ -210,19 +210,19 @@ take them. The bench takes about 70 core-seconds a corner.
      - 110
      - ns
    * - tau_loop
-     - 2.446
-     - 2.174
-     - 2.843
+     - 2.495
+     - 2.176
+     - 2.923
      - us
    * - disc_offset, hysteresis
      - -0.2044, 4.294
      - 0.4292, 4.057
-     - -0.7977, 4.559
+     - -0.8091, 4.582
      - mV
    * - tau_disc_on, tau_disc_off
-     - 45.63, 95.55
-     - 46.6, 99.17
-     - 46.75, 88.53
+     - 46.69, 95.65
+     - 48.1, 99.42
+     - 46.63, 87.93
      - ns
    * - rest shift 0 to 1 nA, transistors
      - 0.36

@@ -69,7 +69,7 @@ power-down, and a ToT in progress is dropped.
 
 <!-- results from scripts/datasheet.tcl -->
 The figures below are the worst of each specification row in `signoff run signoff/cestot.toml` on
-commit 7aa92ef (working tree clean, the run's 22 recorded inputs match the commit), simulated in
+commit f2b4e4d (working tree clean, the run's 22 recorded inputs match the commit), simulated in
 ngspice with the kit's models. The source names the view that the row's bench simulates, and the
 extracted core is csa_core extracted from its layout beside the schematics of the other blocks. Rows
 that are unmet or not run stand on the pending list with their reasons. The cestot datasheet gives
@@ -77,21 +77,21 @@ every corner, the project's own rows, those reasons and the plots.
 
 | row | limit | worst | where | status | source |
 |---|---|---|---|---|---|
-| charge_gain | 10 to 16 mV/ke- | 10.55 | ss | met | extracted core |
-| stability | at least 60 deg | 77.54 | ff | met | extracted core |
-| enc | at most 180 e- rms | 152 | ff | met | extracted core |
-| enc_stretch | at most 120 e- rms, stretch | 152 | ff | missed, stretch | extracted core |
-| baseline_shift | at most 10 mV | 0.4468 | ss 70 C | met | extracted core |
-| tot_inl | at most 3 % FS | 1.024 | ss | met | extracted core |
-| tot_25ke | 0.6 to 2 us | 1.122 | ss | met | extracted core |
+| charge_gain | 10 to 16 mV/ke- | 10.6 | ss | met | extracted core |
+| stability | at least 60 deg | 76.47 | ff | met | extracted core |
+| enc | at most 180 e- rms | 149.8 | ff | met | extracted core |
+| enc_stretch | at most 120 e- rms, stretch | 149.8 | ff | missed, stretch | extracted core |
+| baseline_shift | at most 10 mV | 0.4471 | ss 70 C | met | extracted core |
+| tot_inl | at most 3 % FS | 0.9197 | ss | met | extracted core |
+| tot_25ke | 0.6 to 2 us | 1.128 | ss | met | extracted core |
 | startup | at most 10 us | 7.5 | ff | met | extracted core |
-| threshold_spread | at most 150 e- rms | 63.6 | tt, sigma of 30 | met | extracted core |
-| threshold_spread_untrimmed | no limit, stretch | 543.1 | tt, sigma of 30 | reported | extracted core |
+| threshold_spread | at most 150 e- rms | 52.81 | tt, sigma of 30 | met | extracted core |
+| threshold_spread_untrimmed | no limit, stretch | 599.6 | tt, sigma of 30 | reported | extracted core |
 | analog_power | at most 25 uW | 24.55 | tt | met | extracted core |
-| powerdown_current | at most 50 nA, stretch | 5.068 | ff | met | extracted core |
+| powerdown_current | at most 50 nA, stretch | 5.131 | ff | met | extracted core |
 | main_function_tt | at most 0 | 0 | tt | met | extracted core |
 | main_function | at most 0 | 0 | tt | met | extracted core |
-| model_agreement | at most 5 % | 3.77 | ff | met | model |
+| model_agreement | at most 5 % | 3.48 | ff | met | model |
 | bin_bench | at most 0 | 0 | tt | met | logic |
 | reset_test | at most 0 | 0 | tt | met | logic |
 | flow_violations | at most 0 | 0 | tt | met | logic |
@@ -101,12 +101,12 @@ every corner, the project's own rows, those reasons and the plots.
 ![ToT against charge at tt, ss and ff](doc/tot_curve.png)
 
 ToT against charge at tt, ss and ff, from the tot bench of `signoff run signoff/cestot.toml` on
-commit 7aa92ef, with csa_core extracted from its layout and the other blocks from their schematics.
+commit f2b4e4d, with csa_core extracted from its layout and the other blocks from their schematics.
 
 ![Amplifier output and disc for a 15 ke- hit](doc/channel_hit.png)
 
 Amplifier output and disc for the 15 ke- hit of the channel bench at tt, from
-`signoff run signoff/cestot.toml` on commit 7aa92ef, with csa_core extracted from its layout and the
+`signoff run signoff/cestot.toml` on commit f2b4e4d, with csa_core extracted from its layout and the
 other blocks from their schematics.
 <!-- end of results -->
 
@@ -144,8 +144,8 @@ the bins out after enable falls and compares the ToT of the 10 us hit at disc wi
 | settled_tot_us | ToT of the settled 15 ke- hit |
 
 The early_hit_counts and early_hit_tot rows hold them at every corner. In `signoff run
-signoff/cestot.toml` on commit 7aa92ef no count was missing or extra, and the 10 us hit lay 3.42%,
-3.47% and 3.12% from its settled ToT at tt, ss and ff.
+signoff/cestot.toml` on commit f2b4e4d no count was missing or extra, and the 10 us hit lay 3.63%,
+3.26% and 4.23% from its settled ToT at tt, ss and ff.
 
 ## Model
 
@@ -195,7 +195,7 @@ count could go either way. The bins are read out after the last hit, bin 0 first
 | hits_cut | hits that enable cut |
 
 The bench runs once, at tt, as the bin_bench row asks. In `signoff run signoff/cestot.toml` on
-commit 7aa92ef it read every bin as expected (failures 0, with 15 hits binned, 2 dropped, 1
+commit f2b4e4d it read every bin as expected (failures 0, with 15 hits binned, 2 dropped, 1
 saturated and 1 cut). Its closest disc edge lay 2.78 ns from a clock rise at the logic's input.
 tests/faults/bin_edge.patch plants a bin select that compares by > in place of >=, so that a count
 equal to T_i lands in bin i-1. The fault check of the same run read 9 failing bins with it.
