@@ -47,23 +47,14 @@ if {$settled eq ""} {
     exit 1
 }
 
-# host stimulus, shared by the cases
-channel::write_events [file join $directory stimulus.txt] [early_hits::events]
-
-# each case: the whole channel with its logic woken from power-down, the first hit, the
-# measured hit, sleep and the readout
-set count_errors 0
-set tots {}
-foreach case [early_hits::cases] {
-    lassign $case charge delay
-    set name hits_[expr {$charge / 1000}]ke_[format %.0f [expr {$delay * 1e9}]]ns
-    set channel [open [file join $directory $name.spice] w]
-    puts $channel [channel::hit_source ihits [list [expr {$enable + $delay}] $measured] \
-        [list $charge $early_hits::measured_charge]]
-    close $channel
-
-    set deck [open [file join $directory $name.sp] w]
-    puts $deck "early_hits: $charge e- at [format %.4g $delay] s after enable, 15 ke- at 10 us, 1 nA leakage
+# the whole channel with its logic woken from power-down, its hits in name.spice; saves holds
+# the vectors to write as {name node}, and a full run ends in the readout
+proc channel_deck {name title stop_ns saves} {
+    global env root library
+    set nodes [lmap pair $saves {lindex $pair 1}]
+    set lets [join [lmap pair $saves {string cat "let " [lindex $pair 0] " = " [lindex $pair 1]}] \n]
+    set readout [expr {$stop_ns >= $early_hits::stop_ns ? "eprvcd clk rd_shift rd_dout > $name.vcd" : ""}]
+    return "$title
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .include $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -92,13 +83,59 @@ xchannel clk rst_n enable cfg_shift cfg_din rd_shift rd_dout overflow pd
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xchannel.disc
-tran 2n ${early_hits::stop_ns}n
-let disc = xchannel.disc
-wrdata $name.dat disc
-eprvcd clk rd_shift rd_dout > $name.vcd
+save $nodes
+tran 2n ${stop_ns}n
+$lets
+wrdata $name.dat [lmap pair $saves {lindex $pair 0}]
+$readout
 .endc
 .end"
+}
+
+# host stimulus, shared by the runs
+channel::write_events [file join $directory stimulus.txt] [early_hits::events]
+
+# with the argument opening, the first hits are aimed so that their hold spans the opening of
+# the bias bypasses, from a wake of the channel without hits
+set cases [early_hits::cases]
+if {$argc > 1 || ($argc == 1 && [lindex $argv 0] ne "opening")} {
+    puts "usage: tclsh bench/early_hits.tcl ?opening?"
+    exit 1
+}
+if {$argc == 1} {
+    set channel [open [file join $directory aim.spice] w]
+    puts $channel "ihits 0 in dc 0"
+    close $channel
+    set deck [open [file join $directory aim.sp] w]
+    puts $deck [channel_deck aim "early_hits: wake without hits, for the bypass opening and the arming of the hold" \
+        [format %.0f [expr {($enable + 7e-6) * 1e9}]] \
+        {{bypass xchannel.xafe.xbias.bypass} {arm_n xchannel.xafe.xamp.arm_n}}]
+    close $deck
+    ngspice::run $directory aim.sp
+    set aim [waveform::read [file join $directory aim.dat]]
+    set opening [expr {[early_hits::first_fall $aim bypass $level $enable] - $enable}]
+    set arming [expr {[early_hits::first_fall $aim arm_n $level $enable] - $enable}]
+    set cases [early_hits::opening_cases [early_hits::opening_delays $opening $arming]]
+    puts "note: the bypasses open [format %.2f [expr {$opening * 1e6}]] us and the hold is armed\
+        [format %.2f [expr {$arming * 1e6}]] us after enable"
+}
+
+# each case: the whole channel with its logic woken from power-down, the first hit, the
+# measured hit, sleep and the readout
+set count_errors 0
+set tots {}
+foreach case $cases {
+    lassign $case charge delay
+    set name hits_[expr {$charge / 1000}]ke_[format %.0f [expr {$delay * 1e9}]]ns
+    set channel [open [file join $directory $name.spice] w]
+    puts $channel [channel::hit_source ihits [list [expr {$enable + $delay}] $measured] \
+        [list $charge $early_hits::measured_charge]]
+    close $channel
+
+    set deck [open [file join $directory $name.sp] w]
+    puts $deck [channel_deck $name \
+        "early_hits: $charge e- at [format %.4g $delay] s after enable, 15 ke- at 10 us, 1 nA leakage" \
+        $early_hits::stop_ns {{disc xchannel.disc}}]
     close $deck
     ngspice::run $directory $name.sp
 
@@ -113,7 +150,7 @@ eprvcd clk rd_shift rd_dout > $name.vcd
     set rises [llength [lmap rise [waveform::crossings [dict get $table time] [dict get $table disc] $level rise] {
         expr {$rise > $armed ? $rise : [continue]}
     }]]
-    puts "note: $charge e- at [format %.1f [expr {$delay * 1e6}]] us: [tcl::mathop::+ {*}$bins]\
+    puts "note: $charge e- at [format %.2f [expr {$delay * 1e6}]] us: [tcl::mathop::+ {*}$bins]\
         counts for $expected hits after arming, $rises rising disc edges after arming, ToT at 10 us\
         [expr {$tot eq {} ? {spoilt} : [format %.4g [expr {$tot * 1e6}]]}] us"
 }

@@ -7,6 +7,13 @@ namespace eval early_hits {
     variable measured_charge 15000
     variable measured_delay 10e-6
 
+    # first hits whose hold spans the opening of the bias bypasses, and how they are aimed
+    variable opening_charges {15000 25000}
+    variable opening_early 0.6e-6
+    variable opening_late 0.15e-6
+    variable armed_margin 0.05e-6
+    variable armed_late 0.5e-6
+
     # host timing in ns. The clock rises at 5 ns + k 10 ns, and enable rises 3.3 ns after one of
     # those edges, so that the synchroniser samples it 6.7 ns later.
     variable reset_ns 30
@@ -27,6 +34,49 @@ proc early_hits::cases {} {
         }
     }
     return $result
+}
+
+# first delays whose hold spans the bypass opening: one hit well before the opening and one just
+# before it, neither before the hold is armed. Where the hold is armed only after the opening, no
+# hold can span it, and the hits come at the arming and half a microsecond later.
+proc early_hits::opening_delays {opening armed} {
+    variable opening_early; variable opening_late; variable armed_margin; variable armed_late
+    foreach value [list $opening $armed] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "'$value' is not a time after enable"
+        }
+    }
+    set first_held [expr {$armed + $armed_margin}]
+    set late [expr {$opening - $opening_late}]
+    if {$late <= $first_held} {
+        return [list $first_held [expr {$armed + $armed_late}]]
+    }
+    return [list [expr {max($first_held, $opening - $opening_early)}] $late]
+}
+
+# the first hit of each opening case, as {charge delay}
+proc early_hits::opening_cases {delays} {
+    variable opening_charges
+    set result {}
+    foreach charge $opening_charges {
+        foreach delay $delays {
+            lappend result [list $charge $delay]
+        }
+    }
+    return $result
+}
+
+# time of the first fall of a column through level after start
+proc early_hits::first_fall {table name level start} {
+    if {![dict exists $table $name]} {
+        error "the record has no $name"
+    }
+    foreach fall [waveform::crossings [dict get $table time] [dict get $table $name] $level fall] {
+        if {$fall > $start} {
+            return $fall
+        }
+    }
+    error "$name never falls through $level after $start s"
 }
 
 # host events: reset, wake, sleep, then a readout of the 256 bin bits. The configuration stays

@@ -57,4 +57,39 @@ test worst-missing "no ToT or no settled ToT fails" -body {
     list [catch {early_hits::worst_error_pct {} 0.8e-6}] [catch {early_hits::worst_error_pct {0.8e-6} {}}]
 } -result {1 1}
 
+test opening-spanned "with the hold armed 0.66 us before the opening, both hits lie between" -body {
+    lmap delay [early_hits::opening_delays 4.16e-6 3.5e-6] {format %.2f [expr {$delay * 1e6}]}
+} -result {3.56 4.01}
+
+test opening-clipped "no hit comes before the hold is armed" -body {
+    lmap delay [early_hits::opening_delays 4.45e-6 4.0e-6] {format %.2f [expr {$delay * 1e6}]}
+} -result {4.05 4.30}
+
+test opening-late-arming "with the hold armed after the opening, the hits follow the arming" -body {
+    lmap delay [early_hits::opening_delays 3.95e-6 5.3e-6] {format %.2f [expr {$delay * 1e6}]}
+} -result {5.35 5.80}
+
+test opening-garbled "a missing or negative time fails" -body {
+    list [catch {early_hits::opening_delays {} 3.5e-6}] [catch {early_hits::opening_delays 4.16e-6 -1e-6}]
+} -result {1 1}
+
+test opening-cases "each charge at each aimed delay" -body {
+    early_hits::opening_cases {3.5e-6 4e-6}
+} -result {{15000 3.5e-6} {15000 4e-6} {25000 3.5e-6} {25000 4e-6}}
+
+test first-fall-known "a fall from 1.8 to 0 V between 4 and 4.1 us passes 0.9 V at 4.05 us" -body {
+    set table [dict create time {0 4e-6 4.1e-6 6e-6} bypass {1.8 1.8 0 0}]
+    format %.3f [expr {[early_hits::first_fall $table bypass 0.9 2e-6] * 1e6}]
+} -result 4.050
+
+test first-fall-after "a fall before start is passed over, and a rise is no fall" -body {
+    set table [dict create time {0 1e-6 2e-6 3e-6 4e-6 5e-6} bypass {1.8 0 0 1.8 1.8 0}]
+    format %.2f [expr {[early_hits::first_fall $table bypass 0.9 1.5e-6] * 1e6}]
+} -result 4.50
+
+test first-fall-none "a column that never falls, or is missing, fails" -body {
+    set table [dict create time {0 1e-6 2e-6} bypass {0 0.9 1.8}]
+    list [catch {early_hits::first_fall $table bypass 0.9 0}] [catch {early_hits::first_fall $table arm_n 0.9 0}]
+} -result {1 1}
+
 cleanupTests

@@ -147,6 +147,13 @@ The early_hit_counts and early_hit_tot rows hold them at every corner. In `signo
 signoff/cestot.toml` on commit f2b4e4d no count was missing or extra, and the 10 us hit lay 3.63%,
 3.26% and 4.23% from its settled ToT at tt, ss and ff.
 
+With the argument opening, the same script is the bypass_hits bench. A first run of the channel
+without hits finds when the bias bypasses open and when the hold is armed. Each of four runs then
+feeds a first hit of 15 or 25 ke- whose hold spans the opening, one about 0.6 us and one 0.15 us
+before it but neither before the arming, and then the 15 ke- hit at 10 us. Where the hold is armed
+only after the opening, as at ff, the first hits come 0.05 and 0.5 us after the arming. The
+bypass_hit_counts and bypass_hit_tot rows hold its count_errors and tot_error_pct at every corner.
+
 ## Model
 
 model/cestot_afe.va is a Verilog-A model of the amplifier and the discriminator, compiled by
