@@ -3,7 +3,7 @@
 * code 0, and the discriminator's input device as the load on out
 
 .subckt core_bench in vgnd vfbk vdd
-xamp in out vgnd vfbk lk vpre park vbn_tail vbp_src vbp_casc vbn_casc vbn_krum vdd 0 disc csa_core
+xamp in out vgnd vfbk lk vpre park vbn_tail vbp_src vbp_casc vbn_casc vbn_krum vdd 0 disc vbn_krum csa_core
 
 .param unit_tail=155n unit_source=196n unit_pcasc=95n unit_ncasc=80n unit_krum=8n
 

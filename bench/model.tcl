@@ -78,7 +78,7 @@ vinp inp_source 0 pwl(0 {vth_start + 10m} 2u {vth_start + 10m} 12u {vth_start - 
 + 24u {vth_start + 10m})
 rinp inp_source inp 10k
 xbias iref pd boost park krum1 krum0 vbn_tail vbp_src vbp_casc vbn_casc vbn_krum vpre
-+ vbn_disc vbn_dac vdd 0 bias_gen
++ vbn_disc vbn_dac vdd 0 vbn_timer bias_gen
 xtrim trim3 trim2 trim1 trim0 vbn_dac trim_p trim_n vdd 0 trim_dac
 xdisc inp vth trim_p trim_n vbn_disc disc pd vdd 0 disc
 

@@ -437,10 +437,10 @@ mos_group cleak nfet_01v8 $cleak_w $cleak_l [lrepeat [expr {$cleak_units + 1}] v
     [lrepeat $cleak_units lk] vss n
 
 # hold timer, its short mode until settled, NAND and inverter
-mos_group timer nfet_01v8 0.42 16 {timer "" vss} {vbn_krum vbn_krum} vss n
+mos_group timer nfet_01v8 0.42 16 {timer "" vss} {vbn_timer vbn_timer} vss n
 mos_group timer_clear nfet_01v8 0.42 0.5 {timer vss timer} {arm_n disc_n} vss n
 mos_group short_switch nfet_01v8 0.42 0.5 {timer short_low} {settle_n} vss n
-mos_group short_source nfet_01v8 0.42 8 {short_low vss} {vbn_krum} vss n
+mos_group short_source nfet_01v8 0.42 8 {short_low vss} {vbn_timer} vss n
 mos_group settle_charge pfet_01v8 0.42 2 {settle vdd} {holder_mirror} vdd n
 mos_group settle_cap nfet_01v8 2 2 {vss vss} {settle} vss n
 mos_group settle_reset nfet_01v8 0.42 0.5 {settle vss} {park} vss n
@@ -497,14 +497,14 @@ set tiers {
     s {{stack pair cf xm53 xm54 krum xm58 xm59 xm57 cleak xm51 xm52}
         {tail0 tail1@tail0 8 krum_tail}}
 }
-set ports {in out vgnd vfbk lk vpre park vbn_tail vbp_src vbp_casc vbn_casc vbn_krum vdd vss disc}
+set ports {in out vgnd vfbk lk vpre park vbn_tail vbp_src vbp_casc vbn_casc vbn_krum vdd vss disc vbn_timer}
 
 # track rows from south to north; nets that share a row keep apart along it, and an empty row
 # leaves a gap. A net with no row joins its bars on one m3 column. park and park_n lie between
 # supplies north of lk, and the digital nets share rows only with nets that end well west of
 # them.
 set rows {{vgnd vpre} vss lk vdd park_n park vss {fold_in vbn_krum} vdd fold_ref tail vbp_src
-    vss {vbn_casc timer} {out_low hold_n disc_late} {vbp_casc hold disc_n} {mirror disc} {mirror_low settle arm}
+    vss {vbn_casc timer} vbn_timer {out_low hold_n disc_late} {vbp_casc hold disc_n} {mirror disc} {mirror_low settle arm}
     {holder_tail settle_n arm_n} {holder_in short_low} holder_mirror vfbk out ota_out follower_load}
 set supplies {vdd vss}
 set channel [expr {[llength $rows] * $track_pitch + 0.6}]

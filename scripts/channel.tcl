@@ -4,7 +4,7 @@ namespace eval channel {
 
     # ToT of those charges in 10 ns clocks on the typical curve: the tot bench at tt with the
     # extracted core, 0 nA, interpolated between its 3 ke- steps
-    variable typical_counts {45 56 66 79 93 110}
+    variable typical_counts {56 73 87 106 125 148}
 
     variable period_ns 10
     variable reset_ns 30

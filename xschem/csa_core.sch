@@ -19,6 +19,7 @@ C {devices/iopin.sym} -400 440 0 0 {name=p12 lab=vbn_krum}
 C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -400 520 0 0 {name=p14 lab=vss}
 C {devices/iopin.sym} -400 560 0 0 {name=p15 lab=disc}
+C {devices/iopin.sym} -400 600 0 0 {name=p16 lab=vbn_timer}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=10 L=0.25 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=fold_in}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
@@ -351,13 +352,13 @@ C {devices/lab_pin.sym} 1580 1440 0 1 {name=l359 lab=vss}
 T {holder input on vfbk during a hit, so that the holder gives no current} 1500 1485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 1440 0 0 {name=M70 W=0.42 L=16 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 1410 0 1 {name=l360 lab=timer}
-C {devices/lab_pin.sym} 1800 1440 0 0 {name=l361 lab=vbn_krum}
+C {devices/lab_pin.sym} 1800 1440 0 0 {name=l361 lab=vbn_timer}
 C {devices/lab_pin.sym} 1840 1470 0 1 {name=l362 lab=timer_low}
 C {devices/lab_pin.sym} 1840 1440 0 1 {name=l363 lab=vss}
-T {timer discharge, two units of L 16 in series for near I_K/4, since no longer unit has a model} 1760 1485 0 0 0.2 0.2 {}
+T {timer discharge, two units of L 16 in series for near I_K/4, since no longer unit has a model, gates on the unfiltered Krummenacher diode} 1760 1485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M77 W=0.42 L=16 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l364 lab=timer_low}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l365 lab=vbn_krum}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l365 lab=vbn_timer}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l366 lab=vss}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l367 lab=vss}
 T {timer discharge, lower unit} -60 1645 0 0 0.2 0.2 {}
@@ -498,7 +499,7 @@ C {devices/lab_pin.sym} 20 2080 0 1 {name=l453 lab=vss}
 T {short hold until settled, switch, short so that its channel stays off the timer} -60 2125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 2080 0 0 {name=M90 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 2050 0 1 {name=l454 lab=short_low}
-C {devices/lab_pin.sym} 240 2080 0 0 {name=l455 lab=vbn_krum}
+C {devices/lab_pin.sym} 240 2080 0 0 {name=l455 lab=vbn_timer}
 C {devices/lab_pin.sym} 280 2110 0 1 {name=l456 lab=vss}
 C {devices/lab_pin.sym} 280 2080 0 1 {name=l457 lab=vss}
 T {short hold source, about four times the timer discharge} 200 2125 0 0 0.2 0.2 {}
@@ -557,3 +558,4 @@ C {devices/lab_pin.sym} 760 2320 0 0 {name=l491 lab=follower_load}
 C {devices/lab_pin.sym} 800 2350 0 1 {name=l492 lab=vss}
 C {devices/lab_pin.sym} 800 2320 0 1 {name=l493 lab=vss}
 T {follower load, about 1.3 pF, without which the follower rings at ss} 720 2365 0 0 0.2 0.2 {}
+T {The timer's units and the short hold source take their gates from the Krummenacher diode ahead of its filter, because their channel charge moves with each kick of the timer and on the filtered vbn_krum it would shift the Krummenacher tail.} -60 2480 0 0 0.2 0.2 {}
