@@ -23,17 +23,21 @@ namespace eval early_hits {
     variable stop_ns 17800
 }
 
-# the first hit of each case, as {charge delay}
-proc early_hits::cases {} {
-    variable first_charges
-    variable first_delays
+# the first hit of each case, as {charge delay}: each charge at each delay
+proc early_hits::pairs {charges delays} {
     set result {}
-    foreach charge $first_charges {
-        foreach delay $first_delays {
+    foreach charge $charges {
+        foreach delay $delays {
             lappend result [list $charge $delay]
         }
     }
     return $result
+}
+
+proc early_hits::cases {} {
+    variable first_charges
+    variable first_delays
+    pairs $first_charges $first_delays
 }
 
 # first delays whose hold spans the bypass opening: one hit well before the opening and one just
@@ -54,16 +58,9 @@ proc early_hits::opening_delays {opening armed} {
     return [list [expr {max($first_held, $opening - $opening_early)}] $late]
 }
 
-# the first hit of each opening case, as {charge delay}
 proc early_hits::opening_cases {delays} {
     variable opening_charges
-    set result {}
-    foreach charge $opening_charges {
-        foreach delay $delays {
-            lappend result [list $charge $delay]
-        }
-    }
-    return $result
+    pairs $opening_charges $delays
 }
 
 # time of the first fall of a column through level after start
