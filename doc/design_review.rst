@@ -239,3 +239,9 @@ names the bench or test that now covers the case.
      - high
      - The hold is armed once disc has stayed low for 1 us.
      - early_hits bench
+   * - 28
+     - A hit held across the opening of the bias bypasses left vbn_krum low and the 10 us hit up to
+       9.5% long.
+     - high
+     - The hold timer's gates sit on the unfiltered Krummenacher diode, vbn_timer.
+     - bypass_hits bench

@@ -508,7 +508,7 @@ and the hits 5.5 to 10 us after enable.
        0.71 us. With a switch of L 8 um above the source, the kick at ff fell to 1.07 V and a
        25 ke- hit at 6 us was held for 0.59 of its 1.06 us.
      - A gate on vbn_krum whose drain follows the timer lifts vbn_krum during each hold (see the
-       last row). A long switch puts its channel on the timer.
+       row on the timer's lift below). A long switch puts its channel on the timer.
      - A switch of L 0.5 um above a source of L 8 um. A 25 ke- hit at 6 us is then held whole at
        tt, ss and ff.
    * - With the arm node charged by four units of the holder's mirror, a 15 ke- hit at 7 us left
@@ -531,8 +531,19 @@ and the hits 5.5 to 10 us after enable.
        an ideal copy of vbn_krum, a 15 ke- ToT at tt was 1.05 us against 0.785 us.
      - The timer's two units of L 16 um have their gates on vbn_krum, which the bias generator
        filters through a high resistance, and their channel charge moves when the timer is kicked.
-     - Not changed. Every ToT figure and the model are taken with it. A timer biased from a diode
-       of its own would remove it and lengthen each ToT by about a third.
+     - Left at first, since every ToT figure and the model were taken with it. It was changed when
+       a hold across the opening of the bias bypasses left vbn_krum low (next row), and each ToT
+       is now about a third longer.
+   * - A 15 or 25 ke- hit held across the opening of the bias bypasses left the 15 ke- hit at
+       10 us 9.46% long at tt and 8.84% at ss (bypass_hits bench by signoff sim on the design of
+       commit 266ddbc).
+     - The diode took the timer's kick while the bypasses were closed, but the return after the
+       opening pulled the filtered vbn_krum down. After a 15 ke- hit 3.5 us after enable at tt it
+       lay 10.8 mV below its diode at 5.5 us and 6.5 mV at 9.9 us in a scratch deck of the whole
+       channel, and it recovered only through the filter.
+     - M70, M77 and M90 take their gates from vbn_timer, which bias_gen ties to the Krummenacher
+       diode ahead of the filter. The same bench then gave 0.81, 2.40 and 0.83% at tt, ss and ff
+       with no count missing or extra (signoff sim on the design of commit 28aa890).
 
 Offset at the park release
 --------------------------

@@ -128,7 +128,11 @@ time the bias diodes have settled from it, and the two that set the tails carry 
 After the park release the hold stays off until disc has stayed low for about 1 us, so that the
 holder first takes out the release transient, and a hit after that is held whole. Until the holder
 has settled, 5 to 7 us after the release, the hold timer runs faster, so that a disc held high by
-the release transient cannot freeze lk for long.
+the release transient cannot freeze lk for long. The timer's units and the short path's source take
+their gates from vbn_timer, the
+Krummenacher diode ahead of its filter in bias_gen, because their channel charge moves with each
+kick of the timer and would shift the filtered vbn_krum, and with it the Krummenacher tail, for
+tens of microseconds.
 
 The early_hits bench, bench/early_hits.tcl, wakes the whole channel with its logic from power-down,
 with 1 nA of leakage and every threshold at 0, so that each finished ToT lands in bin 15. Each of
@@ -230,7 +234,7 @@ bench of the channel simulates the extracted core.
 | T1 | XM20 to XM35 | 16 fingers of W 0.42 L 2 on one diffusion from vdd to in, inner nodes uncontacted |
 | lk capacitor | XM50 | one finger of W 10 L 1.8 |
 | holder | XM60 to XM66 | tail W 0.42 L 8, pair W 1 L 2, PMOS load W 0.42 L 2, and the two input switches, one group each |
-| hold timer and settle node | XM67 to XM80, XM89, XM90, XM95, XC3 | the timer's two W 0.42 L 16 units, its two clears, the short path's switch and W 0.42 L 8 source, the settle node and its inverter, the NAND and the hold inverter, one group each, and a 5.4 um MIM |
+| hold timer and settle node | XM67 to XM80, XM89, XM90, XM95, XC3 | the timer's two W 0.42 L 16 units on vbn_timer, its two clears, the short path's switch and W 0.42 L 8 source, the settle node and its inverter, the NAND and the hold inverter, one group each, and a 5.4 um MIM |
 | arming | XM81 to XM88, XM91 to XM94 | the arm charge's two W 0.42 L 12 units on vbp_src, the arm node's capacitor, resets and inverter, and the inverters that give disc_n and disc_late, one group each |
 | park switches | XM51 to XM59, XM96 to XM98 | one device each |
 | follower load | XM99 | one finger of W 12 L 12 |
@@ -242,7 +246,7 @@ channel and those on out north, and the in and out tracks take the two edges of 
 the wiring adds little to Cf. The amplifier output ota_out crosses the channel to the follower
 switches beside the in groups, and their wiring adds 0.67 fF from in to ota_out, which Cf's
 plate of 2.14 um makes up. vbp_src runs on a track of its own beside the tail's track, out to the
-arm charge at the east end.
+arm charge at the east end. vbn_timer has a track of its own beside the timer's.
 
 `make layout` writes build/layout/csa_core.gds in about 2 s. `signoff extract
 signoff/csa_core.toml csa_core` writes the extracted netlist in about 2 s, and `signoff run

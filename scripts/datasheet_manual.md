@@ -27,8 +27,8 @@ thresholds.
 
 | block | function |
 |---|---|
-| csa_core | charge-sensitive amplifier: folded-cascode OTA with an NMOS input pair, Cf of 10.49 fF MIM from in to out, Krummenacher pair, T1 and its capacitor on lk, the holder with its hold timer and its arming after the park release, park switches and output load; drawn in layout |
-| bias_gen | every bias line from iref, power-down, the start-up boost and the filters that follow it, whose bypasses stay closed until about 2 us after the park release, the replica that precharges lk through vpre while park is high, and the Krummenacher tail of 1 nA x (6 + krum) |
+| csa_core | charge-sensitive amplifier: folded-cascode OTA with an NMOS input pair, Cf of 10.49 fF MIM from in to out, Krummenacher pair, T1 and its capacitor on lk, the holder with its hold timer, biased from the unfiltered Krummenacher diode, and its arming after the park release, park switches and output load; drawn in layout |
+| bias_gen | every bias line from iref, power-down, the start-up boost and the filters that follow it, whose bypasses stay closed until about 2 us after the park release, the replica that precharges lk through vpre while park is high, and the Krummenacher tail of 1 nA x (6 + krum), whose diode also biases the hold timer ahead of the filter |
 | disc | two-stage continuous-time discriminator with a few mV of hysteresis and an output inverter, disc high while out is below vth |
 | trim_dac | 4-bit binary current DAC whose 1, 2, 4 and 8 units are steered between the two branches of the first disc stage |
 | injector | test capacitor of 7.32 fF MIM whose bottom plate tp switches from vtp_lo to vtp_hi |
