@@ -17,7 +17,7 @@ set step_stop 21e-6
 
 # hits on the transistors and the end of each record, long enough for a ToT three times the
 # design's
-set transistor_runs {4000 3e-6 15000 4e-6 25000 6e-6}
+set transistor_runs {4000 3e-6 15000 5e-6 25000 7e-6}
 set model_stop 10e-6
 
 # transistors: rest at 0 and 1 nA, then isolated hits of 4, 15 and 25 ke-

@@ -712,6 +712,15 @@ Benches and measurement
      - The deck holds the timer at vss during the operating point with .ic, its value in an awake
        channel. Every sample then converges without the fallback, and the spread is 52.8 e- rms
        (signoff sim, 30 samples at tt, extracted core).
+   * - The fault check of ``signoff run signoff/cestot.toml`` on commit d31bf26 did not catch
+       tests/faults/tail_base_units.patch. On the patched copy the model bench stopped with "the
+       transistors gave no ToT at 15000 e-", so model_tot_25ke gave no value at any corner.
+     - The bench's records on the transistors were sized for three times the design's ToT before
+       each ToT grew by about a third. With the tail at a third of its current, the 15 ke- pulse
+       outlasted its 4 us record.
+     - The records of the 4, 15 and 25 ke- hits are 3, 5 and 7 us long. The model bench on a
+       copy with the patch then gave model_tot_25ke 4.44, 4.48 and 4.44 us at tt, ss and ff against
+       at most 2 us (signoff sim at each corner, extracted core).
 
 Layout of the amplifier core
 ----------------------------
