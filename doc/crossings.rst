@@ -36,10 +36,88 @@ from power-down (startup), disc with trim_dac by tot, and the injector by its ow
 the specification holds at typical alone (analog power, the injector's capacitance) are printed at
 the crossings as figures, and their limits do not apply there.
 
+Present core
+------------
+
+The figures below come from ``signoff sim bench/crossings.toml BENCH --corner CROSSING`` for each
+bench and crossing, on the design of commit 28aa890 with the amplifier core extracted. The gain,
+power, startup and injector runs are those of `make crossings`, and the tot runs were started one
+by one with the same command.
+
+.. list-table:: Crossings on the design of commit 28aa890, amplifier core extracted
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Unit
+     - ff_low_supply
+     - ss_fast_passives
+     - ff_slow_passives
+   * - gain
+     - charge gain
+     - mV/ke-
+     - 14.11
+     - 14.26
+     - 10.42
+   * - power
+     - analog active power
+     - uW
+     - 23.41
+     - 22.78
+     - 26.52
+   * - power
+     - power-down current
+     - nA
+     - 4.444
+     - 1.087
+     - 5.130
+   * - startup
+     - enable to a settled 15 ke- hit
+     - us
+     - 6.5
+     - 6.5
+     - 6.5
+   * - tot
+     - ToT INL, worse of 0 and 1 nA
+     - %
+     - 0.8582
+     - 0.5503
+     - 2.859
+   * - tot
+     - ToT at 25 ke-
+     - us
+     - 1.534
+     - 1.464
+     - 1.626
+   * - tot
+     - disc delay at 4 ke-
+     - ns
+     - 52.49
+     - 47.55
+     - 58.8
+   * - injector
+     - injector capacitance
+     - fF
+     - 5.864
+     - 5.864
+     - 8.965
+   * - injector
+     - injector charge error, worse step
+     - %
+     - 0.01166
+     - 0.07897
+     - 0.06099
+
+Every row that the specification holds at every corner is met at the three crossings. The ToT INL
+at ff_slow_passives is 2.86% against 3%, where the core of commit ff93066 gave 3.17% (below). The
+analog power of 26.5 uW at ff_slow_passives and the injector's capacitance at its MIM corners are
+figures only, as above.
+
 Core of commit ff93066
 ----------------------
 
-The present core, with its holder and hold, has not been run at the crossings.
+The figures of this section and the next were taken on an earlier core, before the holder and the
+hold.
 
 .. list-table:: `make crossings` on commit ff93066, whose core returned T3's current through the
    diode T2 on lk and had no holder, amplifier core extracted
@@ -112,10 +190,10 @@ The present core, with its holder and hold, has not been run at the crossings.
      - 0.08299
      - 0.03968
 
-The ToT INL misses its 3% limit at ff_slow_passives with 3.17% (2.56% with 1 nA), where the fast
-transistors at 70 C meet high capacitors. Three attempts are recorded below, and the row stands on
-the pending list with its best figure. The
-charge gain there is 10.27 mV/ke-, 2.7% above its limit, because Cf is at its high corner. The
+On that core the ToT INL missed its 3% limit at ff_slow_passives with 3.17% (2.56% with 1 nA),
+where the fast transistors at 70 C meet high capacitors. Three attempts are recorded below, and the
+row stood on the pending list with its best figure until the present core met it. The
+charge gain there was 10.27 mV/ke-, 2.7% above its limit, because Cf is at its high corner. The
 analog power of 26.2 uW at ff_slow_passives is a figure only, since the specification holds power
 at typical. The injector's capacitance follows its MIM corner, and its charge error stays under
 0.1% at every crossing. The start-up figures were taken before the logic's blanking grew
@@ -163,7 +241,7 @@ steeper.
 Only a tail of 18 nA meets the limit. As the default it would put the highest code at 24 nA and
 its 25 ke- ToT near 0.60 us, on the 0.6 us limit of the tail code 3 row, so it needs a tail step
 of about 1 nA in place of 2 nA. That change of the tail range is not made, and the default
-setting keeps 3.17% at this crossing on the extracted core.
+setting kept 3.17% at this crossing on the extracted core of that commit.
 
 First cut
 ---------

@@ -135,7 +135,7 @@ INL over 4 to 25 ke- in 3 ke- steps are figures of the model, and model_tot_25ke
 parameters are written to model_parameters.spice in the run folder, from which the records below
 take them. The bench takes about 70 core-seconds a corner.
 
-.. list-table:: Model bench of ``signoff run signoff/cestot.toml`` on commit f2b4e4d, amplifier core extracted
+.. list-table:: Model bench of ``signoff run signoff/cestot.toml`` on commit d31bf26, amplifier core extracted
    :header-rows: 1
    :widths: 40 12 12 12 24
 
@@ -145,49 +145,49 @@ take them. The bench takes about 70 core-seconds a corner.
      - ff
      - Unit
    * - ToT at 15 ke-, transistors
-     - 0.7978
-     - 0.7976
-     - 0.8059
+     - 1.061
+     - 1.083
+     - 1.048
      - us
    * - ToT at 15 ke-, model
-     - 0.7716
-     - 0.7764
-     - 0.7779
+     - 1.019
+     - 1.042
+     - 1.006
      - us
    * - model against transistors at 15 ke- (limit 5%)
-     - 3.29
-     - 2.66
-     - 3.48
+     - 3.98
+     - 3.81
+     - 3.93
      - %
    * - ToT at 4 ke-, transistors and model
-     - 0.4189, 0.4186
-     - 0.4166, 0.4171
-     - 0.4271, 0.4271
+     - 0.5052, 0.5052
+     - 0.5071, 0.507
+     - 0.5074, 0.5079
      - us
    * - ToT at 25 ke-, transistors and model
-     - 1.137, 1.137
-     - 1.128, 1.129
-     - 1.153, 1.153
+     - 1.524, 1.524
+     - 1.541, 1.541
+     - 1.514, 1.515
      - us
    * - model INL, 4 to 25 ke- in 3 ke- steps
-     - 1.26
+     - 0.819
+     - 0.801
      - 1.03
-     - 1.42
      - % FS
    * - calibration residual
-     - 0.0272
-     - 0.422
-     - 0.00168
+     - 0.00161
+     - 0.00241
+     - 0.459
      - %
    * - cf_eff
-     - 12.08
-     - 14.09
-     - 10.26
+     - 12.31
+     - 14.3
+     - 10.47
      - fF
    * - tau_rise
-     - 37.76
-     - 31.63
-     - 44.7
+     - 35.98
+     - 30.31
+     - 42.54
      - ns
    * - rest_offset
      - 1.06
@@ -195,14 +195,14 @@ take them. The bench takes about 70 core-seconds a corner.
      - 1.13
      - mV
    * - i_dis
-     - 4.022
-     - 4.122
-     - 3.935
+     - 2.998
+     - 3.015
+     - 2.985
      - nA
    * - v_pair
-     - 40.53
      - 39.35
-     - 44
+     - 37.44
+     - 42.34
      - mV
    * - tau_pair (not fitted)
      - 110
@@ -210,9 +210,9 @@ take them. The bench takes about 70 core-seconds a corner.
      - 110
      - ns
    * - tau_loop
-     - 2.495
-     - 2.176
-     - 2.923
+     - 2.177
+     - 1.893
+     - 2.552
      - us
    * - disc_offset, hysteresis
      - -0.2044, 4.294
@@ -220,9 +220,9 @@ take them. The bench takes about 70 core-seconds a corner.
      - -0.8091, 4.582
      - mV
    * - tau_disc_on, tau_disc_off
-     - 46.69, 95.65
-     - 48.1, 99.42
-     - 46.63, 87.93
+     - 46.52, 101.4
+     - 47.96, 108.3
+     - 46.49, 97.22
      - ns
    * - rest shift 0 to 1 nA, transistors
      - 0.36

@@ -69,29 +69,29 @@ power-down, and a ToT in progress is dropped.
 
 <!-- results from scripts/datasheet.tcl -->
 The figures below are the worst of each specification row in `signoff run signoff/cestot.toml` on
-commit f2b4e4d (working tree clean, the run's 22 recorded inputs match the commit), simulated in
-ngspice with the kit's models. The source names the view that the row's bench simulates, and the
-extracted core is csa_core extracted from its layout beside the schematics of the other blocks. Rows
-that are unmet or not run stand on the pending list with their reasons. The cestot datasheet gives
-every corner, the project's own rows, those reasons and the plots.
+commit d31bf26 (working tree clean), simulated in ngspice with the kit's models. The source names
+the view that the row's bench simulates, and the extracted core is csa_core extracted from its
+layout beside the schematics of the other blocks. Rows that are unmet or not run stand on the
+pending list with their reasons. The cestot datasheet gives every corner, the project's own rows,
+those reasons and the plots.
 
 | row | limit | worst | where | status | source |
 |---|---|---|---|---|---|
-| charge_gain | 10 to 16 mV/ke- | 10.6 | ss | met | extracted core |
-| stability | at least 60 deg | 76.47 | ff | met | extracted core |
-| enc | at most 180 e- rms | 149.8 | ff | met | extracted core |
-| enc_stretch | at most 120 e- rms, stretch | 149.8 | ff | missed, stretch | extracted core |
+| charge_gain | 10 to 16 mV/ke- | 10.59 | ss | met | extracted core |
+| stability | at least 60 deg | 76.44 | ff | met | extracted core |
+| enc | at most 180 e- rms | 149.9 | ff | met | extracted core |
+| enc_stretch | at most 120 e- rms, stretch | 149.9 | ff | missed, stretch | extracted core |
 | baseline_shift | at most 10 mV | 0.4471 | ss 70 C | met | extracted core |
-| tot_inl | at most 3 % FS | 0.9197 | ss | met | extracted core |
-| tot_25ke | 0.6 to 2 us | 1.128 | ss | met | extracted core |
-| startup | at most 10 us | 7.5 | ff | met | extracted core |
-| threshold_spread | at most 150 e- rms | 52.81 | tt, sigma of 30 | met | extracted core |
-| threshold_spread_untrimmed | no limit, stretch | 599.6 | tt, sigma of 30 | reported | extracted core |
+| tot_inl | at most 3 % FS | 2.06 | ss | met | extracted core |
+| tot_25ke | 0.6 to 2 us | 1.541 | ss | met | extracted core |
+| startup | at most 10 us | 7 | ss | met | extracted core |
+| threshold_spread | at most 150 e- rms | 66.6 | tt, sigma of 30 | met | extracted core |
+| threshold_spread_untrimmed | no limit, stretch | 605.1 | tt, sigma of 30 | reported | extracted core |
 | analog_power | at most 25 uW | 24.55 | tt | met | extracted core |
-| powerdown_current | at most 50 nA, stretch | 5.131 | ff | met | extracted core |
+| powerdown_current | at most 50 nA, stretch | 5.13 | ff | met | extracted core |
 | main_function_tt | at most 0 | 0 | tt | met | extracted core |
 | main_function | at most 0 | 0 | tt | met | extracted core |
-| model_agreement | at most 5 % | 3.48 | ff | met | model |
+| model_agreement | at most 5 % | 3.98 | tt | met | model |
 | bin_bench | at most 0 | 0 | tt | met | logic |
 | reset_test | at most 0 | 0 | tt | met | logic |
 | flow_violations | at most 0 | 0 | tt | met | logic |
@@ -101,18 +101,18 @@ every corner, the project's own rows, those reasons and the plots.
 ![ToT against charge at tt, ss and ff](doc/tot_curve.png)
 
 ToT against charge at tt, ss and ff, from the tot bench of `signoff run signoff/cestot.toml` on
-commit f2b4e4d, with csa_core extracted from its layout and the other blocks from their schematics.
+commit d31bf26, with csa_core extracted from its layout and the other blocks from their schematics.
 
 ![Amplifier output and disc for a 15 ke- hit](doc/channel_hit.png)
 
 Amplifier output and disc for the 15 ke- hit of the channel bench at tt, from
-`signoff run signoff/cestot.toml` on commit f2b4e4d, with csa_core extracted from its layout and the
+`signoff run signoff/cestot.toml` on commit d31bf26, with csa_core extracted from its layout and the
 other blocks from their schematics.
 <!-- end of results -->
 
 The ToT INL is the largest distance from the least-squares line through the ToT points, in % of the
-ToT at 25 ke-. Its figure at the ff_slow_passives crossing (3.17%, on the core of commit ff93066) is
-in the crossings document and on the pending list.
+ToT at 25 ke-. At the ff_slow_passives crossing it is 2.86% on the design of commit 28aa890, as the
+crossings document gives.
 
 ## Wake-up
 
@@ -129,10 +129,9 @@ After the park release the hold stays off until disc has stayed low for about 1 
 holder first takes out the release transient, and a hit after that is held whole. Until the holder
 has settled, 5 to 7 us after the release, the hold timer runs faster, so that a disc held high by
 the release transient cannot freeze lk for long. The timer's units and the short path's source take
-their gates from vbn_timer, the
-Krummenacher diode ahead of its filter in bias_gen, because their channel charge moves with each
-kick of the timer and would shift the filtered vbn_krum, and with it the Krummenacher tail, for
-tens of microseconds.
+their gates from vbn_timer, the Krummenacher diode ahead of its filter in bias_gen, because their
+channel charge moves with each kick of the timer and would shift the filtered vbn_krum, and with it
+the Krummenacher tail, for tens of microseconds.
 
 The early_hits bench, bench/early_hits.tcl, wakes the whole channel with its logic from power-down,
 with 1 nA of leakage and every threshold at 0, so that each finished ToT lands in bin 15. Each of
@@ -148,8 +147,8 @@ the bins out after enable falls and compares the ToT of the 10 us hit at disc wi
 | settled_tot_us | ToT of the settled 15 ke- hit |
 
 The early_hit_counts and early_hit_tot rows hold them at every corner. In `signoff run
-signoff/cestot.toml` on commit f2b4e4d no count was missing or extra, and the 10 us hit lay 3.63%,
-3.26% and 4.23% from its settled ToT at tt, ss and ff.
+signoff/cestot.toml` on commit d31bf26 no count was missing or extra, and the 10 us hit lay 1.92%,
+2.84% and 1.45% from its settled ToT at tt, ss and ff.
 
 With the argument opening, the same script is the bypass_hits bench. A first run of the channel
 without hits finds when the bias bypasses open and when the hold is armed. Each of four runs then
@@ -157,6 +156,9 @@ feeds a first hit of 15 or 25 ke- whose hold spans the opening, one about 0.6 us
 before it but neither before the arming, and then the 15 ke- hit at 10 us. Where the hold is armed
 only after the opening, as at ff, the first hits come 0.05 and 0.5 us after the arming. The
 bypass_hit_counts and bypass_hit_tot rows hold its count_errors and tot_error_pct at every corner.
+In the same run the bypasses opened 4.16, 4.46 and 3.95 us after enable at tt, ss and ff, and the
+hold was armed 3.48, 4.07 and 4.68 us after enable. No count was missing or extra, and the 10 us
+hit lay 0.81%, 2.40% and 0.83% from its settled ToT.
 
 ## Model
 
@@ -206,8 +208,8 @@ count could go either way. The bins are read out after the last hit, bin 0 first
 | hits_cut | hits that enable cut |
 
 The bench runs once, at tt, as the bin_bench row asks. In `signoff run signoff/cestot.toml` on
-commit f2b4e4d it read every bin as expected (failures 0, with 15 hits binned, 2 dropped, 1
-saturated and 1 cut). Its closest disc edge lay 2.78 ns from a clock rise at the logic's input.
+commit d31bf26 it read every bin as expected (failures 0, with 15 hits binned, 2 dropped, 1
+saturated and 1 cut). Its closest disc edge lay 3.51 ns from a clock rise at the logic's input.
 tests/faults/bin_edge.patch plants a bin select that compares by > in place of >=, so that a count
 equal to T_i lands in bin i-1. The fault check of the same run read 9 failing bins with it.
 
@@ -252,19 +254,20 @@ arm charge at the east end. vbn_timer has a track of its own beside the timer's.
 signoff/csa_core.toml csa_core` writes the extracted netlist in about 2 s, and `signoff run
 signoff/csa_core.toml` runs DRC, LVS, the extraction, the gain bench at the three corners and the
 planted layout fault. The figures below come from `signoff run signoff/csa_core.toml` on commit
-f2b4e4d: the area from its report, in_wiring and in_out_coupling from its wiring bench, and the
+28aa890: the area from its report, in_wiring and in_out_coupling from its wiring bench, and the
 rest read from the extracted netlist of that bench.
 
 | figure | value |
 |---|---|
-| area | 24,029 um2 (360.7 um by 66.6 um) |
-| wiring capacitance, Magic, capacitance only | 844 fF |
+| area | 24,318 um2 (360.7 um by 67.4 um) |
+| wiring capacitance, Magic, capacitance only | 838 fF |
 | in, all its wiring (in_wiring, at most 13 fF) | 12.40 fF |
 | in to out (in_out_coupling, at most 0.8 fF) | 0.67 fF, nearly all between the plates of the kit's MIM cell |
-| vbp_src and vbn_tail | 103.4 fF and 40.3 fF |
+| vbp_src and vbn_tail | 103.6 fF and 40.3 fF |
 | in to park and to park_n | 0.03 fF each |
 | lk to vpre, park and park_n | 0.62 fF, 0.57 fF and 0.80 fF |
 | krum_tail to park and park_n | none extracted |
+| timer to vbn_timer, on neighbouring tracks | 1.32 fF |
 
 The channel's figures with the extracted core are in the results above.
 
