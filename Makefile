@@ -1,7 +1,7 @@
 CORNER ?= tt
 LEAVES := csa_core bias_gen disc trim_dac injector
 LOGIC_BENCHES := bins reset flow
-BENCHES := gain stability noise baseline tot tot_code3 startup startup_code3 startup_mismatch early_hits bypass_hits trim model power injector leak_step channel $(LOGIC_BENCHES)
+BENCHES := gain stability noise baseline tot tot_code3 startup startup_code3 startup_mismatch early_hits bypass_hits release_hits trim model power injector leak_step channel $(LOGIC_BENCHES)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem_home

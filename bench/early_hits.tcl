@@ -96,13 +96,18 @@ $readout
 channel::write_events [file join $directory stimulus.txt] [early_hits::events]
 
 # with the argument opening, the first hits are aimed so that their hold spans the opening of
-# the bias bypasses, from a wake of the channel without hits
-set cases [early_hits::cases]
-if {$argc > 1 || ($argc == 1 && [lindex $argv 0] ne "opening")} {
-    puts "usage: tclsh bench/early_hits.tcl ?opening?"
+# the bias bypasses, from a wake of the channel without hits; with release, they come between the
+# park release and the arming of the hold
+if {$argc > 1 || ($argc == 1 && [lindex $argv 0] ni {opening release})} {
+    puts "usage: tclsh bench/early_hits.tcl ?opening|release?"
     exit 1
 }
-if {$argc == 1} {
+set mode [lindex $argv 0]
+set cases [early_hits::cases]
+if {$mode eq "release"} {
+    set cases [early_hits::release_cases $env(SIGNOFF_PROCESS)]
+}
+if {$mode eq "opening"} {
     set channel [open [file join $directory aim.spice] w]
     puts $channel "ihits 0 in dc 0"
     close $channel
@@ -135,7 +140,7 @@ foreach case $cases {
     set deck [open [file join $directory $name.sp] w]
     puts $deck [channel_deck $name \
         "early_hits: $charge e- at [format %.4g $delay] s after enable, 15 ke- at 10 us, 1 nA leakage" \
-        $early_hits::stop_ns {{disc xchannel.disc}}]
+        $early_hits::stop_ns {{disc xchannel.disc} {arm_n xchannel.xafe.xamp.arm_n}}]
     close $deck
     ngspice::run $directory $name.sp
 
@@ -150,9 +155,13 @@ foreach case $cases {
     set rises [llength [lmap rise [waveform::crossings [dict get $table time] [dict get $table disc] $level rise] {
         expr {$rise > $armed ? $rise : [continue]}
     }]]
+    set hold_armed never
+    if {![catch {early_hits::first_fall $table arm_n $level $enable} fall]} {
+        set hold_armed "at [format %.2f [expr {($fall - $enable) * 1e6}]] us"
+    }
     puts "note: $charge e- at [format %.2f [expr {$delay * 1e6}]] us: [tcl::mathop::+ {*}$bins]\
         counts for $expected hits after arming, $rises rising disc edges after arming, ToT at 10 us\
-        [expr {$tot eq {} ? {spoilt} : [format %.4g [expr {$tot * 1e6}]]}] us"
+        [expr {$tot eq {} ? {spoilt} : [format %.4g [expr {$tot * 1e6}]]}] us, hold armed $hold_armed"
 }
 
 puts "settled_tot_us = [format %.4g [expr {$settled * 1e6}]]"

@@ -14,6 +14,11 @@ namespace eval early_hits {
     variable armed_margin 0.05e-6
     variable armed_late 0.5e-6
 
+    # first hits between the park release and the arming of the hold, by process, since the hold
+    # is armed latest at ff
+    variable release_charges {15000 25000}
+    variable release_delays {tt {2.5e-6 3.3e-6} ss {2.3e-6 2.5e-6 3.0e-6} ff {3.0e-6 4.0e-6 4.5e-6}}
+
     # host timing in ns. The clock rises at 5 ns + k 10 ns, and enable rises 3.3 ns after one of
     # those edges, so that the synchroniser samples it 6.7 ns later.
     variable reset_ns 30
@@ -61,6 +66,15 @@ proc early_hits::opening_delays {opening armed} {
 proc early_hits::opening_cases {delays} {
     variable opening_charges
     pairs $opening_charges $delays
+}
+
+proc early_hits::release_cases {process} {
+    variable release_charges
+    variable release_delays
+    if {![dict exists $release_delays $process]} {
+        error "no first delays for the process '$process'"
+    }
+    pairs $release_charges [dict get $release_delays $process]
 }
 
 # time of the first fall of a column through level after start

@@ -77,6 +77,18 @@ test opening-cases "each charge at each aimed delay" -body {
     early_hits::opening_cases {3.5e-6 4e-6}
 } -result {{15000 3.5e-6} {15000 4e-6} {25000 3.5e-6} {25000 4e-6}}
 
+test release-cases "each charge at each delay of the process" -body {
+    list [early_hits::release_cases tt] [llength [early_hits::release_cases ff]]
+} -result {{{15000 2.5e-6} {15000 3.3e-6} {25000 2.5e-6} {25000 3.3e-6}} 6}
+
+test release-latest-at-ff "the last first hit comes latest at ff and earliest at ss" -body {
+    lmap process {ss tt ff} {lindex [early_hits::release_cases $process] end 1}
+} -result {3.0e-6 3.3e-6 4.5e-6}
+
+test release-unknown "a process without delays fails" -body {
+    early_hits::release_cases fs
+} -returnCodes error -match glob -result {*'fs'*}
+
 test first-fall-known "a fall from 1.8 to 0 V between 4 and 4.1 us passes 0.9 V at 4.05 us" -body {
     set table [dict create time {0 4e-6 4.1e-6 6e-6} bypass {1.8 1.8 0 0}]
     format %.3f [expr {[early_hits::first_fall $table bypass 0.9 2e-6] * 1e6}]
