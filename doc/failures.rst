@@ -545,6 +545,69 @@ and the hits 5.5 to 10 us after enable.
        diode ahead of the filter. The same bench then gave 0.81, 2.40 and 0.83% at tt, ss and ff
        with no count missing or extra (signoff sim on the design of commit 28aa890).
 
+Hits before the arming of the hold
+----------------------------------
+
+A hit between the park release and the arming of the hold is not held, and the release_hits bench
+misses its ToT row. Three attempts on the hold were made on copies of the core of commit 29ba7f5,
+drawn and extracted, and none was kept, so the core is unchanged and release_hit_tot stays on the
+pending list. The probe decks are copies of the release_hits case deck that also record lk, out,
+the hold and the timer. The mismatch runs are the startup_mismatch bench by signoff sim with ten
+samples at tt. Each added device changes the mismatch draws, so those samples are not the ones of
+the signoff run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - After a 25 ke- hit 4.5 us after enable the 15 ke- hit at 10 us was 14.6% short at ff
+       (release_hits bench by signoff sim on the design of commit 14e7977).
+     - M80 holds the timer at vss until the hold is armed, 4.68 us after enable at ff, so the
+       holder integrated the whole excursion of out onto lk. In a probe deck lk lay 52 mV high
+       after the hit and 14.5 mV high at 9.9 us.
+     - Not mended. The three attempts below were not kept.
+   * - Attempt 1 put vth on the holder's input whenever disc was high and no hold ran. In the
+       mismatch run the awake operating point of sample 8 did not converge, and the transient
+       operating point that ngspice took instead left out at 0.11 V. On the schematic a 25 ke- hit
+       at 3.0 us still left 4.2% at ss (probe deck).
+     - M65 took its gate from disc_n and a series pair on disc and hold_n tied the input to vth, so
+       the operating point took in the discriminator's decision.
+     - Not kept. The next attempt makes the choice inside the hold, which is off at DC.
+   * - Attempt 2 let the timer run before the arming (M80 removed), with a hold reference that M101
+       tied to vth until the arming and M102 to vfbk after it. A 25 ke- hit at 4.5 us then moved lk
+       by 7.8 mV in place of 52 mV at ff (probe deck on its first layout). With the reference
+       chosen beside the arm logic the 15 ke- hits at ff left 1.057, 1.041 and 1.028 us against
+       1.058 us settled, and in the mismatch run out stayed below vth for 4.43 us after the
+       release in sample 5, against 3.9 us.
+     - A deep release transient raises disc at once. The hold that it started drove the holder at
+       the rate of out at vth, 16 mV from its balance, rather than at the transient's depth of up
+       to 72 mV, for the 2 us of the short mode. On the first layout the arm_n and armed tracks ran
+       beside holder_in, armed coupled 0.75 fF into vbn_timer, and each arming moved lk by 3 mV.
+     - Not kept. The next attempt keeps the disc that rises with the release from starting a
+       hold.
+   * - Attempt 3 put M80 back on a release delay (M105 to M109), which holds the timer for about
+       0.2 us after park falls. The 15 ke- hits at ss left 1.117, 1.119 and 1.124 us against
+       1.103 us settled, where the present core gives 1.171 to 1.174 us. At ff the awake operating
+       point did not converge, so the bench's settled run gave no ToT, and in sample 9 of the
+       mismatch run out fell to 0 V at the release and stayed below vth until the hit, 6.97 us
+       later.
+     - In sample 9 in lay at 1.99 V after the power-down, where 1 nA charges it until the drain
+       junction of T1 clamps it, and the follower had brought it only to 1.08 V by the release.
+       The core of commit 29ba7f5 gives misses of the same figures with other draws (next row).
+       The operating point at ff was not traced.
+     - Not kept.
+   * - With the seeds 2, 3, 4 and 5 in place of the default, the startup_mismatch bench on the
+       core of commit 29ba7f5 missed in 4 of 40 samples, at most 100%, and release_settle missed in
+       3 of them, at most 6.97 us below vth after the release (signoff sim, ten samples a seed at
+       tt). The default seed of the signoff run
+       passes.
+     - Not traced. The figures have the form of sample 9 above.
+     - Not mended. The release_hits fix waits on it, since every device that it adds draws the
+       samples anew.
+
 Offset at the park release
 --------------------------
 

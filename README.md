@@ -160,6 +160,15 @@ In the same run the bypasses opened 4.16, 4.46 and 3.95 us after enable at tt, s
 hold was armed 3.48, 4.07 and 4.68 us after enable. No count was missing or extra, and the 10 us
 hit lay 0.81%, 2.40% and 0.83% from its settled ToT.
 
+With the argument release, the same script is the release_hits bench. Each run feeds a first hit of
+15 or 25 ke- after the park release and before the arming of the hold, at 2.5 and 3.3 us after
+enable at tt, 2.3, 2.5 and 3.0 us at ss and 3.0, 4.0 and 4.5 us at ff, where the hold is armed
+latest, and then the 15 ke- hit at 10 us. The release_hit_counts and release_hit_tot rows hold its
+count_errors and tot_error_pct at every corner. Such a first hit is not held, and the holder winds
+lk up over its ToT. `signoff sim signoff/cestot.toml release_hits` on the core of commit 14e7977
+gave 3.04%, 8.29% and 14.62% at tt, ss and ff with no count missing or extra, so release_hit_tot is
+not met and stands on the pending list. The failures document gives the attempts on it.
+
 ## Model
 
 model/cestot_afe.va is a Verilog-A model of the amplifier and the discriminator, compiled by
@@ -335,7 +344,7 @@ off. A run that ends SIGNOFF OPEN has every failing item on the pending list, wi
 | `make` | builds the netlists and the logic, then runs the whole channel at typical: configure, wake, six hits, bins read out |
 | `make test` | builds everything from source, runs the script and logic tests, and `signoff run` on each configuration in signoff/ |
 | `make layout` | draws the amplifier core into build/layout/csa_core.gds |
-| `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, startup_mismatch, early_hits, trim, model, power, injector, leak_step, channel) |
+| `make gain CORNER=ss` | one bench at one corner (gain, stability, noise, baseline, tot, startup, startup_mismatch, early_hits, bypass_hits, release_hits, trim, model, power, injector, leak_step, channel) |
 | `make bins`, `make reset`, `make flow` | the logic benches, once each |
 | `make corners` | every bench but the logic benches at tt, ss and ff |
 | `make model-curve` | the model's ToT curve in 0.5 ke- steps at tt, ss and ff, from parameters that the model bench fits at each corner |
