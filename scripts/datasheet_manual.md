@@ -100,8 +100,8 @@ setting moves while the channel runs.
 
 A finished ToT of N clocks is counted in the bin of the highest i with N >= T_i. With ascending
 thresholds, bin i counts T_i <= N < T_(i+1), bin 15 counts N >= T_15, and a ToT below T_0 is
-dropped, which also rejects noise hits. At 100 MHz a 25 ke- hit lasts about 110 clocks at the
-default tail.
+dropped, which also rejects noise hits. At 100 MHz a 25 ke- hit lasts about 150 clocks at the
+default tail, as the tot_25ke row below gives.
 
 ## Readout register
 
