@@ -596,15 +596,18 @@ the signoff run.
        later.
      - In sample 9 in lay at 1.99 V after the power-down, where 1 nA charges it until the drain
        junction of T1 clamps it, and the follower had brought it only to 1.08 V by the release.
-       The core of commit 29ba7f5 gives misses of the same figures with other draws (next row).
-       The operating point at ff was not traced.
+       The core of commit 29ba7f5 does the same with other draws (next row). The operating point
+       at ff was not traced.
      - Not kept.
    * - With the seeds 2, 3, 4 and 5 in place of the default, the startup_mismatch bench on the
        core of commit 29ba7f5 missed in 4 of 40 samples, at most 100%, and release_settle missed in
        3 of them, at most 6.97 us below vth after the release (signoff sim, ten samples a seed at
-       tt). The default seed of the signoff run
-       passes.
-     - Not traced. The figures have the form of sample 9 above.
+       tt). The default seed of the signoff run passes.
+     - In seed 3 sample 8 in lay at 2.03 V during the power-down, where 1 nA charges it until the
+       drain junction of T1 clamps it, and still at 1.03 V at the park release, against vgnd at
+       0.90 V. out then fell to 0 V and stayed below vth until the hit (the sample's wake deck
+       rerun with in recorded). In both samples traced, this one and attempt 3's sample 9, the
+       follower had not slewed in back within the 2 us of the park.
      - Not mended. The release_hits fix waits on it, since every device that it adds draws the
        samples anew.
 
