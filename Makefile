@@ -19,7 +19,7 @@ RUN ?= build/signoff/cestot
 PLOTS := tot_curve.png noise_spectrum.png startup_curve.png channel_hit.png
 STARTUP_SWEEP := build/signoff/startup_curve.sim.startup_sweep/spec/startup_sweep/tt/sweep.txt
 
-CROSSINGS := ff_low_supply ss_fast_passives ff_slow_passives
+CROSSINGS := ff_low_supply ss_hot ss_fast_passives ff_slow_passives
 CROSSING_BENCHES := gain power startup tot injector
 
 MODEL_CORNERS := tt ss ff

@@ -32,7 +32,7 @@ foreach leak 0 1e-9
         let vth = v(vth)
         wrdata tot_{$leak}_{$&q}.dat out disc vth
         echo $&q $leak 0.5e-6 tot_{$leak}_{$&q}.dat >> manifest.txt
-        let q = q + 3000
+        let q = q + 750
     end
 end
 .endc

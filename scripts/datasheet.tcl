@@ -9,8 +9,9 @@ namespace eval datasheet {
 
     # locked rows whose own description leaves out how the figure is taken
     variable descriptions [dict create \
-        tot_inl "ToT integral nonlinearity over 4 to 25 ke-, largest distance from the least-squares\
-            line through the ToT points, in % of the ToT at 25 ke- (transistors)"]
+        tot_inl "ToT integral nonlinearity over 4 to 25 ke- in 0.75 ke- steps, the worse of 0 and\
+            1 nA, largest distance from the least-squares line through the ToT points, in % of the\
+            ToT at 25 ke- (transistors)"]
 }
 
 # values.csv of a signoff run, as a dict row -> where -> value, with the units

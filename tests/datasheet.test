@@ -82,7 +82,7 @@ test limit-forms "range, bounds, stretch and none" -body {
 test description-forms "the generator's text for a listed locked row, the row's own otherwise" -body {
     list [datasheet::description {name tot_inl about {ToT integral nonlinearity}}] \
         [datasheet::description {name enc about {ENC at the discriminator input}}]
-} -result {{ToT integral nonlinearity over 4 to 25 ke-, largest distance from the least-squares line through the ToT points, in % of the ToT at 25 ke- (transistors)} {ENC at the discriminator input}}
+} -result {{ToT integral nonlinearity over 4 to 25 ke- in 0.75 ke- steps, the worse of 0 and 1 nA, largest distance from the least-squares line through the ToT points, in % of the ToT at 25 ke- (transistors)} {ENC at the discriminator input}}
 
 test description-missing "a row without a description fails" -body {
     datasheet::description $enc_row
