@@ -3,7 +3,7 @@ Crossings
 
 The corners of the sign-off run are tt (1.8 V, 27 C), ss (1.7 V, 0 C, resistors and capacitors
 high) and ff (1.9 V, 70 C, resistors and capacitors low). The specification's ranges also allow
-three crossings, which bench/crossings.toml adds to the channel's configuration from the locked
+four crossings, which bench/crossings.toml adds to the channel's configuration from the locked
 corner file. `make crossings` runs each block's shortest bench once at each crossing, outside CI,
 and leaves its log in build/crossings/.
 
@@ -20,6 +20,11 @@ and leaves its log in build/crossings/.
      - 1.7 V
      - 70 C
      - low
+   * - ss_hot
+     - ss
+     - 1.7 V
+     - 70 C
+     - high
    * - ss_fast_passives
      - ss
      - 1.7 V
@@ -38,6 +43,80 @@ the crossings as figures, and their limits do not apply there.
 
 Present core
 ------------
+
+The figures below come from ``signoff sim`` on the design of commit 1596c1f, whose Krummenacher
+pair is drawn in low-vt devices of W 2 um and L 2 um, with the amplifier core extracted. Each run
+used a copy of bench/crossings.toml under another name, one for each bench and crossing, so that
+they could run side by side. The tot bench takes its hits 0.75 ke- apart. Only tot ran at every
+crossing. The gain, power, startup and injector benches ran at ss_hot alone, and their figures at
+the other crossings are those of the earlier core below.
+
+.. list-table:: Crossings on the design of commit 1596c1f, amplifier core extracted
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Unit
+     - ff_low_supply
+     - ss_hot
+     - ss_fast_passives
+     - ff_slow_passives
+   * - tot
+     - ToT INL, worse of 0 and 1 nA
+     - %
+     - 0.7323
+     - 2.135
+     - 0.822
+     - 2.328
+   * - tot
+     - ToT at 25 ke-
+     - us
+     - 1.417
+     - 1.541
+     - 1.378
+     - 1.47
+   * - tot
+     - disc delay at 4 ke-
+     - ns
+     - 52.6
+     - 53.7
+     - 47.64
+     - 58.73
+   * - gain
+     - charge gain
+     - mV/ke-
+     - not run
+     - 10.25
+     - not run
+     - not run
+   * - power
+     - analog active power
+     - uW
+     - not run
+     - 23.16
+     - not run
+     - not run
+   * - startup
+     - enable to a settled 15 ke- hit
+     - us
+     - not run
+     - 6.5
+     - not run
+     - not run
+   * - injector
+     - injector charge error, worse step
+     - %
+     - not run
+     - 0.04115
+     - not run
+     - not run
+
+On the core before it, with T3 and T4 in nfet_01v8 of W 0.42 um and L 3.4 um, the same grid gave
+3.456% at ss_hot, against 3%. The injector's capacitance at ss_hot, 8.96 fF, follows its MIM
+corner and is a figure only, as at the other crossings with high capacitors.
+
+Core of commit 28aa890
+----------------------
 
 The figures below come from ``signoff sim bench/crossings.toml BENCH --corner CROSSING`` for each
 bench and crossing, on the design of commit 28aa890 with the amplifier core extracted. The gain,

@@ -245,3 +245,9 @@ names the bench or test that now covers the case.
      - high
      - The hold timer's gates sit on the unfiltered Krummenacher diode, vbn_timer.
      - bypass_hits bench
+   * - 29
+     - A 4 ke- hit peaked within the pair's steering range, so the ToT INL at ss_hot reached 3.46%
+       once taken in 0.75 ke- steps.
+     - medium
+     - The pair is low-vt, W 2 um and L 2 um.
+     - tot bench, crossings

@@ -219,6 +219,37 @@ Amplifier and bias generator
      - The diode stacks sit 2000 units lower. The bias netlist was compared device by device with
        the netlists of the two separate changes and is the same.
 
+ToT linearity at the low end
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The tot bench took its hits 3 ke- apart, and the ToT INL grew as the grid was refined. At
+       ss_hot it gave 2.77%, 3.23% and 3.45% in 3, 1.5 and 0.75 ke- steps with 0 nA, on the core
+       of commit 6a79ecf (extracted).
+     - A coarse grid gives the bent low end more weight in the fit, which pulls the line towards
+       it.
+     - The tot bench steps 0.75 ke- from 4 to 25 ke-, and `make crossings` runs ss_hot.
+   * - On that grid the ToT INL was 3.456% at ss_hot against 3% (``signoff sim`` of the tot bench
+       with a copy of bench/crossings.toml, extracted core of commit 6a79ecf).
+     - A 4 ke- hit peaks only 41 mV below rest at ss_hot, and the pair does not steer fully between
+       there and the threshold 17 mV below rest, so small hits return slower. Read from out against
+       vth, the same records give 3.26%. T3 and T4 in nfet_01v8 of W 0.42 um and L 3.4 um have a
+       weak-inversion slope factor of 1.64 at ss and 70 C.
+     - T3 and T4 are nfet_01v8_lvt of W 2 um and L 2 um, slope factor 1.27. Probe decks on copies of
+       the extracted core gave 2.96% with the low-vt device at the old size and 9.1% at W 4 um and
+       L 3.4 um, whose tail node lags far behind out. The tot bench on commit 1596c1f gives 2.135%
+       at ss_hot and 2.328% at ff_slow_passives.
+   * - With the new pair, the model bench gave 5.08% at tt against 5%.
+     - The model's pair lag of 110 ns, a first guess that the fit does not set, was too slow for
+       the new pair.
+     - The first guess is 40 ns, which gives 0.41%, 0.29% and 1.14% at tt, ss and ff.
+
 Discriminator and trim
 ----------------------
 

@@ -100,8 +100,10 @@ Parameters
      - the ToT at 25 ke-
    * - tau_pair
      - s
-     - not fitted: 110 ns at every corner. A fit to the time of the 4 ke- peak diverged, 150 ns
-       left the model 4.2 to 4.6% off at 15 ke-, and 200 and 300 ns did not converge at ss.
+     - not fitted: 40 ns at every corner. A fit to the time of the 4 ke- peak diverged. On the
+       low-vt pair of commit 1596c1f, 110 ns left the model 5.08% off at 15 ke- at tt, 70 ns 2.75%
+       and 40 ns 0.41%, and 40 ns gave 0.29% at ss and 1.14% at ff (copies of the model bench
+       with each first guess, amplifier core extracted).
    * - tau_loop
      - s
      - the time for out to come half way back after a 0.2 nA step of leakage
@@ -232,7 +234,8 @@ take them. The bench takes about 70 core-seconds a corner.
 
 
 With the lag, the fitted pair slope comes to about 40 mV, near n UT, and the model's curve is
-straighter than before. The model stays within the limit at every corner.
+straighter than before. The model stays within the limit at every corner. The table is that of the
+earlier pair, with its lag of 110 ns.
 
 Records
 -------

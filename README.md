@@ -111,8 +111,12 @@ other blocks from their schematics.
 <!-- end of results -->
 
 The ToT INL is the largest distance from the least-squares line through the ToT points, in % of the
-ToT at 25 ke-. At the ff_slow_passives crossing it is 2.86% on the design of commit 28aa890, as the
-crossings document gives.
+ToT at 25 ke-, taken on hits 0.75 ke- apart from 4 to 25 ke- at 0 and 1 nA, the worse of the two.
+The run on d31bf26 above took its points 3 ke- apart, and its tot_inl and tot_25ke figures belong
+to the earlier pair. On the design of commit 1596c1f, with the Krummenacher pair in low-vt devices,
+`signoff sim signoff/cestot.toml tot` gave 1.028%, 1.607% and 0.677% at tt, ss and ff and a 25 ke-
+ToT of 1.410, 1.428 and 1.395 us, and the crossings gave 2.135% at ss_hot and 2.328% at
+ff_slow_passives, all with the amplifier core extracted.
 
 ## Wake-up
 
@@ -177,7 +181,7 @@ parameters at each corner to the transistors of the same corner in the same run:
 and its shift over 1 nA, the return after a 0.2 nA step of leakage, isolated hits of 4 and 25 ke-
 on the whole analog channel, and the discriminator's trip points on a slow ramp. It then compares
 the model with the transistors on a 15 ke- hit that the fit does not use. The model's pair follows
-the output through a lag of 110 ns, which the fit does not set. The figures of each corner are in
+the output through a lag of 40 ns, which the fit does not set. The figures of each corner are in
 the results above and in the datasheet.
 
 tests/faults/tail_base_units.patch draws the main leg of the Krummenacher tail in bias_gen as a
