@@ -20,8 +20,8 @@ module cestot_afe_model(in, vgnd, vfbk, vth, out, disc, vdd, vss);
 
     // krummenacher pair and leakage loop
     parameter real i_dis = 3.42e-9 from (0:inf);          // A, discharge current, the reference I_K/2
-    parameter real v_pair = 39.7e-3 from (0:inf);           // V, pair slope, n UT
-    parameter real tau_pair = 40e-9 from (0:inf);        // s, lag of the pair's split behind out
+    parameter real v_pair = 39.7e-3 from (0:inf);         // V, pair slope, n UT
+    parameter real tau_pair = 40e-9 from (0:inf);         // s, lag of the pair's split behind out
     parameter real tau_loop = 2.02e-6 from (0:inf);       // s, Cleak over the T1 transconductance
     parameter real loop_gain = 100 from (0:inf);          // dc gain of the loop, from the conductances on lk
     parameter real t_hold = 12e-6 from (0:inf);           // s, longest hold after a rising disc edge
