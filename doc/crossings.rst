@@ -44,14 +44,14 @@ the crossings as figures, and their limits do not apply there.
 Present core
 ------------
 
-The figures below come from ``signoff sim`` on the design of commit 1596c1f, whose Krummenacher
-pair is drawn in low-vt devices of W 2 um and L 2 um, with the amplifier core extracted. Each run
-used a copy of bench/crossings.toml under another name, one for each bench and crossing, so that
-they could run side by side. The tot bench takes its hits 0.75 ke- apart. Only tot ran at every
-crossing. The gain, power, startup and injector benches ran at ss_hot alone, and their figures at
-the other crossings are those of the earlier core below.
+The figures below come from ``signoff sim`` with the amplifier core extracted, on the design of
+commit 1596c1f, whose Krummenacher pair is drawn in low-vt devices of W 2 um and L 2 um. Each run
+used a copy of bench/crossings.toml under another name, one for each bench, so that they could run
+side by side. The tot bench takes its hits 0.75 ke- apart. The gain, power, startup and injector
+benches ran at ss_hot on commit 1596c1f and at the other three crossings on commit fe8a24e, whose
+circuits and benches for those rows are the same.
 
-.. list-table:: Crossings on the design of commit 1596c1f, amplifier core extracted
+.. list-table:: Crossings on the present design, amplifier core extracted
    :header-rows: 1
 
    * - Bench
@@ -85,35 +85,41 @@ the other crossings are those of the earlier core below.
    * - gain
      - charge gain
      - mV/ke-
-     - not run
+     - 13.28
      - 10.25
-     - not run
-     - not run
+     - 13.56
+     - 10.08
    * - power
      - analog active power
      - uW
-     - not run
+     - 23.41
      - 23.16
-     - not run
-     - not run
+     - 22.78
+     - 26.48
    * - startup
      - enable to a settled 15 ke- hit
      - us
-     - not run
      - 6.5
-     - not run
-     - not run
+     - 6.5
+     - 6.5
+     - 6.5
    * - injector
      - injector charge error, worse step
      - %
-     - not run
+     - 0.1117
      - 0.04115
-     - not run
-     - not run
+     - 0.09099
+     - 0.4189
 
-On the core before it, with T3 and T4 in nfet_01v8 of W 0.42 um and L 3.4 um, the same grid gave
-3.456% at ss_hot, against 3%. The injector's capacitance at ss_hot, 8.96 fF, follows its MIM
-corner and is a figure only, as at the other crossings with high capacitors.
+Every row of these benches that the specification holds at every corner is met at the four
+crossings. The charge gain at ff_slow_passives, 10.08 mV/ke-, lies 0.8% above its lower limit. The
+analog power of 26.5 uW at ff_slow_passives and the injector's capacitance, 5.86 fF with low
+capacitors and 8.96 fF with high ones, are figures only. On the core before it, with T3 and T4 in
+nfet_01v8 of W 0.42 um and L 3.4 um, the same grid gave a ToT INL of 3.456% at ss_hot, against 3%.
+
+With the hits 0.375 ke- apart, the tot bench gave 2.200% at ss_hot, 0.065 point above the figure in
+0.75 ke- steps (``signoff sim`` of a copy of the bench with the halved step, commit fe8a24e,
+amplifier core extracted). The 0.75 ke- grid is therefore fine enough for the INL row.
 
 Core of commit 28aa890
 ----------------------

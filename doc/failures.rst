@@ -249,6 +249,15 @@ ToT linearity at the low end
      - The model's pair lag of 110 ns, a first guess that the fit does not set, was too slow for
        the new pair.
      - The first guess is 40 ns, which gives 0.41%, 0.29% and 1.14% at tt, ss and ff.
+   * - With the new pair, release_hit_tot at tt rose to 8.53% against 5% (``signoff run
+       signoff/cestot.toml`` on commit fe8a24e), where the core of commit 6a79ecf gave 3.04%
+       (``signoff sim`` of the release_hits bench at tt). ss gave 5.78% and ff 14.75%.
+     - Not found. The first hit is not held, as under "Hits before the arming of the hold" below,
+       and after it the 10 us hit comes out shorter on every low-vt pair tried.
+     - Not mended. Low-vt pairs of W 0.42 um and L 3.4 um, W 1 um and L 2 um and W 1 um and L 3.4 um
+       gave 6.14%, 8.94% and 6.88% at tt and a ToT INL of 2.961%, 2.659% and 2.234% at ss_hot
+       (``signoff sim`` on copies with the size in the layout script, extracted). W 2 um and L 2 um
+       keeps the widest INL margin, and release_hit_tot stays on the pending list.
 
 Discriminator and trim
 ----------------------
@@ -818,6 +827,17 @@ Benches and measurement
      - The records of the 4, 15 and 25 ke- hits are 3, 5 and 7 us long. The model bench on a
        copy with the patch then gave model_tot_25ke 4.44, 4.48 and 4.44 us at tt, ss and ff against
        at most 2 us (signoff sim at each corner, extracted core).
+   * - In CI on commit 38219e0 the bin bench stopped with "the model gave no disc pulse at
+       1700 e-", so bin_bench gave no value and the bin_edge fault could catch nothing.
+     - The model's defaults had taken the tt fit of the low-vt Krummenacher pair, whose threshold
+       lies near 1.75 ke-, and the bench's charge sweep began at 1.7 ke-.
+     - The sweep begins at 2 ke-, which gives 22 clocks, below the shortest planned ToT of 24
+       clocks. The bins bench then gives failures 0 (signoff sim at tt).
+   * - In the same CI run the tot_code3 bench at ff had not finished after 30 minutes, so
+       tot_25ke_tail_code3 gave no value.
+     - With the ToT points 0.75 ke- apart the bench makes 58 transient runs in place of 16, about
+       22 minutes a corner alone and longer beside the other benches.
+     - The two tot benches may take 60 minutes.
 
 Layout of the amplifier core
 ----------------------------

@@ -137,7 +137,7 @@ INL over 4 to 25 ke- in 3 ke- steps are figures of the model, and model_tot_25ke
 parameters are written to model_parameters.spice in the run folder, from which the records below
 take them. The bench takes about 70 core-seconds a corner.
 
-.. list-table:: Model bench of ``signoff run signoff/cestot.toml`` on commit d31bf26, amplifier core extracted
+.. list-table:: Model bench of ``signoff run signoff/cestot.toml`` on commit fe8a24e, amplifier core extracted
    :header-rows: 1
    :widths: 40 12 12 12 24
 
@@ -147,74 +147,74 @@ take them. The bench takes about 70 core-seconds a corner.
      - ff
      - Unit
    * - ToT at 15 ke-, transistors
-     - 1.061
-     - 1.083
-     - 1.048
+     - 0.9604
+     - 0.9772
+     - 0.948
      - us
    * - ToT at 15 ke-, model
-     - 1.019
-     - 1.042
-     - 1.006
+     - 0.9565
+     - 0.98
+     - 0.9372
      - us
    * - model against transistors at 15 ke- (limit 5%)
-     - 3.98
-     - 3.81
-     - 3.93
+     - 0.407
+     - 0.289
+     - 1.14
      - %
    * - ToT at 4 ke-, transistors and model
-     - 0.5052, 0.5052
-     - 0.5071, 0.507
-     - 0.5074, 0.5079
+     - 0.4261, 0.426
+     - 0.4296, 0.4295
+     - 0.4243, 0.4242
      - us
    * - ToT at 25 ke-, transistors and model
-     - 1.524, 1.524
-     - 1.541, 1.541
-     - 1.514, 1.515
+     - 1.41, 1.41
+     - 1.428, 1.428
+     - 1.395, 1.395
      - us
    * - model INL, 4 to 25 ke- in 3 ke- steps
-     - 0.819
-     - 0.801
-     - 1.03
+     - 1.35
+     - 2.1
+     - 0.627
      - % FS
    * - calibration residual
-     - 0.00161
-     - 0.00241
-     - 0.459
+     - 0.0773
+     - 0.00902
+     - 0.00451
      - %
    * - cf_eff
-     - 12.31
-     - 14.3
-     - 10.47
+     - 12.64
+     - 14.39
+     - 10.95
      - fF
    * - tau_rise
-     - 35.98
-     - 30.31
-     - 42.54
+     - 35.56
+     - 30.94
+     - 40.89
      - ns
    * - rest_offset
+     - 1.04
      - 1.06
-     - 1.07
-     - 1.13
+     - 1.1
      - mV
    * - i_dis
-     - 2.998
-     - 3.015
-     - 2.985
+     - 3.42
+     - 3.462
+     - 3.383
      - nA
    * - v_pair
-     - 39.35
-     - 37.44
-     - 42.34
+     - 39.7
+     - 38.73
+     - 41.29
      - mV
    * - tau_pair (not fitted)
-     - 110
-     - 110
-     - 110
+     - 40
+     - 40
+     - 40
      - ns
    * - tau_loop
-     - 2.177
-     - 1.893
-     - 2.552
+     - 2.023
+     - 1.816
+     - 2.313
      - us
    * - disc_offset, hysteresis
      - -0.2044, 4.294
@@ -222,20 +222,18 @@ take them. The bench takes about 70 core-seconds a corner.
      - -0.8091, 4.582
      - mV
    * - tau_disc_on, tau_disc_off
-     - 46.52, 101.4
-     - 47.96, 108.3
-     - 46.49, 97.22
+     - 46.72, 100.6
+     - 48.26, 106.2
+     - 46.66, 96.26
      - ns
    * - rest shift 0 to 1 nA, transistors
      - 0.36
      - 0.4
-     - 0.34
+     - 0.35
      - mV
 
-
-With the lag, the fitted pair slope comes to about 40 mV, near n UT, and the model's curve is
-straighter than before. The model stays within the limit at every corner. The table is that of the
-earlier pair, with its lag of 110 ns.
+With the lag, the fitted pair slope comes to about 40 mV, near n UT. The model stays within the
+limit at every corner.
 
 Records
 -------

@@ -69,7 +69,7 @@ power-down, and a ToT in progress is dropped.
 
 <!-- results from scripts/datasheet.tcl -->
 The figures below are the worst of each specification row in `signoff run signoff/cestot.toml` on
-commit d31bf26 (working tree clean), simulated in ngspice with the kit's models. The source names
+commit fe8a24e (working tree clean), simulated in ngspice with the kit's models. The source names
 the view that the row's bench simulates, and the extracted core is csa_core extracted from its
 layout beside the schematics of the other blocks. Rows that are unmet or not run stand on the
 pending list with their reasons. The cestot datasheet gives every corner, the project's own rows,
@@ -77,21 +77,21 @@ those reasons and the plots.
 
 | row | limit | worst | where | status | source |
 |---|---|---|---|---|---|
-| charge_gain | 10 to 16 mV/ke- | 10.59 | ss | met | extracted core |
-| stability | at least 60 deg | 76.44 | ff | met | extracted core |
-| enc | at most 180 e- rms | 149.9 | ff | met | extracted core |
-| enc_stretch | at most 120 e- rms, stretch | 149.9 | ff | missed, stretch | extracted core |
-| baseline_shift | at most 10 mV | 0.4471 | ss 70 C | met | extracted core |
-| tot_inl | at most 3 % FS | 2.06 | ss | met | extracted core |
-| tot_25ke | 0.6 to 2 us | 1.541 | ss | met | extracted core |
-| startup | at most 10 us | 7 | ss | met | extracted core |
-| threshold_spread | at most 150 e- rms | 66.6 | tt, sigma of 30 | met | extracted core |
-| threshold_spread_untrimmed | no limit, stretch | 605.1 | tt, sigma of 30 | reported | extracted core |
+| charge_gain | 10 to 16 mV/ke- | 10.33 | ss | met | extracted core |
+| stability | at least 60 deg | 70.24 | ff | met | extracted core |
+| enc | at most 180 e- rms | 156.9 | ff | met | extracted core |
+| enc_stretch | at most 120 e- rms, stretch | 156.9 | ff | missed, stretch | extracted core |
+| baseline_shift | at most 10 mV | 0.4483 | ss 70 C | met | extracted core |
+| tot_inl | at most 3 % FS | 1.607 | ss | met | extracted core |
+| tot_25ke | 0.6 to 2 us | 1.428 | ss | met | extracted core |
+| startup | at most 10 us | 6.5 | tt | met | extracted core |
+| threshold_spread | at most 150 e- rms | 56.14 | tt, sigma of 30 | met | extracted core |
+| threshold_spread_untrimmed | no limit, stretch | 678.3 | tt, sigma of 30 | reported | extracted core |
 | analog_power | at most 25 uW | 24.55 | tt | met | extracted core |
-| powerdown_current | at most 50 nA, stretch | 5.13 | ff | met | extracted core |
+| powerdown_current | at most 50 nA, stretch | 5.148 | ff | met | extracted core |
 | main_function_tt | at most 0 | 0 | tt | met | extracted core |
 | main_function | at most 0 | 0 | tt | met | extracted core |
-| model_agreement | at most 5 % | 3.98 | tt | met | model |
+| model_agreement | at most 5 % | 1.14 | ff | met | model |
 | bin_bench | at most 0 | 0 | tt | met | logic |
 | reset_test | at most 0 | 0 | tt | met | logic |
 | flow_violations | at most 0 | 0 | tt | met | logic |
@@ -101,22 +101,20 @@ those reasons and the plots.
 ![ToT against charge at tt, ss and ff](doc/tot_curve.png)
 
 ToT against charge at tt, ss and ff, from the tot bench of `signoff run signoff/cestot.toml` on
-commit d31bf26, with csa_core extracted from its layout and the other blocks from their schematics.
+commit fe8a24e, with csa_core extracted from its layout and the other blocks from their schematics.
 
 ![Amplifier output and disc for a 15 ke- hit](doc/channel_hit.png)
 
 Amplifier output and disc for the 15 ke- hit of the channel bench at tt, from
-`signoff run signoff/cestot.toml` on commit d31bf26, with csa_core extracted from its layout and the
+`signoff run signoff/cestot.toml` on commit fe8a24e, with csa_core extracted from its layout and the
 other blocks from their schematics.
 <!-- end of results -->
 
 The ToT INL is the largest distance from the least-squares line through the ToT points, in % of the
 ToT at 25 ke-, taken on hits 0.75 ke- apart from 4 to 25 ke- at 0 and 1 nA, the worse of the two.
-The run on d31bf26 above took its points 3 ke- apart, and its tot_inl and tot_25ke figures belong
-to the earlier pair. On the design of commit 1596c1f, with the Krummenacher pair in low-vt devices,
-`signoff sim signoff/cestot.toml tot` gave 1.028%, 1.607% and 0.677% at tt, ss and ff and a 25 ke-
-ToT of 1.410, 1.428 and 1.395 us, and the crossings gave 2.135% at ss_hot and 2.328% at
-ff_slow_passives, all with the amplifier core extracted.
+Halving the step moved the figure at ss_hot by 0.065 point. At the crossings, the tot bench on
+commit 1596c1f, whose amplifier core is the present one, gave 2.135% at ss_hot and 2.328% at
+ff_slow_passives with the core extracted. The crossings document gives these runs and the others.
 
 ## Wake-up
 
@@ -151,27 +149,27 @@ the bins out after enable falls and compares the ToT of the 10 us hit at disc wi
 | settled_tot_us | ToT of the settled 15 ke- hit |
 
 The early_hit_counts and early_hit_tot rows hold them at every corner. In `signoff run
-signoff/cestot.toml` on commit d31bf26 no count was missing or extra, and the 10 us hit lay 1.92%,
-2.84% and 1.45% from its settled ToT at tt, ss and ff.
+signoff/cestot.toml` on commit fe8a24e, with the amplifier core extracted, no count was missing or
+extra, and the 10 us hit lay 1.34%, 2.47% and 0.65% from its settled ToT at tt, ss and ff.
 
 With the argument opening, the same script is the bypass_hits bench. A first run of the channel
 without hits finds when the bias bypasses open and when the hold is armed. Each of four runs then
 feeds a first hit of 15 or 25 ke- whose hold spans the opening, one about 0.6 us and one 0.15 us
 before it but neither before the arming, and then the 15 ke- hit at 10 us. Where the hold is armed
-only after the opening, as at ff, the first hits come 0.05 and 0.5 us after the arming. The
+only after the opening, as at tt and ff, the first hits come 0.05 and 0.5 us after the arming. The
 bypass_hit_counts and bypass_hit_tot rows hold its count_errors and tot_error_pct at every corner.
 In the same run the bypasses opened 4.16, 4.46 and 3.95 us after enable at tt, ss and ff, and the
-hold was armed 3.48, 4.07 and 4.68 us after enable. No count was missing or extra, and the 10 us
-hit lay 0.81%, 2.40% and 0.83% from its settled ToT.
+hold was armed 4.29, 3.24 and 4.68 us after enable. No count was missing or extra, and the 10 us
+hit lay 0.61%, 1.14% and 0.52% from its settled ToT.
 
 With the argument release, the same script is the release_hits bench. Each run feeds a first hit of
 15 or 25 ke- after the park release and before the arming of the hold, at 2.5 and 3.3 us after
 enable at tt, 2.3, 2.5 and 3.0 us at ss and 3.0, 4.0 and 4.5 us at ff, where the hold is armed
 latest, and then the 15 ke- hit at 10 us. The release_hit_counts and release_hit_tot rows hold its
 count_errors and tot_error_pct at every corner. Such a first hit is not held, and the holder winds
-lk up over its ToT. `signoff sim signoff/cestot.toml release_hits` on the core of commit 14e7977
-gave 3.04%, 8.29% and 14.62% at tt, ss and ff with no count missing or extra, so release_hit_tot is
-not met and stands on the pending list. The failures document gives the attempts on it.
+lk up over its ToT. In the same run the 10 us hit lay 8.53%, 5.78% and 14.75% from its settled
+ToT at tt, ss and ff with no count missing or extra, so release_hit_tot is not met and stands on the
+pending list. The failures document gives the attempts on it.
 
 ## Model
 
@@ -201,7 +199,7 @@ T_i = 30 + 6i clocks, wakes the channel and feeds 18 hits.
 |---|---|---|
 | one clock below, on and one above T_0, T_3, T_7, T_11 and T_15 | 29 to 121 | binned, except 29 (below T_0) |
 | one short hit | 24 | dropped below T_0 |
-| one hit of about 510 ke- | 1080 | saturates at 1023 in bin 15 and sets overflow |
+| one hit of about 230 ke- | 1080 | saturates at 1023 in bin 15 and sets overflow |
 | one hit during which enable falls, 40 clocks after its start | 80 | cut, not binned |
 
 Runs of the model alone first move each hit's time and charge until its disc pulse rises and falls
@@ -221,8 +219,8 @@ count could go either way. The bins are read out after the last hit, bin 0 first
 | hits_cut | hits that enable cut |
 
 The bench runs once, at tt, as the bin_bench row asks. In `signoff run signoff/cestot.toml` on
-commit d31bf26 it read every bin as expected (failures 0, with 15 hits binned, 2 dropped, 1
-saturated and 1 cut). Its closest disc edge lay 3.51 ns from a clock rise at the logic's input.
+commit fe8a24e it read every bin as expected (failures 0, with 15 hits binned, 2 dropped, 1
+saturated and 1 cut). Its closest disc edge lay 3.28 ns from a clock rise at the logic's input.
 tests/faults/bin_edge.patch plants a bin select that compares by > in place of >=, so that a count
 equal to T_i lands in bin i-1. The fault check of the same run read 9 failing bins with it.
 
@@ -267,18 +265,18 @@ arm charge at the east end. vbn_timer has a track of its own beside the timer's.
 signoff/csa_core.toml csa_core` writes the extracted netlist in about 2 s, and `signoff run
 signoff/csa_core.toml` runs DRC, LVS, the extraction, the gain bench at the three corners and the
 planted layout fault. The figures below come from `signoff run signoff/csa_core.toml` on commit
-28aa890: the area from its report, in_wiring and in_out_coupling from its wiring bench, and the
+fe8a24e: the area from its report, in_wiring and in_out_coupling from its wiring bench, and the
 rest read from the extracted netlist of that bench.
 
 | figure | value |
 |---|---|
 | area | 24,318 um2 (360.7 um by 67.4 um) |
-| wiring capacitance, Magic, capacitance only | 838 fF |
-| in, all its wiring (in_wiring, at most 13 fF) | 12.40 fF |
+| wiring capacitance, Magic, capacitance only | 835 fF |
+| in, all its wiring (in_wiring, at most 13 fF) | 12.52 fF |
 | in to out (in_out_coupling, at most 0.8 fF) | 0.67 fF, nearly all between the plates of the kit's MIM cell |
-| vbp_src and vbn_tail | 103.6 fF and 40.3 fF |
+| vbp_src and vbn_tail | 105.1 fF and 40.3 fF |
 | in to park and to park_n | 0.03 fF each |
-| lk to vpre, park and park_n | 0.62 fF, 0.57 fF and 0.80 fF |
+| lk to vpre, park and park_n | 0.63 fF, 0.50 fF and 0.47 fF |
 | krum_tail to park and park_n | none extracted |
 | timer to vbn_timer, on neighbouring tracks | 1.32 fF |
 
@@ -340,7 +338,7 @@ bin increment as a ripple of half adders.
 
 The project needs the SKY130 kit under `PDK_ROOT`, ngspice 45 with XSPICE, xschem, Verilator,
 Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, GNU patch, Tcl 8.6
-with tcllib, and `signoff`, the sign-off command that judges the benches against the specification. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
+with tcllib, gnuplot for the plots, and `signoff`, the sign-off command that judges the benches against the specification. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
 off. A run that ends SIGNOFF OPEN has every failing item on the pending list, with its reason.
 
 | command | what it does |
