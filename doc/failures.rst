@@ -252,12 +252,24 @@ ToT linearity at the low end
    * - With the new pair, release_hit_tot at tt rose to 8.53% against 5% (``signoff run
        signoff/cestot.toml`` on commit fe8a24e), where the core of commit 6a79ecf gave 3.04%
        (``signoff sim`` of the release_hits bench at tt). ss gave 5.78% and ff 14.75%.
-     - Not found. The first hit is not held, as under "Hits before the arming of the hold" below,
-       and after it the 10 us hit comes out shorter on every low-vt pair tried.
+     - The first hit is not held, as under "Hits before the arming of the hold" below. The
+       steeper pair moves out less for the same error of T1's current, so the holder pulls lk back
+       more slowly. Probe decks of the 25 ke- hit at 3.3 us left lk 7.3 mV from its rest 9.9 us
+       after enable on the present core and 0.7 mV on that of commit 6a79ecf, while out lay 7.0
+       and 6.1 mV above vfbk.
      - Not mended. Low-vt pairs of W 0.42 um and L 3.4 um, W 1 um and L 2 um and W 1 um and L 3.4 um
        gave 6.14%, 8.94% and 6.88% at tt and a ToT INL of 2.961%, 2.659% and 2.234% at ss_hot
        (``signoff sim`` on copies with the size in the layout script, extracted). W 2 um and L 2 um
        keeps the widest INL margin, and release_hit_tot stays on the pending list.
+   * - A holder tail of about 30 nA (M60 at L 5 um, M67 at L 3.2 um to keep the settle current)
+       brought release_hit_tot at tt to 2.32%, but gave 10.48% at ss and 13.58% at ff, and the
+       channel bench at tt counted five of its six hits (``signoff run signoff/cestot.toml`` on a
+       copy of commit 7192399 with the change, extracted). M60 at L 6 um gave 4.17% at tt with M67
+       unchanged and 4.60% with M67 at L 2.7 um (``signoff sim`` of the release_hits bench at tt).
+     - The faster loop brings lk back sooner at tt. The runs at ss were not probed. The lost count
+       was that of the 5 ke- hit, whose disc pulse of 47.8 clocks matched the run without the
+       change, and its cause was not found.
+     - Not kept.
 
 Discriminator and trim
 ----------------------
