@@ -19,8 +19,8 @@ RUN ?= build/signoff/cestot
 PLOTS := tot_curve.png noise_spectrum.png startup_curve.png channel_hit.png
 STARTUP_SWEEP := build/signoff/startup_curve.sim.startup_sweep/spec/startup_sweep/tt/sweep.txt
 
-CROSSINGS := ff_low_supply ss_hot ss_fast_passives ff_slow_passives
-CROSSING_BENCHES := gain power startup tot injector
+CROSSINGS := ff_low_supply ss_hot ss_fast_passives ff_slow_passives ff_cold
+CROSSING_BENCHES := gain power startup tot injector release_hits
 
 MODEL_CORNERS := tt ss ff
 MODEL_PARAMETERS := $(MODEL_CORNERS:%=build/records/model_%.spice)
@@ -81,7 +81,8 @@ corners: $(SIMULATION_INPUTS)
 	for bench in $(filter-out $(LOGIC_BENCHES),$(BENCHES)); do for corner in tt ss ff; do \
 	    signoff sim signoff/cestot.toml $$bench --corner $$corner || exit 1; done; done
 
-# each block's shortest bench once at each crossing; a bench's corners run in turn
+# each block's shortest bench and the release_hits bench once at each crossing; a bench's
+# corners run in turn
 # because signoff sim keeps one folder a bench
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
 	@grep -h -v '^Not a sign-off' $^

@@ -105,7 +105,7 @@ if {$argc > 1 || ($argc == 1 && [lindex $argv 0] ni {opening release})} {
 set mode [lindex $argv 0]
 set cases [early_hits::cases]
 if {$mode eq "release"} {
-    set cases [early_hits::release_cases $env(SIGNOFF_PROCESS)]
+    set cases [early_hits::release_cases $env(SIGNOFF_CORNER) $env(SIGNOFF_PROCESS)]
 }
 if {$mode eq "opening"} {
     set channel [open [file join $directory aim.spice] w]

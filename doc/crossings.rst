@@ -3,9 +3,11 @@ Crossings
 
 The corners of the sign-off run are tt (1.8 V, 27 C), ss (1.7 V, 0 C, resistors and capacitors
 high) and ff (1.9 V, 70 C, resistors and capacitors low). The specification's ranges also allow
-four crossings, which bench/crossings.toml adds to the channel's configuration from the locked
-corner file. `make crossings` runs each block's shortest bench once at each crossing, outside CI,
-and leaves its log in build/crossings/.
+five crossings, which bench/crossings.toml adds to the channel's configuration from the locked
+corner file. `make crossings` runs each block's shortest bench and the release_hits bench once at
+each crossing, outside CI, and leaves its log in build/crossings/. The release_hits bench takes its
+first hits at 2.5 us after enable at ss_hot and at 4.0 us at ff_cold and ff_low_supply, and at the
+delays of its process at the other two.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -35,6 +37,11 @@ and leaves its log in build/crossings/.
      - 1.9 V
      - 70 C
      - high
+   * - ff_cold
+     - ff
+     - 1.9 V
+     - 0 C
+     - low
 
 The blocks are covered by these benches: csa_core by gain, bias_gen by power and by the start-up
 from power-down (startup), disc with trim_dac by tot, and the injector by its own bench. Rows that

@@ -14,10 +14,13 @@ namespace eval early_hits {
     variable armed_margin 0.05e-6
     variable armed_late 0.5e-6
 
-    # first hits between the park release and the arming of the hold, by process, since the hold
-    # is armed latest at ff
+    # first hits between the park release and the arming of the hold, by corner and else by
+    # process, since the hold is armed latest at ff
     variable release_charges {15000 25000}
-    variable release_delays {tt {2.5e-6 3.3e-6} ss {2.3e-6 2.5e-6 3.0e-6} ff {3.0e-6 4.0e-6 4.5e-6}}
+    variable release_delays {
+        tt {2.5e-6 3.3e-6 3.5e-6 4.0e-6} ss {2.3e-6 2.5e-6 3.0e-6} ff {3.0e-6 4.0e-6 4.5e-6}
+        ss_hot {2.5e-6} ff_cold {4.0e-6} ff_low_supply {4.0e-6}
+    }
 
     # host timing in ns. The clock rises at 5 ns + k 10 ns, and enable rises 3.3 ns after one of
     # those edges, so that the synchroniser samples it 6.7 ns later.
@@ -68,13 +71,15 @@ proc early_hits::opening_cases {delays} {
     pairs $opening_charges $delays
 }
 
-proc early_hits::release_cases {process} {
+proc early_hits::release_cases {corner process} {
     variable release_charges
     variable release_delays
-    if {![dict exists $release_delays $process]} {
-        error "no first delays for the process '$process'"
+    foreach key [list $corner $process] {
+        if {[dict exists $release_delays $key]} {
+            return [pairs $release_charges [dict get $release_delays $key]]
+        }
     }
-    pairs $release_charges [dict get $release_delays $process]
+    error "no first delays for the corner '$corner' or the process '$process'"
 }
 
 # time of the first fall of a column through level after start

@@ -77,17 +77,21 @@ test opening-cases "each charge at each aimed delay" -body {
     early_hits::opening_cases {3.5e-6 4e-6}
 } -result {{15000 3.5e-6} {15000 4e-6} {25000 3.5e-6} {25000 4e-6}}
 
-test release-cases "each charge at each delay of the process" -body {
-    list [early_hits::release_cases tt] [llength [early_hits::release_cases ff]]
-} -result {{{15000 2.5e-6} {15000 3.3e-6} {25000 2.5e-6} {25000 3.3e-6}} 6}
+test release-cases "each charge at each delay of the corner" -body {
+    list [early_hits::release_cases tt tt] [llength [early_hits::release_cases ff ff]]
+} -result {{{15000 2.5e-6} {15000 3.3e-6} {15000 3.5e-6} {15000 4.0e-6} {25000 2.5e-6} {25000 3.3e-6} {25000 3.5e-6} {25000 4.0e-6}} 6}
+
+test release-corner-first "a crossing with delays of its own takes them before its process's" -body {
+    list [early_hits::release_cases ss_hot ss] [llength [early_hits::release_cases ss_fast_passives ss]]
+} -result {{{15000 2.5e-6} {25000 2.5e-6}} 6}
 
 test release-latest-at-ff "the last first hit comes latest at ff and earliest at ss" -body {
-    lmap process {ss tt ff} {lindex [early_hits::release_cases $process] end 1}
-} -result {3.0e-6 3.3e-6 4.5e-6}
+    lmap process {ss tt ff} {lindex [early_hits::release_cases $process $process] end 1}
+} -result {3.0e-6 4.0e-6 4.5e-6}
 
-test release-unknown "a process without delays fails" -body {
-    early_hits::release_cases fs
-} -returnCodes error -match glob -result {*'fs'*}
+test release-unknown "a corner and process without delays fails" -body {
+    early_hits::release_cases nocorner fs
+} -returnCodes error -match glob -result {*'nocorner'*'fs'*}
 
 test first-fall-known "a fall from 1.8 to 0 V between 4 and 4.1 us passes 0.9 V at 4.05 us" -body {
     set table [dict create time {0 4e-6 4.1e-6 6e-6} bypass {1.8 1.8 0 0}]

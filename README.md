@@ -354,6 +354,6 @@ off. A run that ends SIGNOFF OPEN has every failing item on the pending list, wi
 | `make startup-curve` | every hit time of the start-up grid at typical, about 6 core-minutes, kept as a table in doc/ |
 | `make plots RUN=folder` | the datasheet's plots from a whole signoff run (default build/signoff/cestot) |
 | `make datasheet RUN=folder` | the datasheet and the results above from the same run; COMMIT names the run's commit where the folder is a copy |
-| `make crossings` | the shortest bench of each block at the three crossings outside CI, logged in build/crossings/ |
+| `make crossings` | the shortest bench of each block and the release_hits bench at the five crossings outside CI, logged in build/crossings/ |
 
 The design is documented in doc/: the datasheet, the design review and the failures met.
