@@ -160,7 +160,7 @@ set parameters [dict create \
     rest_offset [expr {$rest_0 - $vfbk_level}] \
     i_dis $discharge \
     v_pair 30e-3 \
-    tau_pair 40e-9 \
+    tau_pair 110e-9 \
     tau_loop 2.5e-6 \
     disc_offset [expr {($lower + $upper) / 2}] \
     hysteresis [expr {$upper - $lower}] \

@@ -388,8 +388,8 @@ mos_group xm15 nfet_01v8_lvt $casc_w $casc_l {out_low ota_out} {vbn_casc} vss n
 mos_group mirror nfet_01v8 0.42 5 {mirror_low vss out_low} {mirror mirror} vss n
 
 # Krummenacher pair, common centroid with dummies at the ends
-set krum_w 2
-set krum_l 2
+set krum_w 0.42
+set krum_l 3.4
 set krum_order {t3 t4 t4 t3}
 set strips {vss vss}
 set gates {vss}
@@ -405,7 +405,7 @@ foreach unit $krum_order {
 }
 lappend strips vss vss
 lappend gates vss
-mos_group krum nfet_01v8_lvt $krum_w $krum_l $strips $gates vss n 1 {krum_tail vss vdd in}
+mos_group krum nfet_01v8 $krum_w $krum_l $strips $gates vss n 1 {krum_tail vss vdd in}
 
 # Krummenacher tail, one stack
 set krum_tail_w 0.42

@@ -11,18 +11,18 @@ module cestot_afe_model(in, vgnd, vfbk, vth, out, disc, vdd, vss);
     electrical x, y, p, s, u, d, w, h;
 
     // amplifier
-    parameter real cf_eff = 12.64e-15 from (0:inf);       // F, electron charge over the charge gain
+    parameter real cf_eff = 12.31e-15 from (0:inf);       // F, electron charge over the charge gain
     parameter real tau_rise = 36e-9 from (0:inf);         // s, output follows the feedback node
     parameter real g_in = 1e-3 from (0:inf);              // S, virtual ground at in
-    parameter real rest_offset = 1.04e-3;                 // V, out minus vfbk at rest
+    parameter real rest_offset = 1.06e-3;                 // V, out minus vfbk at rest
     parameter real swing = 0.75 from (0:inf);             // V, largest fall of out, down to 0.35 V
     parameter real v_clip = 20e-3 from (0:inf);           // V, knee of the output clip
 
     // krummenacher pair and leakage loop
-    parameter real i_dis = 3.42e-9 from (0:inf);          // A, discharge current, the reference I_K/2
-    parameter real v_pair = 39.7e-3 from (0:inf);         // V, pair slope, n UT
-    parameter real tau_pair = 40e-9 from (0:inf);         // s, lag of the pair's split behind out
-    parameter real tau_loop = 2.02e-6 from (0:inf);       // s, Cleak over the T1 transconductance
+    parameter real i_dis = 3.00e-9 from (0:inf);          // A, discharge current, the reference I_K/2
+    parameter real v_pair = 39.4e-3 from (0:inf);         // V, pair slope, n UT
+    parameter real tau_pair = 110e-9 from (0:inf);        // s, lag of the pair's split behind out
+    parameter real tau_loop = 2.18e-6 from (0:inf);       // s, Cleak over the T1 transconductance
     parameter real loop_gain = 100 from (0:inf);          // dc gain of the loop, from the conductances on lk
     parameter real t_hold = 12e-6 from (0:inf);           // s, longest hold after a rising disc edge
     parameter real t_rearm = 10e-9 from (0:inf);          // s, the hold timer's return to rest after disc falls

@@ -2,9 +2,9 @@ namespace eval channel {
     # six hits in charge order, 20 us apart after the wake-up
     variable charges {5000 8000 11000 15000 19000 24000}
 
-    # ToT of those charges in 10 ns clocks on the typical curve: the tot bench's deck at tt with
-    # the extracted core and 0 nA, run at these six charges
-    variable typical_counts {48 63 77 96 114 137}
+    # ToT of those charges in 10 ns clocks on the typical curve: the tot bench at tt with the
+    # extracted core, 0 nA, interpolated between its 3 ke- steps
+    variable typical_counts {56 73 87 106 125 148}
 
     variable period_ns 10
     variable reset_ns 30

@@ -92,13 +92,13 @@ C {devices/lab_pin.sym} 780 190 0 1 {name=l46 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 160 0 0 {name=C2 model=cap_mim_m3_1 W=5.9 L=5.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 130 0 1 {name=l47 lab=ota_out}
 C {devices/lab_pin.sym} 1040 190 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 160 0 0 {name=M11[1:0] W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 160 0 0 {name=M11[1:0] W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 1280 160 0 0 {name=l50 lab=out}
 C {devices/lab_pin.sym} 1320 190 0 1 {name=l51 lab=krum_tail}
 C {devices/lab_pin.sym} 1320 160 0 1 {name=l52 lab=vss}
-T {T3, two units, low vt and wide for the steepest weak-inversion slope, which keeps the ToT linear down to 4 ke-, drain on vdd} 1240 205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 160 0 0 {name=M12[1:0] W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {T3, two units, long so the pair tail sits low, drain on vdd} 1240 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=M12[1:0] W=0.42 L=3.4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 130 0 1 {name=l53 lab=in}
 C {devices/lab_pin.sym} 1540 160 0 0 {name=l54 lab=vfbk}
 C {devices/lab_pin.sym} 1580 190 0 1 {name=l55 lab=krum_tail}
