@@ -9,8 +9,8 @@ set electron 1.602177e-19
 set period 10e-9
 set guard 2e-9
 
-# thresholds 6 clocks apart over the model's ToT of about 2.6 to 20 ke-. The shortest pulse of
-# the model lasts about 17 clocks, since its pair lags out, so T_0 sits above it.
+# thresholds 6 clocks apart over the model's ToT of about 2 to 19 ke-. The shortest pulse of
+# the model lasts about 22 clocks, since its pair lags out, so T_0 sits above it.
 set thresholds {}
 for {set i 0} {$i < 16} {incr i} {
     lappend thresholds [expr {30 + 6 * $i}]
@@ -65,7 +65,7 @@ $body"
     ngspice::run $directory $name.sp
 }
 
-set sweep_charges {2000 2500 3000 4000 5000 6000 8000 10000 13000 16000 20000
+set sweep_charges {1700 1800 2000 3000 4000 5000 6000 8000 10000 13000 16000 20000
     25000 30000 100000 200000 300000 400000}
 model_deck sweep ".control
 pre_osdi cestot_afe.osdi

@@ -3,8 +3,8 @@ namespace eval channel {
     variable charges {5000 8000 11000 15000 19000 24000}
 
     # ToT of those charges in 10 ns clocks on the typical curve: the tot bench at tt with the
-    # extracted core, 0 nA, interpolated between its 3 ke- steps
-    variable typical_counts {56 73 87 106 125 148}
+    # extracted core, 0 nA, interpolated between its 0.75 ke- steps
+    variable typical_counts {57 73 87 106 125 148}
 
     variable period_ns 10
     variable reset_ns 30
