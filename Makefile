@@ -82,8 +82,7 @@ corners: $(SIMULATION_INPUTS)
 	    signoff sim signoff/cestot.toml $$bench --corner $$corner || exit 1; done; done
 
 # each block's shortest bench and the release_hits bench once at each crossing; a bench's
-# corners run in turn
-# because signoff sim keeps one folder a bench
+# corners run in turn because signoff sim keeps one folder a bench
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
 	@grep -h -v '^Not a sign-off' $^
 

@@ -44,21 +44,114 @@ delays of its process at the other two.
      - low
 
 The blocks are covered by these benches: csa_core by gain, bias_gen by power and by the start-up
-from power-down (startup), disc with trim_dac by tot, and the injector by its own bench. Rows that
-the specification holds at typical alone (analog power, the injector's capacitance) are printed at
-the crossings as figures, and their limits do not apply there.
+from power-down (startup), disc with trim_dac by tot, the injector by its own bench, and the whole
+channel with its logic by release_hits. Rows that the specification holds at typical alone (analog
+power, the injector's capacitance) are printed at the crossings as figures, and their limits do not
+apply there.
 
 Present core
 ------------
 
+The figures below come from ``signoff sim`` with the amplifier core extracted, on the circuits of
+commit 30eb66f, whose Krummenacher pair is nfet_01v8 of W 0.42 um and L 3.4 um. Each run used a
+copy of bench/crossings.toml under another name, one for each crossing, so that they could run side
+by side. The tot bench takes its hits 0.75 ke- apart.
+
+.. list-table:: Crossings on the present design, amplifier core extracted
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Unit
+     - ff_low_supply
+     - ss_hot
+     - ss_fast_passives
+     - ff_slow_passives
+     - ff_cold
+   * - tot
+     - ToT INL, worse of 0 and 1 nA
+     - %
+     - 1.085
+     - 3.456
+     - 0.6755
+     - 3.572
+     - 0.675
+   * - tot
+     - ToT at 25 ke-
+     - us
+     - 1.534
+     - 1.684
+     - 1.464
+     - 1.626
+     - 1.427
+   * - tot
+     - disc delay at 4 ke-
+     - ns
+     - 52.49
+     - 53.65
+     - 47.55
+     - 58.8
+     - 49.35
+   * - release_hits
+     - 10 us hit against settled, worst first hit
+     - %
+     - 0.1933
+     - 2.642
+     - 5.129
+     - 6.829
+     - 6.561
+   * - gain
+     - charge gain
+     - mV/ke-
+     - 14.11
+     - 10.53
+     - 14.26
+     - 10.42
+     - 14.23
+   * - power
+     - analog active power
+     - uW
+     - 23.41
+     - 23.16
+     - 22.78
+     - 26.52
+     - 26.01
+   * - startup
+     - enable to a settled 15 ke- hit
+     - us
+     - 6.5
+     - 7
+     - 6.5
+     - 6.5
+     - 6.5
+   * - injector
+     - injector charge error, worse step
+     - %
+     - 0.01166
+     - 0.0233
+     - 0.07897
+     - 0.06099
+     - 0.0874
+
+The ToT INL misses its 3% at ss_hot and ff_slow_passives, where the hot transistors meet high
+capacitors, and release_hit_tot misses its 5% at ss_fast_passives, ff_slow_passives and ff_cold. Both
+stand on the pending list. At ff_cold the hold is armed just after the 4.0 us hit, since disc fell
+from the release transient 3.00 us after enable. Every other row of these benches that the
+specification holds at every corner is met. The charge gain at ff_slow_passives, 10.42 mV/ke-,
+lies 4.2% above its lower limit. The analog power above 25 uW at ff_slow_passives and ff_cold and
+the injector's capacitance are figures only.
+
+Core of commit fe8a24e, low-vt pair
+-----------------------------------
+
 The figures below come from ``signoff sim`` with the amplifier core extracted, on the design of
-commit 1596c1f, whose Krummenacher pair is drawn in low-vt devices of W 2 um and L 2 um. Each run
+commit 1596c1f, whose Krummenacher pair was drawn in low-vt devices of W 2 um and L 2 um. Each run
 used a copy of bench/crossings.toml under another name, one for each bench, so that they could run
 side by side. The tot bench takes its hits 0.75 ke- apart. The gain, power, startup and injector
 benches ran at ss_hot on commit 1596c1f and at the other three crossings on commit fe8a24e, whose
 circuits and benches for those rows are the same.
 
-.. list-table:: Crossings on the present design, amplifier core extracted
+.. list-table:: Crossings on the low-vt pair, amplifier core extracted
    :header-rows: 1
 
    * - Bench
@@ -118,15 +211,17 @@ circuits and benches for those rows are the same.
      - 0.09099
      - 0.4189
 
-Every row of these benches that the specification holds at every corner is met at the four
+Every row of these benches that the specification holds at every corner was met at the four
 crossings. The charge gain at ff_slow_passives, 10.08 mV/ke-, lies 0.8% above its lower limit. The
 analog power of 26.5 uW at ff_slow_passives and the injector's capacitance, 5.86 fF with low
-capacitors and 8.96 fF with high ones, are figures only. On the core before it, with T3 and T4 in
-nfet_01v8 of W 0.42 um and L 3.4 um, the same grid gave a ToT INL of 3.456% at ss_hot, against 3%.
+capacitors and 8.96 fF with high ones, are figures only. The pair left the release_hits bench's 10 us
+hit up to 12.11% short at ff_low_supply, 10.10% at ff_cold and 8.61% at ss_hot (commit 36c8bdc),
+and was taken back.
 
 With the hits 0.375 ke- apart, the tot bench gave 2.200% at ss_hot, 0.065 point above the figure in
 0.75 ke- steps (``signoff sim`` of a copy of the bench with the halved step, commit fe8a24e,
 amplifier core extracted). The 0.75 ke- grid is therefore fine enough for the INL row.
+
 
 Core of commit 28aa890
 ----------------------
@@ -282,15 +377,15 @@ hold.
      - 0.08299
      - 0.03968
 
-On that core the ToT INL missed its 3% limit at ff_slow_passives with 3.17% (2.56% with 1 nA),
-where the fast transistors at 70 C meet high capacitors. Three attempts are recorded below, and the
-row stood on the pending list with its best figure until the present core met it. The
-charge gain there was 10.27 mV/ke-, 2.7% above its limit, because Cf is at its high corner. The
-analog power of 26.2 uW at ff_slow_passives is a figure only, since the specification holds power
-at typical. The injector's capacitance follows its MIM corner, and its charge error stays under
-0.1% at every crossing. The start-up figures were taken before the logic's blanking grew
-to 300 clocks after the park release, which puts the first counted hit at 5.5 us after enable or
-later on the 0.5 us grid of the bench.
+On that core the ToT INL missed its 3% limit at ff_slow_passives with 3.17% (2.56% with 1 nA), where
+the fast transistors at 70 C meet high capacitors. Three attempts are recorded below, and the row
+stood on the pending list with its best figure until the core of commit 28aa890 met it on the grid
+of its time, 3 ke- steps. The charge gain there was 10.27 mV/ke-, 2.7% above its limit, because Cf
+is at its high corner. The analog power of 26.2 uW at ff_slow_passives is a figure only, since the
+specification holds power at typical. The injector's capacitance follows its MIM corner, and its
+charge error stays under 0.1% at every crossing. The start-up figures were taken before the logic's
+blanking grew to 300 clocks after the park release, which puts the first counted hit at 5.5 us after
+enable or later on the 0.5 us grid of the bench.
 
 ToT INL at ff_slow_passives
 ---------------------------

@@ -249,5 +249,12 @@ names the bench or test that now covers the case.
      - A 4 ke- hit peaked within the pair's steering range, so the ToT INL at ss_hot reached 3.46%
        once taken in 0.75 ke- steps.
      - medium
-     - The pair is low-vt, W 2 um and L 2 um.
+     - None kept. The low-vt pair that met it cost the start-up row (case 30), so the row stands
+       pending.
      - tot bench, crossings
+   * - 30
+     - With the low-vt pair, a 25 ke- hit before the hold's arming left the 10 us hit 11.8% short
+       at tt.
+     - high
+     - The earlier pair is back.
+     - release_hits bench at tt and the crossings

@@ -241,26 +241,28 @@ ToT linearity at the low end
        there and the threshold 17 mV below rest, so small hits return slower. Read from out against
        vth, the same records give 3.26%. T3 and T4 in nfet_01v8 of W 0.42 um and L 3.4 um have a
        weak-inversion slope factor of 1.64 at ss and 70 C.
-     - T3 and T4 are nfet_01v8_lvt of W 2 um and L 2 um, slope factor 1.27. Probe decks on copies of
-       the extracted core gave 2.96% with the low-vt device at the old size and 9.1% at W 4 um and
-       L 3.4 um, whose tail node lags far behind out. The tot bench on commit 1596c1f gives 2.135%
-       at ss_hot and 2.328% at ff_slow_passives.
+     - T3 and T4 became nfet_01v8_lvt of W 2 um and L 2 um, slope factor 1.27, on commit 1596c1f.
+       Probe decks on copies of the extracted core gave 2.96% with the low-vt device at the old
+       size and 9.1% at W 4 um and L 3.4 um, whose tail node lags far behind out. The tot bench on
+       commit 1596c1f gave 2.135% at ss_hot and 2.328% at ff_slow_passives. The pair was later
+       taken back (last rows).
    * - With the new pair, the model bench gave 5.08% at tt against 5%.
      - The model's pair lag of 110 ns, a first guess that the fit does not set, was too slow for
        the new pair.
-     - The first guess is 40 ns, which gives 0.41%, 0.29% and 1.14% at tt, ss and ff.
+     - The first guess was 40 ns while the low-vt pair stood, which gave 0.41%, 0.29% and 1.14% at
+       tt, ss and ff.
    * - With the new pair, release_hit_tot at tt rose to 8.53% against 5% (``signoff run
        signoff/cestot.toml`` on commit fe8a24e), where the core of commit 6a79ecf gave 3.04%
        (``signoff sim`` of the release_hits bench at tt). ss gave 5.78% and ff 14.75%.
      - The first hit is not held, as under "Hits before the arming of the hold" below. The
        steeper pair moves out less for the same error of T1's current, so the holder pulls lk back
        more slowly. Probe decks of the 25 ke- hit at 3.3 us left lk 7.3 mV from its rest 9.9 us
-       after enable on the present core and 0.7 mV on that of commit 6a79ecf, while out lay 7.0
+       after enable on the low-vt pair and 0.7 mV on the core of commit 6a79ecf, while out lay 7.0
        and 6.1 mV above vfbk.
      - Not mended. Low-vt pairs of W 0.42 um and L 3.4 um, W 1 um and L 2 um and W 1 um and L 3.4 um
        gave 6.14%, 8.94% and 6.88% at tt and a ToT INL of 2.961%, 2.659% and 2.234% at ss_hot
        (``signoff sim`` on copies with the size in the layout script, extracted). W 2 um and L 2 um
-       keeps the widest INL margin, and release_hit_tot stays on the pending list.
+       kept the widest INL margin and stayed.
    * - A holder tail of about 30 nA (M60 at L 5 um, M67 at L 3.2 um to keep the settle current)
        brought release_hit_tot at tt to 2.32%, but gave 10.48% at ss and 13.58% at ff, and the
        channel bench at tt counted five of its six hits (``signoff run signoff/cestot.toml`` on a
@@ -270,6 +272,32 @@ ToT linearity at the low end
        was that of the 5 ke- hit, whose disc pulse of 47.8 clocks matched the run without the
        change, and its cause was not found.
      - Not kept.
+   * - With first hits added at 3.5 and 4.0 us at tt, at 2.5 us at ss_hot and at 4.0 us at ff_cold
+       and ff_low_supply, the 10 us hit lay 11.77%, 8.61%, 10.10% and 12.11% short (``signoff
+       sim`` of the release_hits bench on commit 36c8bdc, extracted core). The core of commit
+       6a79ecf holds them within 5% except at ff_cold (last row).
+     - Besides the slower return of lk (row above), out stays below vth longer after the park
+       release, so the hold was armed 4.29 us after enable at tt in place of 3.48 us, and the
+       hits at 3.5 and 4.0 us were no longer held.
+     - The earlier pair is back (last row).
+   * - The holder's input pair M61 and M62 in nfet_01v8_lvt at the same size gave 9.93% at tt,
+       6.21% at ss_hot, 8.51% at ff_cold and 10.59% at ff_low_supply (same bench on a copy of
+       commit 36c8bdc with the change, extracted).
+     - Not traced further. Each unheld hit still put the arming 5.0 to 6.7 us after enable at tt,
+       as on the core without the change.
+     - Not kept.
+   * - With T3 and T4 back in nfet_01v8 of W 0.42 um and L 3.4 um on commit 30eb66f, the ToT INL is
+       3.456% at ss_hot and 3.572% at ff_slow_passives against 3%, and release_hit_tot gives
+       8.29% at ss, 14.62% at ff, 6.56% at ff_cold, 5.13% at ss_fast_passives and 6.83% at
+       ff_slow_passives, against 3.04% at tt, 2.64% at ss_hot and 0.19% at ff_low_supply (``signoff sim`` of the tot and release_hits benches with copies of
+       bench/crossings.toml on the circuits of that commit, extracted core).
+     - The bend at the low end, as in the second row. At ss the first hits leave the 10 us hit
+       long, by up to 8.29%. At ff_cold disc fell from the release transient 3.00 us after enable,
+       so the hold is armed about 1 us later, just after the 4.0 us hit.
+     - Not mended. The specification says that start-up matters as much as noise, and at the
+       typical corner the low-vt pair left a hit after an unheld one up to 11.8% short, where
+       this pair misses the ToT INL by about half a point at two hot crossings. The earlier pair
+       therefore stays, and both misses stand on the pending list.
 
 Discriminator and trim
 ----------------------
@@ -843,8 +871,14 @@ Benches and measurement
        1700 e-", so bin_bench gave no value and the bin_edge fault could catch nothing.
      - The model's defaults had taken the tt fit of the low-vt Krummenacher pair, whose threshold
        lies near 1.75 ke-, and the bench's charge sweep began at 1.7 ke-.
-     - The sweep begins at 2 ke-, which gives 22 clocks, below the shortest planned ToT of 24
-       clocks. The bins bench then gives failures 0 (signoff sim at tt).
+     - The sweep began at 2 ke-, which gave 22 clocks, below the shortest planned ToT of 24
+       clocks. The bins bench then gave failures 0 (signoff sim at tt).
+   * - With the earlier pair back on commit 30eb66f, the bin bench stopped with "a ToT of 24
+       clocks lies outside the sweep" (make test).
+     - The model's defaults went back to the tt fit of that pair, whose 2 ke- pulse lasts 30
+       clocks.
+     - The sweep begins at 1.7 ke- again, 22.4 clocks. The bins bench gives failures 0
+       (``signoff run signoff/cestot.toml`` on commit e97930e).
    * - In the same CI run the tot_code3 bench at ff had not finished after 30 minutes, so
        tot_25ke_tail_code3 gave no value.
      - With the ToT points 0.75 ke- apart the bench makes 58 transient runs in place of 16, about

@@ -100,10 +100,8 @@ Parameters
      - the ToT at 25 ke-
    * - tau_pair
      - s
-     - not fitted: 40 ns at every corner. A fit to the time of the 4 ke- peak diverged. On the
-       low-vt pair of commit 1596c1f, 110 ns left the model 5.08% off at 15 ke- at tt, 70 ns 2.75%
-       and 40 ns 0.41%, and 40 ns gave 0.29% at ss and 1.14% at ff (copies of the model bench
-       with each first guess, amplifier core extracted).
+     - not fitted: 110 ns at every corner. A fit to the time of the 4 ke- peak diverged, 150 ns
+       left the model 4.2 to 4.6% off at 15 ke-, and 200 and 300 ns did not converge at ss.
    * - tau_loop
      - s
      - the time for out to come half way back after a 0.2 nA step of leakage
@@ -137,7 +135,7 @@ INL over 4 to 25 ke- in 3 ke- steps are figures of the model, and model_tot_25ke
 parameters are written to model_parameters.spice in the run folder, from which the records below
 take them. The bench takes about 70 core-seconds a corner.
 
-.. list-table:: Model bench of ``signoff run signoff/cestot.toml`` on commit fe8a24e, amplifier core extracted
+.. list-table:: Model bench of ``signoff run signoff/cestot.toml`` on commit e97930e, amplifier core extracted
    :header-rows: 1
    :widths: 40 12 12 12 24
 
@@ -147,74 +145,74 @@ take them. The bench takes about 70 core-seconds a corner.
      - ff
      - Unit
    * - ToT at 15 ke-, transistors
-     - 0.9604
-     - 0.9772
-     - 0.948
+     - 1.061
+     - 1.083
+     - 1.048
      - us
    * - ToT at 15 ke-, model
-     - 0.9565
-     - 0.98
-     - 0.9372
+     - 1.019
+     - 1.042
+     - 1.006
      - us
    * - model against transistors at 15 ke- (limit 5%)
-     - 0.407
-     - 0.289
-     - 1.14
+     - 3.98
+     - 3.81
+     - 3.93
      - %
    * - ToT at 4 ke-, transistors and model
-     - 0.4261, 0.426
-     - 0.4296, 0.4295
-     - 0.4243, 0.4242
+     - 0.5052, 0.5052
+     - 0.5071, 0.507
+     - 0.5074, 0.5079
      - us
    * - ToT at 25 ke-, transistors and model
-     - 1.41, 1.41
-     - 1.428, 1.428
-     - 1.395, 1.395
+     - 1.524, 1.524
+     - 1.541, 1.541
+     - 1.514, 1.515
      - us
    * - model INL, 4 to 25 ke- in 3 ke- steps
-     - 1.35
-     - 2.1
-     - 0.627
+     - 0.819
+     - 0.801
+     - 1.03
      - % FS
    * - calibration residual
-     - 0.0773
-     - 0.00902
-     - 0.00451
+     - 0.00161
+     - 0.00241
+     - 0.459
      - %
    * - cf_eff
-     - 12.64
-     - 14.39
-     - 10.95
+     - 12.31
+     - 14.3
+     - 10.47
      - fF
    * - tau_rise
-     - 35.56
-     - 30.94
-     - 40.89
+     - 35.98
+     - 30.31
+     - 42.54
      - ns
    * - rest_offset
-     - 1.04
      - 1.06
-     - 1.1
+     - 1.07
+     - 1.13
      - mV
    * - i_dis
-     - 3.42
-     - 3.462
-     - 3.383
+     - 2.998
+     - 3.015
+     - 2.985
      - nA
    * - v_pair
-     - 39.7
-     - 38.73
-     - 41.29
+     - 39.35
+     - 37.44
+     - 42.34
      - mV
    * - tau_pair (not fitted)
-     - 40
-     - 40
-     - 40
+     - 110
+     - 110
+     - 110
      - ns
    * - tau_loop
-     - 2.023
-     - 1.816
-     - 2.313
+     - 2.177
+     - 1.893
+     - 2.552
      - us
    * - disc_offset, hysteresis
      - -0.2044, 4.294
@@ -222,14 +220,14 @@ take them. The bench takes about 70 core-seconds a corner.
      - -0.8091, 4.582
      - mV
    * - tau_disc_on, tau_disc_off
-     - 46.72, 100.6
-     - 48.26, 106.2
-     - 46.66, 96.26
+     - 46.52, 101.4
+     - 47.96, 108.3
+     - 46.49, 97.22
      - ns
    * - rest shift 0 to 1 nA, transistors
      - 0.36
      - 0.4
-     - 0.35
+     - 0.34
      - mV
 
 With the lag, the fitted pair slope comes to about 40 mV, near n UT. The model stays within the

@@ -31,7 +31,7 @@ operating point of the same deck. disc and the logic filter the noise above a fe
 which this estimate ignores, so the rate is an upper bound. ngspice has no transient noise in its
 devices, so the rate is an estimate from .noise.
 
-.. list-table:: ENC and noise firing, noise bench of ``signoff run signoff/cestot.toml`` on commit fe8a24e, extracted core
+.. list-table:: ENC and noise firing, noise bench of ``signoff run signoff/cestot.toml`` on commit e97930e, extracted core
    :header-rows: 1
 
    * - Corner
@@ -43,29 +43,29 @@ devices, so the rate is an estimate from .noise.
      - Rest margin, 1 nA
      - Firing rate
    * - tt
-     - 146.1 e-
-     - 148.4 e-
-     - 12.28 mV
-     - 1.82 mV
-     - 28.5 MHz
+     - 140.9 e-
+     - 143.2 e-
+     - 12.05 mV
+     - 1.73 mV
+     - 32.4 MHz
      - 16.7 mV
-     - 1.9e-11 /s
+     - 1.4e-13 /s
    * - ss
-     - 142.0 e-
-     - 144.0 e-
-     - 10.55 mV
-     - 1.52 mV
-     - 24.3 MHz
+     - 139.5 e-
+     - 141.0 e-
+     - 10.37 mV
+     - 1.46 mV
+     - 27.2 MHz
      - 16.7 mV
-     - 1.9e-19 /s
+     - 1.7e-21 /s
    * - ff
-     - 154.4 e-
-     - 156.9 e-
-     - 13.99 mV
-     - 2.20 mV
-     - 30.1 MHz
+     - 147.4 e-
+     - 149.9 e-
+     - 13.80 mV
+     - 2.07 mV
+     - 33.7 MHz
      - 16.8 mV
-     - 6.9e-6 /s
+     - 1.6e-7 /s
 
 The specification's ENC limit of 180 e- rms and the 160 e- aimed at are met at every corner, with
 the worst at ff, and the firing rate stays far below 1 per second.

@@ -69,7 +69,7 @@ power-down, and a ToT in progress is dropped.
 
 <!-- results from scripts/datasheet.tcl -->
 The figures below are the worst of each specification row in `signoff run signoff/cestot.toml` on
-commit fe8a24e (working tree clean), simulated in ngspice with the kit's models. The source names
+commit e97930e (working tree clean), simulated in ngspice with the kit's models. The source names
 the view that the row's bench simulates, and the extracted core is csa_core extracted from its
 layout beside the schematics of the other blocks. Rows that are unmet or not run stand on the
 pending list with their reasons. The cestot datasheet gives every corner, the project's own rows,
@@ -77,21 +77,21 @@ those reasons and the plots.
 
 | row | limit | worst | where | status | source |
 |---|---|---|---|---|---|
-| charge_gain | 10 to 16 mV/ke- | 10.33 | ss | met | extracted core |
-| stability | at least 60 deg | 70.24 | ff | met | extracted core |
-| enc | at most 180 e- rms | 156.9 | ff | met | extracted core |
-| enc_stretch | at most 120 e- rms, stretch | 156.9 | ff | missed, stretch | extracted core |
-| baseline_shift | at most 10 mV | 0.4483 | ss 70 C | met | extracted core |
-| tot_inl | at most 3 % FS | 1.607 | ss | met | extracted core |
-| tot_25ke | 0.6 to 2 us | 1.428 | ss | met | extracted core |
-| startup | at most 10 us | 6.5 | tt | met | extracted core |
-| threshold_spread | at most 150 e- rms | 56.14 | tt, sigma of 30 | met | extracted core |
-| threshold_spread_untrimmed | no limit, stretch | 678.3 | tt, sigma of 30 | reported | extracted core |
+| charge_gain | 10 to 16 mV/ke- | 10.59 | ss | met | extracted core |
+| stability | at least 60 deg | 76.44 | ff | met | extracted core |
+| enc | at most 180 e- rms | 149.9 | ff | met | extracted core |
+| enc_stretch | at most 120 e- rms, stretch | 149.9 | ff | missed, stretch | extracted core |
+| baseline_shift | at most 10 mV | 0.4471 | ss 70 C | met | extracted core |
+| tot_inl | at most 3 % FS | 2.579 | ss | met | extracted core |
+| tot_25ke | 0.6 to 2 us | 1.541 | ss | met | extracted core |
+| startup | at most 10 us | 7 | ss | met | extracted core |
+| threshold_spread | at most 150 e- rms | 66.6 | tt, sigma of 30 | met | extracted core |
+| threshold_spread_untrimmed | no limit, stretch | 605.1 | tt, sigma of 30 | reported | extracted core |
 | analog_power | at most 25 uW | 24.55 | tt | met | extracted core |
-| powerdown_current | at most 50 nA, stretch | 5.148 | ff | met | extracted core |
+| powerdown_current | at most 50 nA, stretch | 5.13 | ff | met | extracted core |
 | main_function_tt | at most 0 | 0 | tt | met | extracted core |
 | main_function | at most 0 | 0 | tt | met | extracted core |
-| model_agreement | at most 5 % | 1.14 | ff | met | model |
+| model_agreement | at most 5 % | 3.98 | tt | met | model |
 | bin_bench | at most 0 | 0 | tt | met | logic |
 | reset_test | at most 0 | 0 | tt | met | logic |
 | flow_violations | at most 0 | 0 | tt | met | logic |
@@ -101,20 +101,21 @@ those reasons and the plots.
 ![ToT against charge at tt, ss and ff](doc/tot_curve.png)
 
 ToT against charge at tt, ss and ff, from the tot bench of `signoff run signoff/cestot.toml` on
-commit fe8a24e, with csa_core extracted from its layout and the other blocks from their schematics.
+commit e97930e, with csa_core extracted from its layout and the other blocks from their schematics.
 
 ![Amplifier output and disc for a 15 ke- hit](doc/channel_hit.png)
 
 Amplifier output and disc for the 15 ke- hit of the channel bench at tt, from
-`signoff run signoff/cestot.toml` on commit fe8a24e, with csa_core extracted from its layout and the
+`signoff run signoff/cestot.toml` on commit e97930e, with csa_core extracted from its layout and the
 other blocks from their schematics.
 <!-- end of results -->
 
 The ToT INL is the largest distance from the least-squares line through the ToT points, in % of the
 ToT at 25 ke-, taken on hits 0.75 ke- apart from 4 to 25 ke- at 0 and 1 nA, the worse of the two.
-Halving the step moved the figure at ss_hot by 0.065 point. At the crossings, the tot bench on
-commit 1596c1f, whose amplifier core is the present one, gave 2.135% at ss_hot and 2.328% at
-ff_slow_passives with the core extracted. The crossings document gives these runs and the others.
+It misses its 3% at two crossings, with 3.456% at ss_hot and 3.572% at ff_slow_passives, and
+stands on the pending list for them. A low-vt Krummenacher pair met it there but left a hit after
+an unheld first hit up to 11.8% short at tt, and the start-up row was weighed the heavier. The
+crossings document gives these runs, and the failures document the weighing.
 
 ## Wake-up
 
@@ -149,27 +150,31 @@ the bins out after enable falls and compares the ToT of the 10 us hit at disc wi
 | settled_tot_us | ToT of the settled 15 ke- hit |
 
 The early_hit_counts and early_hit_tot rows hold them at every corner. In `signoff run
-signoff/cestot.toml` on commit fe8a24e, with the amplifier core extracted, no count was missing or
-extra, and the 10 us hit lay 1.34%, 2.47% and 0.65% from its settled ToT at tt, ss and ff.
+signoff/cestot.toml` on commit e97930e, with the amplifier core extracted, no count was missing or
+extra, and the 10 us hit lay 1.92%, 2.84% and 1.45% from its settled ToT at tt, ss and ff.
 
 With the argument opening, the same script is the bypass_hits bench. A first run of the channel
 without hits finds when the bias bypasses open and when the hold is armed. Each of four runs then
 feeds a first hit of 15 or 25 ke- whose hold spans the opening, one about 0.6 us and one 0.15 us
 before it but neither before the arming, and then the 15 ke- hit at 10 us. Where the hold is armed
-only after the opening, as at tt and ff, the first hits come 0.05 and 0.5 us after the arming. The
+only after the opening, as at ff, the first hits come 0.05 and 0.5 us after the arming. The
 bypass_hit_counts and bypass_hit_tot rows hold its count_errors and tot_error_pct at every corner.
 In the same run the bypasses opened 4.16, 4.46 and 3.95 us after enable at tt, ss and ff, and the
-hold was armed 4.29, 3.24 and 4.68 us after enable. No count was missing or extra, and the 10 us
-hit lay 0.61%, 1.14% and 0.52% from its settled ToT.
+hold was armed 3.48, 4.07 and 4.68 us after enable. No count was missing or extra, and the 10 us
+hit lay 0.81%, 2.40% and 0.83% from its settled ToT.
 
 With the argument release, the same script is the release_hits bench. Each run feeds a first hit of
-15 or 25 ke- after the park release and before the arming of the hold, at 2.5 and 3.3 us after
-enable at tt, 2.3, 2.5 and 3.0 us at ss and 3.0, 4.0 and 4.5 us at ff, where the hold is armed
-latest, and then the 15 ke- hit at 10 us. The release_hit_counts and release_hit_tot rows hold its
-count_errors and tot_error_pct at every corner. Such a first hit is not held, and the holder winds
-lk up over its ToT. In the same run the 10 us hit lay 8.53%, 5.78% and 14.75% from its settled
-ToT at tt, ss and ff with no count missing or extra, so release_hit_tot is not met and stands on the
-pending list. The failures document gives the attempts on it.
+15 or 25 ke- after the park release and before the arming of the hold, at 2.5, 3.3, 3.5 and 4.0 us
+after enable at tt, 2.3, 2.5 and 3.0 us at ss and 3.0, 4.0 and 4.5 us at ff, where the hold is
+armed latest, and then the 15 ke- hit at 10 us. At the crossings it takes 2.5 us at ss_hot, 4.0 us
+at ff_cold and ff_low_supply and the delays of its process at the other two. The
+release_hit_counts and release_hit_tot rows hold its count_errors and tot_error_pct at every
+corner, and release_hit_tot_typical holds tot_error_pct at tt alone. Such a first hit is not held,
+and the holder winds lk up over its ToT. In the same run the 10 us hit lay 3.04%, 8.29% and
+14.62% from its settled ToT at tt, ss and ff with no count missing or extra, so
+release_hit_tot_typical is met and release_hit_tot stands on the pending list. At the crossings it
+misses at ff_cold, ss_fast_passives and ff_slow_passives, as the crossings document gives. The
+failures document gives the attempts on it.
 
 ## Model
 
@@ -179,7 +184,7 @@ parameters at each corner to the transistors of the same corner in the same run:
 and its shift over 1 nA, the return after a 0.2 nA step of leakage, isolated hits of 4 and 25 ke-
 on the whole analog channel, and the discriminator's trip points on a slow ramp. It then compares
 the model with the transistors on a 15 ke- hit that the fit does not use. The model's pair follows
-the output through a lag of 40 ns, which the fit does not set. The figures of each corner are in
+the output through a lag of 110 ns, which the fit does not set. The figures of each corner are in
 the results above and in the datasheet.
 
 tests/faults/tail_base_units.patch draws the main leg of the Krummenacher tail in bias_gen as a
@@ -219,8 +224,8 @@ count could go either way. The bins are read out after the last hit, bin 0 first
 | hits_cut | hits that enable cut |
 
 The bench runs once, at tt, as the bin_bench row asks. In `signoff run signoff/cestot.toml` on
-commit fe8a24e it read every bin as expected (failures 0, with 15 hits binned, 2 dropped, 1
-saturated and 1 cut). Its closest disc edge lay 3.28 ns from a clock rise at the logic's input.
+commit e97930e it read every bin as expected (failures 0, with 15 hits binned, 2 dropped, 1
+saturated and 1 cut). Its closest disc edge lay 3.18 ns from a clock rise at the logic's input.
 tests/faults/bin_edge.patch plants a bin select that compares by > in place of >=, so that a count
 equal to T_i lands in bin i-1. The fault check of the same run read 9 failing bins with it.
 
@@ -265,18 +270,18 @@ arm charge at the east end. vbn_timer has a track of its own beside the timer's.
 signoff/csa_core.toml csa_core` writes the extracted netlist in about 2 s, and `signoff run
 signoff/csa_core.toml` runs DRC, LVS, the extraction, the gain bench at the three corners and the
 planted layout fault. The figures below come from `signoff run signoff/csa_core.toml` on commit
-fe8a24e: the area from its report, in_wiring and in_out_coupling from its wiring bench, and the
+e97930e: the area from its report, in_wiring and in_out_coupling from its wiring bench, and the
 rest read from the extracted netlist of that bench.
 
 | figure | value |
 |---|---|
 | area | 24,318 um2 (360.7 um by 67.4 um) |
-| wiring capacitance, Magic, capacitance only | 835 fF |
-| in, all its wiring (in_wiring, at most 13 fF) | 12.52 fF |
+| wiring capacitance, Magic, capacitance only | 838 fF |
+| in, all its wiring (in_wiring, at most 13 fF) | 12.40 fF |
 | in to out (in_out_coupling, at most 0.8 fF) | 0.67 fF, nearly all between the plates of the kit's MIM cell |
-| vbp_src and vbn_tail | 105.1 fF and 40.3 fF |
+| vbp_src and vbn_tail | 103.6 fF and 40.3 fF |
 | in to park and to park_n | 0.03 fF each |
-| lk to vpre, park and park_n | 0.63 fF, 0.50 fF and 0.47 fF |
+| lk to vpre, park and park_n | 0.62 fF, 0.57 fF and 0.80 fF |
 | krum_tail to park and park_n | none extracted |
 | timer to vbn_timer, on neighbouring tracks | 1.32 fF |
 

@@ -7,7 +7,7 @@ of 16 energy bins. The wearable powers the channel down between bursts, and the 
 for a settled measurement within 10 us of being enabled.
 
 A hit of charge Q steps the amplifier output down by about Q/Cf. The Krummenacher feedback pair
-then returns the output to rest at a constant current set by the pair's tail, about 3.4 nA at the
+then returns the output to rest at a constant current set by the pair's tail, about 3.0 nA at the
 default 6 nA tail, whatever the height of the step. The trailing edge is therefore a ramp whose
 length grows linearly with charge, and the time that the output spends below the threshold is a
 ToT that is linear in charge. The sensor leakage of 0 to 1 nA is supplied by a PMOS source T1 whose
@@ -131,3 +131,14 @@ open. The ToT counter takes a rising disc edge only once the channel is armed, w
 settles from the park release, so a hit before arming is not counted and a pulse already high at
 arming is not counted from its middle. On the @SYNC_EDGE@ edge after enable falls the channel
 returns to power-down, park closes again, and a ToT in progress is dropped.
+
+## Crossings
+
+The specification's ranges also cross outside the corners of the results below. At those
+crossings the ToT INL misses its 3% at ss_hot (ss, 1.7 V, 70 C, passives high) with 3.456% and at
+ff_slow_passives (ff, 1.9 V, 70 C, passives high) with 3.572%. The ToT of a 15 ke- hit at 10 us
+after a first hit before the arming of the hold misses its 5% at ff_cold (ff, 1.9 V, 0 C, passives
+low) with 6.56%, at ss_fast_passives (ss, 1.7 V, 0 C, passives low) with 5.13% and at
+ff_slow_passives with 6.83%. These figures come from `signoff sim` of the tot and release_hits
+benches with the crossings configuration on the circuits of commit 30eb66f, csa_core extracted,
+and both misses stand on the pending list.
